@@ -1,0 +1,88 @@
+Track-and-hold sample bench
+* 250 MS/s, fin = 3/32 fs, 32 held samples after two settling periods
+
+.include cells/tha.spice
+.param rate=250e6 period={1/rate} fin={3*rate/32} amplitude=0.2 common=1.1
+
+* supply
+vsupply vdd 0 {vdd}
+
+* input from 50 ohm a side
+vsource_p source_p 0 sin({common} {amplitude} {fin})
+vsource_n source_n 0 sin({common} {-amplitude} {fin})
+rsource_p source_p in_p 50
+rsource_n source_n in_n 50
+
+* clock from 50 ohm, starting in track
+vclock clock_source 0 pulse({vdd} 0 {period/2} 125p 125p {period/2-125p} {period})
+rclock clock_source clk 50
+
+xdut vdd 0 clk in_p in_n out_p out_n tha
+
+* sampler load
+xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.control
+set num_threads=1
+save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
++ v(xdut.track) v(xdut.hold) v(xdut.follow) v(xdut.pulldown)
++ v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.drain_p) v(xdut.drain_n)
++ v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n)
+tran 20p 138n
+let supply_v = mean(v(vdd))
+let half = supply_v / 2
+
+* power over 32 whole periods
+meas tran supply_a avg i(vsupply) from=8n to=136n
+let power_mw = -supply_a * supply_v * 1000
+print power_mw
+
+* operating levels over the last 32 periods
+let source_v = min(v(xdut.xinput.source_p), v(xdut.xinput.source_n))
+let drain_v = min(v(xdut.drain_p), v(xdut.drain_n))
+let held_low = min(v(xdut.held_p), v(xdut.held_n))
+let held_high = max(v(xdut.held_p), v(xdut.held_n))
+let load_high = max(v(xdut.load_p), v(xdut.load_n))
+let out_high = max(v(out_p), v(out_n))
+meas tran source_min_v min source_v from=8n to=136n
+meas tran drain_min_v min drain_v from=8n to=136n
+meas tran held_min_v min held_low from=8n to=136n
+meas tran held_max_v max held_high from=8n to=136n
+meas tran load_max_v max load_high from=8n to=136n
+meas tran out_max_v max out_high from=8n to=136n
+
+* hold depth: follower gate against its held node late in a hold phase
+meas tran gate_hold_v find v(xdut.load_p) at=135.8n
+meas tran held_hold_v find v(xdut.held_p) at=135.8n
+
+* margins against the levels each node must clear
+let source_margin_v = source_min_v - 0.2
+let held_margin_v = held_min_v - 0.2
+let out_margin_v = supply_v - 0.1 - out_max_v
+let cutoff_margin_v = held_hold_v - gate_hold_v
+print source_margin_v held_margin_v out_margin_v cutoff_margin_v
+
+* phase skews at the last clock edges
+meas tran clock_fall when v(clk)=$&half fall=33
+meas tran track_fall when v(xdut.track)=$&half fall=33
+meas tran follow_fall when v(xdut.follow)=$&half fall=33
+meas tran clock_rise when v(clk)=$&half rise=33
+meas tran track_rise when v(xdut.track)=$&half rise=33
+meas tran follow_rise when v(xdut.follow)=$&half rise=33
+let skew_fall_ps = (track_fall - follow_fall) * 1e12
+let skew_rise_ps = (follow_rise - track_rise) * 1e12
+let delay_sample_ps = (follow_fall - clock_fall) * 1e12
+print skew_fall_ps skew_rise_ps delay_sample_ps
+
+* waveforms for the held-sample measurement
+let vin = v(in_p) - v(in_n)
+let outp = v(out_p)
+let outn = v(out_n)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+wrdata sample.txt vin outp outn clk
+.endc
+
+.end

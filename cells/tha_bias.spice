@@ -1,0 +1,131 @@
+* Constant-gm bias with bleed replica loop
+
+.subckt tha_bias vdd vss bias_n bias_p bias_bleed
+xreference vdd vss bias_n bias_p reference common tha_bias_reference
+xloop vdd vss bias_n reference common bias_bleed bias_bleed tha_bias_replica
+.ends tha_bias
+
+.subckt tha_bias_reference vdd vss bias_n bias_p reference common
+
+* beta multiplier
+xbeta_diode_cascode beta_gate beta_gate diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide lvt, gate on the diode node holds both drains below it
+xbeta_diode diode_drain beta_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; W/L=3 keeps it in strong inversion, so the current goes as 1/(mu R^2)
+xbeta_wide_cascode beta_mirror beta_gate wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to xbeta_diode_cascode
+xbeta_wide wide_drain beta_gate beta_source vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; K=4
+* two RL units set 25 uA at tt
+xbeta_res_1 beta_source beta_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xbeta_res_2 beta_res_1 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xbeta_top_diode beta_mirror beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; lvt and wide for headroom at 1.62 V and -40 C, L=4 for supply rejection
+xbeta_top_copy beta_gate beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; matched to xbeta_top_diode
+
+* start-up
+xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long L, 0.7 to 1.7 uA once started
+xstart_inject beta_mirror start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the mirror gates down
+* Release the start-up only near the operating point. A sense device that
+* outruns the pull-up at 1 uA leaves the wide mirror crawling up for a microsecond.
+xstart_sense start beta_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; a quarter of xbeta_diode
+
+* unit outputs
+xunit_n_feed bias_n beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; one unit
+xunit_n_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the unit that every tail and sink mirrors
+xunit_p_feed bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; one unit
+xunit_p_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; the unit that the output follower sources mirror
+
+* base-emitter level
+xvbe_feed pnp_gate beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; half a unit, saturated with 0.25 V at 1.62 V and -40 C
+xvbe_shift pnp_gate pnp_gate emitter emitter sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; lvt, body on source, low Vgs for the feed headroom
+xvbe_pnp vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 ; the kit substrate pnp, base and collector on vss
+
+* reference drop below vdd
+* The drop is R_ref (I_vbe + I_unit/9) with I_vbe about VBE/(32 RL units), so only
+* current ratios count against RL. The falling VBE part and the rising constant-gm part
+* hold it at 0.299 to 0.308 V over tt, ss_cold, ff_hot and both supply crossings, with
+* a mismatch sigma of 2.3 mV at tt. The bleed amplifier adds a sigma of 2.3 mV, and
+* -5 to 0 mV while its output stays between 0.7 and 1.1 V.
+xvbe_follow reference pnp_gate vbe_copy vbe_copy sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to xvbe_shift, puts VBE across the string below
+* 32 RL units
+xvbe_res_1 vbe_copy vbe_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_2 vbe_res_1 vbe_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_3 vbe_res_2 vbe_res_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_4 vbe_res_3 vbe_res_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_5 vbe_res_4 vbe_res_5 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_6 vbe_res_5 vbe_res_6 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_7 vbe_res_6 vbe_res_7 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_8 vbe_res_7 vbe_res_8 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_9 vbe_res_8 vbe_res_9 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_10 vbe_res_9 vbe_res_10 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_11 vbe_res_10 vbe_res_11 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_12 vbe_res_11 vbe_res_12 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_13 vbe_res_12 vbe_res_13 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_14 vbe_res_13 vbe_res_14 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_15 vbe_res_14 vbe_res_15 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_16 vbe_res_15 vbe_res_16 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_17 vbe_res_16 vbe_res_17 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_18 vbe_res_17 vbe_res_18 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_19 vbe_res_18 vbe_res_19 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_20 vbe_res_19 vbe_res_20 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_21 vbe_res_20 vbe_res_21 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_22 vbe_res_21 vbe_res_22 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_23 vbe_res_22 vbe_res_23 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_24 vbe_res_23 vbe_res_24 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_25 vbe_res_24 vbe_res_25 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_26 vbe_res_25 vbe_res_26 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_27 vbe_res_26 vbe_res_27 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_28 vbe_res_27 vbe_res_28 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_29 vbe_res_28 vbe_res_29 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_30 vbe_res_29 vbe_res_30 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_31 vbe_res_30 vbe_res_31 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_32 vbe_res_31 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+* 10 RL units to vdd
+xreference_res_1 vdd reference_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_2 reference_res_1 reference_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_3 reference_res_2 reference_res_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_4 reference_res_3 reference_res_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_5 reference_res_4 reference_res_5 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_6 reference_res_5 reference_res_6 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_7 reference_res_6 reference_res_7 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_8 reference_res_7 reference_res_8 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_9 reference_res_8 reference_res_9 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_res_10 reference_res_9 reference vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreference_sink reference bias_n vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=3 ad=1.125 as=1.125 pd=8.34 ps=8.34 ; about a ninth of a unit, sized for equal drops at ss_cold and ff_hot
+
+* replica input common mode
+xcommon_upper pnp_gate common vss sky130_fd_pr__res_high_po w=1.41 l=327.7 ; with xcommon_lower takes 0.70 of the falling gate level
+xcommon_lower common vss vss sky130_fd_pr__res_high_po w=1.41 l=757.3
+xcommon_unit common beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=4 ad=3.828 as=3.828 pd=26.98 ps=26.98 ; adds the rising part, 1.09 to 1.11 V in all
+xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against the replica pair kick-back
+
+.ends tha_bias_reference
+
+.subckt tha_bias_replica vdd vss bias_n reference common amplifier_out bleed_gate
+
+* replica of one input side
+xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 70-unit tail
+xreplica_pair replica_drain common replica_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 160/0.25 pair
+xreplica_cascode replica_load vdd replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; a tenth of the 60/0.15 track cascode, gate at vdd as in track
+xreplica_bleed replica_drain bleed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one of the ten bleed units of a side
+* two strings of five RL units, ten times RL
+xreplica_load_a_1 vdd replica_load_a_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_a_2 replica_load_a_1 replica_load_a_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_a_3 replica_load_a_2 replica_load_a_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_a_4 replica_load_a_3 replica_load_a_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_a_5 replica_load_a_4 replica_load vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_b_1 vdd replica_load_b_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_b_2 replica_load_b_1 replica_load_b_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_b_3 replica_load_b_2 replica_load_b_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_b_4 replica_load_b_3 replica_load_b_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xreplica_load_b_5 replica_load_b_4 replica_load vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+
+* bleed amplifier
+xamplifier_tail amplifier_tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; one unit
+xamplifier_reference amplifier_left reference amplifier_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; regular VT stays saturated with its gate 0.3 V below vdd
+xamplifier_sense amplifier_right replica_load amplifier_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xamplifier_reference
+xamplifier_left_diode amplifier_left amplifier_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt keeps the pair drains above the pair gates less VT
+xamplifier_right_diode amplifier_right amplifier_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xamplifier_left_diode
+xamplifier_left_copy amplifier_sink amplifier_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1
+xamplifier_right_copy amplifier_out amplifier_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1
+xamplifier_sink_diode amplifier_sink amplifier_sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, so the output works down to about 0.15 V
+xamplifier_sink_copy amplifier_out amplifier_sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1
+xamplifier_hold amplifier_out vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF dominant pole to vdd, also holds the bleed gates against drain kick-back
+
+.ends tha_bias_replica

@@ -1,0 +1,181 @@
+# Synthetic track-and-hold waveforms
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VDD = 1.8
+PERIOD = 4e-9
+EDGE = 50e-12
+RECOVERY = 0.2e-9
+COMMON = 0.9
+AMPLITUDE = 0.4
+
+
+def write_table(path, columns):
+    """Write columns in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value:15.8e} " for value in row) for row in data]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def clock_wave(times, rising, falling, start_high, stop):
+    """Clock with linear edges of EDGE centred on the given vdd/2 crossings."""
+    corners = [(0.0, VDD if start_high else 0.0)]
+    for edge, high in sorted([(t, True) for t in rising] + [(t, False) for t in falling]):
+        corners.append((edge - EDGE / 2, 0.0 if high else VDD))
+        corners.append((edge + EDGE / 2, VDD if high else 0.0))
+    corners.append((stop, corners[-1][1]))
+    points, levels = zip(*corners)
+    return np.interp(times, points, levels)
+
+
+def edge_points(rising, falling):
+    """Time points that the clock edges and the output recovery need."""
+    points = []
+    for edge in falling:
+        points += [edge - EDGE / 2, edge, edge + EDGE / 2]
+    for edge in rising:
+        points += [edge - EDGE / 2, edge, edge + EDGE / 2, edge + RECOVERY]
+    return points
+
+
+def held_wave(times, rising, falling, track, pedestal=0.0):
+    """Output that follows track(t) while the clock is high and keeps its value in hold.
+
+    The pedestal is added through each hold. After a rising edge the output returns to the
+    tracked value in a straight line over RECOVERY.
+    """
+    output = track(times)
+    for edge in falling:
+        later = rising[rising > edge]
+        release = later[0] if len(later) else times[-1]
+        value = track(np.array([edge]))[0]
+        hold = (times > edge) & (times <= release)
+        output[hold] = value + pedestal
+        recover = (times > release) & (times < release + RECOVERY)
+        if recover.any():
+            target = track(np.array([release + RECOVERY]))[0]
+            fraction = (times[recover] - release) / RECOVERY
+            output[recover] = value + pedestal + fraction * (target - value - pedestal)
+    return output
+
+
+def sampling_grid(edges, stop, step):
+    """Uniform track points merged with the edge points, so the time step is not uniform."""
+    times = np.concatenate((np.arange(0.0, stop, step), edges, [stop]))
+    times = np.unique(np.round(times[(times >= 0) & (times <= stop)], 18))
+    return times
+
+
+def running_clock(count):
+    """Clock that starts high and falls count times, at the middle of each period."""
+    falling = PERIOD / 2 + PERIOD * np.arange(count)
+    rising = PERIOD * np.arange(1, count + 1)
+    return rising, falling, PERIOD * count + PERIOD / 4
+
+
+def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 32 * 250e6):
+    rising, falling, stop = running_clock(edges)
+    times = sampling_grid(edge_points(rising, falling), stop, 0.9e-9)
+
+    def vin(t):
+        return AMPLITUDE * np.sin(2 * math.pi * frequency * t + 0.2)
+
+    def differential(t):
+        return gain * vin(t) + offset
+
+    output = held_wave(times, rising, falling, differential)
+    common = held_wave(times, rising, falling, lambda t: np.full_like(t, COMMON), pedestal)
+    return {
+        "time": times,
+        "vin": vin(times),
+        "outp": common + output / 2,
+        "outn": common - output / 2,
+        "clk": clock_wave(times, rising, falling, True, stop),
+    }
+
+
+def sfdr_case(hd2_db=-60.0, hd3_db=-70.0, samples=64, cycles=31, start=20e-9):
+    skipped = math.ceil(start / PERIOD) + 1
+    rising, falling, stop = running_clock(samples + skipped)
+    times = sampling_grid(edge_points(rising, falling), stop, 0.9e-9)
+    frequency = cycles / samples / PERIOD
+
+    def differential(t):
+        phase = 2 * math.pi * frequency * t + 0.5
+        return AMPLITUDE * (np.cos(phase)
+                            + 10 ** (hd2_db / 20) * np.cos(2 * phase + 0.3)
+                            + 10 ** (hd3_db / 20) * np.cos(3 * phase + 0.7))
+
+    output = held_wave(times, rising, falling, differential)
+    return {
+        "time": times,
+        "outp": COMMON + output / 2,
+        "outn": COMMON - output / 2,
+        "clk": clock_wave(times, rising, falling, True, stop),
+    }
+
+
+def feedthrough_case(ratio=1 / 316, frequency=120e6, stop=125e-9, seed=7):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.05e-9, 0.25e-9, int(stop / 0.05e-9))
+    times = np.concatenate(([0.0], np.cumsum(steps)))
+    times = np.append(times[times < stop], stop)
+    vin = AMPLITUDE * np.sin(2 * math.pi * frequency * times)
+    output = 0.1 + ratio * AMPLITUDE * np.sin(2 * math.pi * frequency * times + 0.4)
+    return {
+        "time": times,
+        "vin": vin,
+        "outp": COMMON + output / 2,
+        "outn": COMMON - output / 2,
+    }
+
+
+def acquisition_case(rise_tau=0.25e-9, fall_tau=0.2e-9, step=0.8):
+    """Short clock pulses, then a positive step tracked from 8 ns and a negative one from 20 ns."""
+    rising = np.array([4e-9, 8e-9, 20e-9])
+    falling = np.array([2e-9, 6e-9, 18e-9])
+    stop = 30e-9
+    fine = np.concatenate([edge + np.arange(0, 2e-9, 20e-12) for edge in rising[1:]])
+    times = sampling_grid(np.concatenate((fine, edge_points(rising, falling))), stop, 0.1e-9)
+
+    low, high = -step / 2, step / 2
+    differential = np.full_like(times, low)
+    rise = (times >= rising[1]) & (times <= falling[2])
+    differential[rise] = high - step * np.exp(-(times[rise] - rising[1]) / rise_tau)
+    held = high - step * math.exp(-(falling[2] - rising[1]) / rise_tau)
+    hold = (times > falling[2]) & (times < rising[2])
+    differential[hold] = held
+    fall = times >= rising[2]
+    differential[fall] = low + (held - low) * np.exp(-(times[fall] - rising[2]) / fall_tau)
+    return {
+        "time": times,
+        "outp": COMMON + differential / 2,
+        "outn": COMMON - differential / 2,
+        "clk": clock_wave(times, rising, falling, True, stop),
+    }
+
+
+CASES = {
+    "sample.txt": sample_case,
+    "sfdr.txt": sfdr_case,
+    "feedthrough.txt": feedthrough_case,
+    "acquisition.txt": acquisition_case,
+}
+
+
+def main(folder=None):
+    folder = Path(folder) if folder else Path(__file__).parent
+    for name, build in CASES.items():
+        columns = build()
+        write_table(folder / name, columns)
+        print(f"wrote {folder / name} ({len(columns['time'])} points)", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else None)

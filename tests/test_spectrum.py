@@ -1,0 +1,102 @@
+# Coherent spectrum tests
+
+import math
+
+import numpy as np
+import pytest
+
+from analysis import spectrum
+from analysis.waveform import MeasurementError
+
+
+def tone(count=64, bin=31, amplitude=0.4, harmonics=None, offset=0.05):
+    """Held samples of a coherent tone with harmonics given as {order: dBc}."""
+    phase = 2 * math.pi * bin * np.arange(count) / count + 0.5
+    samples = offset + amplitude * np.cos(phase)
+    for order, level in (harmonics or {}).items():
+        samples += amplitude * 10 ** (level / 20) * np.cos(order * phase + 0.3 * order)
+    return samples
+
+
+def test_folds_harmonics_into_first_zone():
+    assert [spectrum.folded_bin(order, 31, 64) for order in range(1, 10)] == [31, 2, 29, 4, 27, 6, 25, 8, 23]
+    assert spectrum.folded_bin(2, 16, 64) == 32
+    assert spectrum.folded_bin(4, 16, 64) == 0
+
+
+def test_sfdr_limited_by_second_harmonic():
+    result = spectrum.analyze(tone(harmonics={2: -60, 3: -70}), 31)
+    assert result.sfdr_db == pytest.approx(60.0, abs=0.1)
+    assert result.hd2_db == pytest.approx(-60.0, abs=0.1)
+    assert result.hd3_db == pytest.approx(-70.0, abs=0.1)
+    assert result.thd_db == pytest.approx(10 * math.log10(1e-6 + 1e-7), abs=0.01)
+    assert result.spur_bin == 2
+    assert result.fundamental == pytest.approx(0.4, rel=1e-9)
+
+
+def test_sfdr_limited_by_third_harmonic():
+    result = spectrum.analyze(tone(harmonics={2: -72, 3: -65}), 31)
+    assert result.sfdr_db == pytest.approx(65.0, abs=0.1)
+    assert result.hd2_db == pytest.approx(-72.0, abs=0.1)
+    assert result.hd3_db == pytest.approx(-65.0, abs=0.1)
+    assert result.spur_bin == 29
+
+
+def test_sfdr_sees_a_spur_that_is_no_harmonic():
+    samples = tone(harmonics={2: -70, 3: -75}) + 0.4 * 10 ** (-58 / 20) * np.cos(2 * math.pi * 11 * np.arange(64) / 64)
+    result = spectrum.analyze(samples, 31)
+    assert result.sfdr_db == pytest.approx(58.0, abs=0.1)
+    assert result.spur_bin == 11
+    assert result.thd_db < -68
+
+
+def test_higher_harmonics_count_in_thd():
+    result = spectrum.analyze(tone(harmonics={2: -80, 3: -80, 9: -60}), 31)
+    assert result.thd_db == pytest.approx(10 * math.log10(2e-8 + 1e-6), abs=0.01)
+    assert result.spur_bin == 23
+
+
+def test_odd_count_and_other_bin():
+    result = spectrum.analyze(tone(count=63, bin=10, harmonics={2: -50, 3: -66}), 10)
+    assert result.sfdr_db == pytest.approx(50.0, abs=0.1)
+    assert result.hd3_db == pytest.approx(-66.0, abs=0.1)
+
+
+def test_harmonic_on_dc_is_left_out_of_thd():
+    result = spectrum.analyze(tone(count=64, bin=8, harmonics={2: -60, 3: -70}, offset=0.2), 8)
+    assert 8 not in result.harmonic_bins
+    assert result.thd_db == pytest.approx(10 * math.log10(1e-6 + 1e-7), abs=0.01)
+
+
+def test_second_harmonic_on_fundamental_is_undecided():
+    with pytest.raises(MeasurementError, match="harmonic 2"):
+        spectrum.analyze(tone(count=63, bin=21), 21)
+
+
+def test_third_harmonic_on_fundamental_is_undecided():
+    with pytest.raises(MeasurementError, match="harmonic 3"):
+        spectrum.analyze(tone(count=64, bin=16, harmonics={2: -60}), 16)
+
+
+def test_tone_between_bins_fails():
+    count = 64
+    samples = 0.4 * np.sin(2 * math.pi * 31.6 * np.arange(count) / count)
+    with pytest.raises(MeasurementError, match="not coherent"):
+        spectrum.analyze(samples, 31)
+
+
+def test_wrong_bin_fails():
+    with pytest.raises(MeasurementError, match="largest tone is in bin 31"):
+        spectrum.analyze(tone(), 29)
+
+
+@pytest.mark.parametrize("samples, bin, message", [
+    (np.zeros(7), 3, "at least 8"),
+    (tone(count=64), 32, "between DC and Nyquist"),
+    (tone(count=64), 0, "between DC and Nyquist"),
+    (np.append(tone(count=63), np.nan), 31, "not all finite"),
+    (np.full(64, 0.3), 31, "largest tone|no power"),
+])
+def test_bad_records_fail(samples, bin, message):
+    with pytest.raises(MeasurementError, match=message):
+        spectrum.analyze(samples, bin)
