@@ -3,20 +3,24 @@
 CONFIG := signoff/tha.toml
 PYTHON ?= python3
 
-.PHONY: main test signoff check
+.PHONY: main test signoff check times
 
-# Sample and SFDR benches at the typical corner
+# Run the sample and SFDR benches at tt
 main:
 	signoff sim $(CONFIG) sample --corner tt
-	signoff sim $(CONFIG) sfdr --corner tt
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
-# Measurement tests
+# Test the measurements
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off run
+# Run the whole sign-off
 signoff:
 	signoff run $(CONFIG)
 
-# Tests, then the whole sign-off
+# Test, then sign off
 check: test signoff
+
+# Print each bench's analysis time from the last sign-off run
+times:
+	$(PYTHON) scripts/bench_times.py build/signoff/tha/spec

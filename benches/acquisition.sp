@@ -35,6 +35,9 @@ let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata acquisition.txt outp outn clk
+
+* analysis time for the run record
+rusage time
 .endc
 
 .end

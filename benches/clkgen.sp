@@ -115,6 +115,9 @@ if complete = 1
   echo "edge_ps = $&edge"
   echo "supply_ma = $&supply_current"
 end
+
+* analysis time for the run record
+rusage time
 .endc
 
 .end

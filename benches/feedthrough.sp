@@ -35,6 +35,9 @@ let outn = v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata feedthrough.txt vin outp outn
+
+* analysis time for the run record
+rusage time
 .endc
 
 .end

@@ -29,6 +29,15 @@ save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
 + v(xdut.track) v(xdut.hold) v(xdut.follow) v(xdut.pulldown)
 + v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.drain_p) v(xdut.drain_n)
 + v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n)
+* saturation voltages at the start, in track at the common mode
+op
+let tail_vdsat_v = @m.xdut.xinput.xtail_p.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_vdsat_v = @m.xdut.xcore.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_vdsat_v = @m.xdut.xcore.xtrack_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+print tail_vdsat_v sink_vdsat_v cascode_vdsat_v
+set tail_vdsat = $&tail_vdsat_v
+set sink_vdsat = $&sink_vdsat_v
+
 tran 20p 138n
 let supply_v = mean(v(vdd))
 let half = supply_v / 2
@@ -52,16 +61,16 @@ meas tran held_max_v max held_high from=8n to=136n
 meas tran load_max_v max load_high from=8n to=136n
 meas tran out_max_v max out_high from=8n to=136n
 
-* hold depth: follower gate against its held node late in a hold phase
+* hold depth: follower gate late in a hold phase, against the lowest held level
 meas tran gate_hold_v find v(xdut.load_p) at=135.8n
 meas tran held_hold_v find v(xdut.held_p) at=135.8n
 
 * margins against the levels each node must clear
-let source_margin_v = source_min_v - 0.2
-let held_margin_v = held_min_v - 0.2
+let source_margin_v = source_min_v - $tail_vdsat
+let held_margin_v = held_min_v - $sink_vdsat
 let out_margin_v = supply_v - 0.1 - out_max_v
-let cutoff_margin_v = held_hold_v - gate_hold_v
-print source_margin_v held_margin_v out_margin_v cutoff_margin_v
+let hold_vgs_max_v = gate_hold_v - held_min_v
+print source_margin_v held_margin_v out_margin_v hold_vgs_max_v
 
 * phase skews at the last clock edges
 meas tran clock_fall when v(clk)=$&half fall=33
@@ -83,6 +92,9 @@ let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata sample.txt vin outp outn clk
+
+* analysis time for the run record
+rusage time
 .endc
 
 .end

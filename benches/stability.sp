@@ -90,5 +90,8 @@ else
 end
 
 print phase_margin_deg gain_margin_db crossover_mhz dc_gain_db
+
+* analysis time for the run record
+rusage time
 .endc
 .end

@@ -72,5 +72,8 @@ if supply_a < 0
 else
   echo supply current average not found
 end
+
+* analysis time for the run record
+rusage time
 .endc
 .end

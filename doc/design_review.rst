@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan of the track-and-hold was reviewed twice before the first circuit, by reading and by
+hand calculation only. The first review found R1 to R9, which the plan fixed before design began.
+The second review found cases C1 to C4 after the plan was fixed. This table records each finding,
+its fix in this design, and the bench or run that covers it now. Figures are from the schematic run
+of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Currents sized at ss_cold but counted as typical gave 25 mW at tt, or too little hold drop
+       and trough current at ss_cold.
+     - Blocks power or sfdr and acquisition
+     - Every current is a multiple of the 25 uA bias unit and scales 0.63x at ss_cold and 1.82x at
+       ff_hot. Power is 17.85 mW at tt.
+     - power row (met); function row at every corner (met); operating levels printed by the sample
+       bench
+   * - R2
+     - The RL drop follows 1/(mu R), so no fixed sizing keeps trough current at ss_cold and the
+       track cascode saturated at ff_hot.
+     - Blocks sfdr at one end
+     - A replica loop in ``tha_bias`` sets the bleeds so that the drop is 0.30 V. It measures
+       0.298 V at tt, 0.299 V at ss_cold and 0.304 V at ff_hot.
+     - stability row, 69 to 74 degrees (met); replica_drop row (met)
+   * - R3
+     - With one steering phase the follower tracks a collapsing load for 14 ps, giving HD3 of -53
+       to -62 dB.
+     - Blocks sfdr at ss_cold
+     - ``tha_clkgen`` nests follow inside track by 40 ps at the falling edge and 31 ps at the rising
+       edge at tt (59 and 36 ps at ss_cold, 34 and 27 ps at ff_hot).
+     - skews printed by the sample bench; sfdr row (not met)
+   * - R4
+     - The noise total was added wrongly. 250 uV needs about nine times the buffer and sink current.
+     - Blocks noise
+     - None in this architecture. The noise bench prints each group's share (tails 569 uV of
+       668 uV at tt), and the row is carried to three recorded attempts.
+     - noise row (not met, pending)
+   * - R5
+     - pfet_01v8_lvt |VT| at ss_cold puts the output above the saturation limit of its source.
+     - Blocks function and sfdr at ss_cold
+     - The output follower is 400/0.5 with low overdrive. The highest output at ss_cold is 1.485 V,
+       0.035 V inside its limit.
+     - output_headroom row (met)
+   * - R6
+     - The follower charges the hold capacitor until its gate has fallen by one overdrive, giving a
+       signal-dependent pedestal.
+     - Costs sfdr margin at ss_cold
+     - Not fixed yet. The common-mode pedestal is -42 mV at tt, -26 mV at ss_cold and -86 mV at
+       ff_hot.
+     - pedestal printed by the sample bench; sfdr row (not met)
+   * - R7
+     - Linearity allocated at tt only; at ss_cold the pair modulation rises to 50%.
+     - Blocks sfdr at ss_cold
+     - Tails are 1.74 mA at tt. The linearity budget is not yet shown by simulation.
+     - sfdr row (not met)
+   * - R8
+     - A full run is 84 CPU minutes before extraction.
+     - Costs the 30-minute aim
+     - Mismatch is 16 samples and the sfdr bench uses a 20 ps step. The first whole run took 31 CPU
+       minutes and 5.6 minutes on 8 cores.
+     - CPU time recorded in the README
+   * - R9
+     - Dummy nodes swing in hold, so 3 fF of coupling to a held node reaches -50 dB of feedthrough.
+     - Costs feedthrough margin after extraction
+     - The schematic gives -72 to -74 dB. The layout rule (under 1 fF, crossed dummy wiring) waits
+       for the drawn core.
+     - feedthrough row (met on the schematic); core_layout pending
+   * - C1
+     - The replica loop had no reference that holds 0.30 V over corners. A vdd divider or the bias
+       current in a resistor uses all of the margin.
+     - Blocks sfdr at both ends
+     - The reference is R_ref times the sum of a VBE/R current and a ninth of the bias unit, all in
+       res_high_po units matched to RL. It reads 0.299 to 0.308 V at tt, ss_cold, ff_hot and at
+       1.62 V ff 125 C and 1.98 V ss -40 C, with a mismatch sigma of 2.3 mV.
+     - replica_drop row at every corner (met); the two crossings were run outside CI
+   * - C2
+     - Tails leave saturation at ff_hot, because headroom was worked at ss_cold only.
+     - Costs sfdr at ff_hot
+     - Confirmed in part. The lowest pair source clears the tail saturation voltage by 0.09 V at
+       tt, 0.10 V at ss_cold and only 0.03 V at ff_hot, where sfdr is worst (35 dB). Still open.
+     - tail_compliance row (met); sfdr row (not met)
+   * - C3
+     - At ss_cold the level stack does not close for the output follower or for the pull-down.
+     - Costs sfdr and acquisition at ss_cold
+     - The output half does not occur in simulation (0.035 V of margin, see R5). The pull-down half
+       does: in hold the follower gate sits at 0.81 V against a lowest held level of 0.33 V, so the
+       follower Vgs reaches 0.49 V in hold at ss_cold. Still open.
+     - hold_vgs_max_v printed by the sample bench; sfdr and acquisition rows (not met)
+   * - C4
+     - The wells of both followers were missing from every simulation.
+     - Costs acquisition margin
+     - The kit's pw2dn diode (150 um^2) is on each held node and its pd2nw diode (300 um^2) on each
+       output, as estimates until the core is drawn.
+     - acquisition row; the extracted-core check is listed under core_layout

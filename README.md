@@ -1,0 +1,69 @@
+# tha: track-and-hold front end on SKY130
+
+`tha` is a fully differential track-and-hold for the supply-telemetry ADC of an inference
+accelerator. It samples 0.8 Vpp differential at 250 MS/s from a 1.62 to 1.98 V rail and drives a
+0.3 pF ADC sampler on each output. The input buffer is a source-degenerated nfet pair whose
+cascodes steer its current into the real loads while tracking and into matched dummy loads while
+holding, so the input sees one load in both phases. Each side then has a switched source follower
+(nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM hold capacitor, and a
+pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias with start-up feeds
+every block, and a replica loop sets the drain bleeds so that the load drop is 0.30 V at every
+corner.
+
+```
+ in_p ─┐  tha_inbuf                tha_core                                   tha_outbuf
+ in_n ─┴─ pair + R_deg ──drain──► steering cascodes ─► load (RL) ─┐
+          tails, bleeds             │ hold: dummy (Rd)             ▼
+          RL, Rd loads              │               switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
+                                    │               sink: follow → held, pulldown → gate     (0.3 pF each)
+                                    └ C_H (MIM, 0.89 pF a side) on held
+ clk ─► tha_clkgen ─► track, hold, follow, pulldown
+                      tha_bias ─► bias_n, bias_p, bias_bleed (replica loop) to every block
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V, one rail |
+| `clk` | input | CMOS clock, high tracks, the falling edge samples |
+| `in_p`, `in_n` | input | 0.8 Vpp differential full scale about a 1.10 V common mode, from 50 ohm a side |
+| `out_p`, `out_n` | output | held signal, each side loaded by 0.3 pF |
+
+## Results
+
+Figures are from the schematic (no block is drawn yet), from the whole run of
+`signoff run signoff/tha.toml` listed under "Run record". A row marked pending stands in
+`signoff/pending` with its reason.
+
+RESULTS_TABLE
+
+## Using it
+
+You need ngspice, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
+`signoff`, the project's sign-off command (`signoff help`). `signoff` judges every row of the
+specification from the benches in `benches/`, and only a run whose last line is `SIGNOFF PASS` is
+signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make main` | runs the sample and SFDR benches at the typical corner and prints their figures |
+| `make check` | runs the measurement tests, then the whole sign-off (the test command of CI) |
+| `make times` | prints the analysis time of each bench from the last sign-off run |
+
+`bash .ci/run` installs what the run needs and calls `make check`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench |
+| `analysis/` | held-sample, spectrum, single-bin DFT, settling and noise-budget measurements (numpy) |
+| `tests/` | tests of the measurements, their generated cases and the planted fault |
+| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `doc/` | the design review table and the record of design failures |
+
+## Run record
+
+RUN_RECORD
