@@ -19,6 +19,12 @@ cwire_held_p held_p vss 20f
 cwire_held_n held_n vss 20f
 cwire_out_p out_p vss 10f
 cwire_out_n out_n vss 10f
+
+* deep n-well junctions of the followers, 10 x 15 um at 1.1 V reverse bias
+* The kit's pw2dn diode is left out here: on a held node that floats in hold, its
+* sub-picoohm series resistance made ngspice move the held level by up to 15 mV.
+cwell_held_p held_p vdd 54f
+cwell_held_n held_n vdd 54f
 cwire_track track vss 30f
 cwire_hold hold vss 30f
 cwire_follow follow vss 30f

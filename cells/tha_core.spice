@@ -13,8 +13,6 @@ xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 ad
 * switched followers, own deep n-well
 xfollow_p vdd load_p held_p held_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on source, L=0.3 cuts gds for gain, 80 um sets about 0.8 V of Vgs at 2 mA
 xfollow_n vdd load_n held_n held_n sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdwell_p held_p vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50 ; p-well of the follower to its deep n-well, 10 x 15 um estimate
-xdwell_n held_n vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
 
 * follower sinks
 xsink_p sink_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=83 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 83 bias units, 2.07 mA at tt

@@ -98,6 +98,8 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
    * - C4
      - The wells of both followers were missing from every simulation.
      - Costs acquisition margin
-     - The kit's pw2dn diode (150 um^2) is on each held node and its pd2nw diode (300 um^2) on each
-       output, as estimates until the core is drawn.
+     - The kit's pd2nw diode (300 um^2) is on each output. Each held node carries a 54 fF estimate of
+       its p-well to deep n-well junction, because the kit's pw2dn diode on that floating node
+       made ngspice move the held level by up to 15 mV (see the failure record). Both are
+       estimates until the core is drawn.
      - acquisition row; the extracted-core check is listed under core_layout

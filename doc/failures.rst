@@ -47,3 +47,70 @@ Held node without a DC path in hold
 In hold the held node is tied only to the hold capacitor, the reverse-biased well diode and two off
 devices. An operating point taken in hold failed to converge. Every bench starts in track, with the
 clock input high at time zero.
+
+Bias start-up hung near 1 uA at ss_cold
+---------------------------------------
+The first start-up device injected into a node with its source on the multiplier gate, and its sense
+device released it at about 1 uA, so the bias crawled for 1.4 us after the ramp. The injector now
+pulls the mirror gates toward vss and the sense device is a quarter of the multiplier diode.
+
+Replica reference moved with supply and temperature
+---------------------------------------------------
+The VBE feed mirror (W = 8, L = 2) left saturation at 1.62 V, and the common-mode follower of the
+replica pair ran out of headroom at -40 C. The reference moved 10 to 13 mV between 1.62 and 1.98 V.
+The feed is now a W = 80, L = 4 lvt mirror, the common mode comes from a divider plus a bias-unit
+current, and the reference moves about 6 mV.
+
+Replica loop phase margin of 41 degrees
+---------------------------------------
+Amplifier mirrors at L = 4 put their poles near 25 MHz, so the phase margin fell to 41 to 58
+degrees. The mirrors are L = 2 and a 4 pF MIM capacitor sets the dominant pole at the amplifier
+output, which gives 69 to 74 degrees.
+
+Clock nesting varied 2:1 over corners
+-------------------------------------
+With the follow and track chains skewed by drive strength alone, the falling-edge nesting was 57 ps
+at ss_cold and 16 to 32 ps at ff_hot. Part of the nesting now comes from the first stages' switching
+thresholds on the clock ramp, which follow the clock edge and not the device speed. The three-stage
+hold and pulldown chains also lagged the two-stage ones by 80 to 100 ps until their first two stages
+were run at low fanout.
+
+Whole-macro start-up bench too slow to run
+------------------------------------------
+A 3 us supply-ramp run of the whole macro took over ten minutes in ngspice. From about 0.54 us,
+with vdd near 1 V and the bias not yet started, the time step fell to femtoseconds. Gear integration
+cut the first 0.7 us from 104 s to 25 s, but the whole run still did not finish in ten minutes. The
+start-up bench therefore drives the bias block's real loads as devices (300 nfet bias units, 64
+output-source units and 20 bleed units). The cause of the stiff interval is not found yet.
+
+Noise, attempt 1
+----------------
+The first cut gives 668 uV of differential output noise at tt against 250 uV. The tails give 569 uV
+of it, the bleeds 179 uV and the pair, degeneration and loads about 120 uV each. This follows the
+architecture's analysis that noise cannot be met together with power. No change was made for noise
+in this attempt.
+
+Held samples moved with the time step
+-------------------------------------
+The first sfdr runs gave 35 to 46 dB depending on the maximum time step, with spurs at high odd
+harmonics that moved between bins from one step setting to the next, and the acquisition error at tt
+read 0.065% at a 5 ps step and 0.204% at 2 ps. No tolerance setting removed it. The cause was the
+kit's pw2dn diode on each held node. Its series resistance scales with the area factor to a few
+picoohms, and on a node that floats in hold ngspice then moved the held level by up to 15 mV. The
+deep n-well junction of each follower is now a 54 fF estimate in ``tha.spice``, beside the wire
+loads, until the core is extracted. The sample, sfdr, acquisition and feedthrough benches also set
+``trtol=1``. With both changes the sfdr bench agrees within 0.2 dB between 10 ps and 5 ps steps and
+the acquisition bench within 0.001% between 10, 5 and 2.4 ps steps. Feedthrough at tt went from
+-74 dB to -117 dB, close to the schematic estimate of the architecture.
+
+SFDR limited by the input buffer in track
+-----------------------------------------
+With clean numerics, sfdr is 51.7 dB at tt, limited by HD3. The load node already shows HD3 of
+-47.7 dBc before sampling, while the hold-phase errors (pedestal, droop, nesting) add less than
+0.2 mV of nonlinear error. Two causes were measured in trial copies of the cells. The tails run out
+of compliance at the pair-source minimum (5 mV of margin at tt, -21 mV at ss_cold), which is
+expansive, and the cascode current nearly vanishes at the RL trough (25 to 40 uA at tt), which adds a
+quadrature term through the pair drain capacitance. A 240 um pair with shared tail drains gave 60.2 dB
+at tt, 51.1 dB at ss_cold and 54.6 dB at ff_hot in trials, partly by cancellation between the two
+terms. That change is not taken into the cells yet, because the corner work has to give the tails
+compliance at ss_cold and keep cascode current at the trough in a way that holds at every corner.

@@ -36,7 +36,29 @@ Figures are from the schematic (no block is drawn yet), from the whole run of
 `signoff run signoff/tha.toml` listed under "Run record". A row marked pending stands in
 `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_typical: worst held sample error | at most 5 % of full scale | 2.75 | | | met |
+| function: the same at every corner | at most 5 % of full scale | 2.75 | 3.39 | 3.67 | met |
+| sfdr at 121.09 MHz | at least 56 dB | 40.65 | 41.57 | 34.98 | pending |
+| sfdr_mismatch, 16 samples at tt | at least 56 dB | 38.89 (worst) | | | pending |
+| sfdr_stretch at tt | at least 62 dB | 40.65 | | | missed (stretch, gates nothing) |
+| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -74.09 | -72.36 | -72.77 | met |
+| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.065 | 0.128 | 0.483 | pending |
+| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 668 | | | pending |
+| power at 250 MS/s | at most 20 mW | 17.85 | | | met |
+| startup, bias unit current 2 us after a 1 us ramp | at least 5 uA | 25.1 | 15.7 | 45.7 | met |
+| stability of the replica loop, phase margin | at least 60 degrees | 69.2 | 73.8 | 70.4 | met |
+| model_agreement | at most 3 dB | | | | pending, no model yet |
+| replica_drop (project row) | 0.27 to 0.33 V | 0.298 | 0.299 | 0.304 | met |
+| tail_compliance (project row) | at least 0 V | 0.094 | 0.104 | 0.032 | met |
+| output_headroom (project row) | at least 0 V | 0.185 | 0.035 | 0.398 | met |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
+transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
+output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The other parts
+of the specification not built yet (drawn core, model, datasheet, layout and model faults) are
+listed in `signoff/pending`.
 
 ## Using it
 
