@@ -19,15 +19,18 @@ cwire_held_p held_p vss 20f
 cwire_held_n held_n vss 20f
 cwire_out_p out_p vss 10f
 cwire_out_n out_n vss 10f
+cwire_track track vss 30f
+cwire_hold hold vss 30f
+cwire_follow follow vss 30f
+cwire_pulldown pulldown vss 30f
+cwire_bias_n bias_n vss 100f
+cwire_bias_p bias_p vss 50f
+cwire_bias_bleed bias_bleed vss 50f
 
 * deep n-well junctions of the followers, 10 x 15 um at 1.1 V reverse bias
 * The kit's pw2dn diode is left out here: on a held node that floats in hold, its
 * sub-picoohm series resistance made ngspice move the held level by up to 15 mV.
 cwell_held_p held_p vdd 54f
 cwell_held_n held_n vdd 54f
-cwire_track track vss 30f
-cwire_hold hold vss 30f
-cwire_follow follow vss 30f
-cwire_pulldown pulldown vss 30f
 
 .ends tha
