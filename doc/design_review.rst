@@ -36,7 +36,7 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
        to -62 dB.
      - Blocks sfdr at ss_cold
      - ``tha_clkgen`` nests follow inside track by 40 ps at the falling edge and 31 ps at the rising
-       edge at tt (59 and 36 ps at ss_cold, 34 and 27 ps at ff_hot).
+       edge at tt (59 and 35 ps at ss_cold, 34 and 27 ps at ff_hot).
      - skews printed by the sample bench; sfdr row (not met)
    * - R4
      - The noise total was added wrongly. 250 uV needs about nine times the buffer and sink current.
@@ -65,14 +65,14 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
    * - R8
      - A full run is 84 CPU minutes before extraction.
      - Costs the 30-minute aim
-     - Mismatch is 16 samples and the sfdr bench uses a 20 ps step. The first whole run took 31 CPU
-       minutes and 5.6 minutes on 8 cores.
+     - Mismatch is 16 samples. The sfdr bench takes 0.46 CPU minutes at a 10 ps step, and the whole
+       sign-off took about 10 CPU minutes, 1.7 minutes on 8 cores.
      - CPU time recorded in the README
    * - R9
      - Dummy nodes swing in hold, so 3 fF of coupling to a held node reaches -50 dB of feedthrough.
      - Costs feedthrough margin after extraction
-     - The schematic gives -72 to -74 dB. The layout rule (under 1 fF, crossed dummy wiring) waits
-       for the drawn core.
+     - The schematic gives -117 dB at tt, -89 dB at ss_cold and -103 dB at ff_hot. The layout rule
+       (under 1 fF, crossed dummy wiring) waits for the drawn core.
      - feedthrough row (met on the schematic); core_layout pending
    * - C1
      - The replica loop had no reference that holds 0.30 V over corners. A vdd divider or the bias
@@ -86,7 +86,7 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
      - Tails leave saturation at ff_hot, because headroom was worked at ss_cold only.
      - Costs sfdr at ff_hot
      - Confirmed in part. The lowest pair source clears the tail saturation voltage by 0.09 V at
-       tt, 0.10 V at ss_cold and only 0.03 V at ff_hot, where sfdr is worst (35 dB). Still open.
+       tt, 0.10 V at ss_cold and only 0.03 V at ff_hot, where sfdr is worst (42 dB). Still open.
      - tail_compliance row (met); sfdr row (not met)
    * - C3
      - At ss_cold the level stack does not close for the output follower or for the pull-down.

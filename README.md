@@ -38,13 +38,13 @@ Figures are from the schematic (no block is drawn yet), from the whole run of
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical: worst held sample error | at most 5 % of full scale | 2.75 | | | met |
-| function: the same at every corner | at most 5 % of full scale | 2.75 | 3.39 | 3.67 | met |
-| sfdr at 121.09 MHz | at least 56 dB | 40.65 | 41.57 | 34.98 | pending |
-| sfdr_mismatch, 16 samples at tt | at least 56 dB | 38.89 (worst) | | | pending |
-| sfdr_stretch at tt | at least 62 dB | 40.65 | | | missed (stretch, gates nothing) |
-| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -74.09 | -72.36 | -72.77 | met |
-| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.065 | 0.128 | 0.483 | pending |
+| function_typical: worst held sample error | at most 5 % of full scale | 2.27 | | | met |
+| function: the same at every corner | at most 5 % of full scale | 2.27 | 2.46 | 3.68 | met |
+| sfdr at 121.09 MHz | at least 56 dB | 51.69 | 53.34 | 42.24 | pending |
+| sfdr_mismatch, 16 samples at tt | at least 56 dB | 48.01 (worst) | | | pending |
+| sfdr_stretch at tt | at least 62 dB | 51.69 | | | missed (stretch, gates nothing) |
+| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -117.4 | -88.6 | -102.7 | met |
+| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.073 | 0.041 | 0.515 | pending |
 | noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 668 | | | pending |
 | power at 250 MS/s | at most 20 mW | 17.85 | | | met |
 | startup, bias unit current 2 us after a 1 us ramp | at least 5 uA | 25.1 | 15.7 | 45.7 | met |
@@ -88,4 +88,19 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 
 ## Run record
 
-RUN_RECORD
+The figures above and the times below are from `bash .ci/run` on a clean clone of this
+revision, on a machine with 8 cores. The whole CI run, tests and sign-off, took 1 minute 41 seconds of
+wall time and about 10 CPU minutes. `make times` printed the analysis time of each bench:
+
+| bench | runs | CPU minutes in all | longest run, minutes |
+|---|---|---|---|
+| acquisition | 3 | 0.2 | 0.07 |
+| feedthrough | 3 | 0.2 | 0.09 |
+| noise | 1 | 0.0 | 0.00 |
+| sample | 3 | 0.6 | 0.23 |
+| sfdr | 19 | 8.1 | 0.46 |
+| stability | 3 | 0.0 | 0.00 |
+| startup | 3 | 0.0 | 0.01 |
+
+The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The planted fault
+reruns the sample bench at every corner.
