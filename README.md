@@ -88,17 +88,18 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of this
-revision, on a machine with 8 cores. The whole CI run, tests and sign-off, took 1 minute 41 seconds of
-wall time and about 10 CPU minutes. `make times` printed the analysis time of each bench:
+The figures above and the times below are from `bash .ci/run` on a clean clone, run on
+2026-12-20 on a machine with 8 cores. A README-only commit followed it. The whole CI run, tests and
+sign-off, took 1 minute 19 seconds of wall time and about 8 CPU minutes. `make times` printed the
+analysis time of each bench:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 3 | 0.2 | 0.07 |
-| feedthrough | 3 | 0.2 | 0.09 |
+| acquisition | 3 | 0.1 | 0.06 |
+| feedthrough | 3 | 0.2 | 0.07 |
 | noise | 1 | 0.0 | 0.00 |
-| sample | 3 | 0.6 | 0.23 |
-| sfdr | 19 | 8.1 | 0.46 |
+| sample | 3 | 0.5 | 0.18 |
+| sfdr | 19 | 6.1 | 0.39 |
 | stability | 3 | 0.0 | 0.00 |
 | startup | 3 | 0.0 | 0.01 |
 
