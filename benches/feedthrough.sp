@@ -25,9 +25,6 @@ xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 .control
 set num_threads=1
-
-* tight truncation error, so held samples do not depend on the step
-option trtol=1
 save v(in_p) v(in_n) v(out_p) v(out_n)
 tran 20p 122n
 

@@ -36,7 +36,6 @@ noise v(out_p,out_n) vsource_p dec 20 10k 10G 1
 setplot noise2
 print all > noise_totals.txt
 
-
 * analysis time for the run record
 rusage time
 .endc

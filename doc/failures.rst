@@ -98,8 +98,8 @@ read 0.065% at a 5 ps step and 0.204% at 2 ps. No tolerance setting removed it. 
 kit's pw2dn diode on each held node. Its series resistance scales with the area factor to a few
 picoohms, and on a node that floats in hold ngspice then moved the held level by up to 15 mV. The
 deep n-well junction of each follower is now a 54 fF estimate in ``tha.spice``, beside the wire
-loads, until the core is extracted. The sample, sfdr, acquisition and feedthrough benches also set
-``trtol=1``. With both changes the sfdr bench agrees within 0.2 dB between 10 ps and 5 ps steps and
+loads, until the core is extracted. Every simulation also sets ``trtol=1`` through the ``[spice]``
+options of the sign-off configuration. With both changes the sfdr bench agrees within 0.2 dB between 10 ps and 5 ps steps and
 the acquisition bench within 0.001% between 10, 5 and 2.4 ps steps. Feedthrough at tt went from
 -74 dB to -117 dB, close to the schematic estimate of the architecture.
 

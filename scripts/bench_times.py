@@ -16,7 +16,7 @@ def main():
     # Sum the analysis times of every run of each bench
     times = {}
     for log in sorted(folder.glob("*/*/run.log")):
-        bench, run = log.parent.parent.name, log.parent.name
+        bench = log.parent.parent.name
         found = PATTERN.findall(log.read_text(errors="replace"))
         if not found:
             sys.exit(f"bench_times: {log} has no analysis time")
