@@ -89,17 +89,17 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 ## Run record
 
 The figures above and the times below are from `bash .ci/run` on a clean clone, run on
-2026-12-20 on a machine with 8 cores. A README-only commit followed it. The whole CI run, tests and
-sign-off, took 1 minute 19 seconds of wall time and about 8 CPU minutes. `make times` printed the
-analysis time of each bench:
+2026-12-20 on a machine with 8 cores. Only this run record changed after it. The whole CI run,
+tests and sign-off, took 1 minute 39 seconds of wall time and about 10 CPU minutes. `make times`
+printed the analysis time of each bench:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 3 | 0.1 | 0.06 |
-| feedthrough | 3 | 0.2 | 0.07 |
+| acquisition | 3 | 0.2 | 0.07 |
+| feedthrough | 3 | 0.3 | 0.09 |
 | noise | 1 | 0.0 | 0.00 |
-| sample | 3 | 0.5 | 0.18 |
-| sfdr | 19 | 6.1 | 0.39 |
+| sample | 3 | 0.6 | 0.22 |
+| sfdr | 19 | 7.8 | 0.45 |
 | stability | 3 | 0.0 | 0.00 |
 | startup | 3 | 0.0 | 0.01 |
 
