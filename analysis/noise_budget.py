@@ -17,7 +17,7 @@ GROUPS = [
     ("degeneration", r"\.xinput\.xdeg_"),
     ("loads", r"\.xinput\.xload_"),
     ("cascodes", r"\.xcore\.x(track|dummy)_"),
-    ("sinks", r"\.xcore\.xsink_"),
+    ("sinks", r"\.xsink\.x(sink|follow_sw|pull_sw)_"),
     ("followers", r"\.xcore\.xfollow_[pn]\."),
     ("shifters", r"\.xoutput\.xshift_"),
     ("shifter_sources", r"\.xoutput\.xsource_"),

@@ -11,7 +11,7 @@ xloop vdd vss bias_n reference common bias_bleed bias_bleed tha_bias_replica
 xbeta_diode_cascode beta_gate beta_gate diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide lvt, gate on the diode node holds both drains below it
 xbeta_diode diode_drain beta_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; W/L=3 keeps it in strong inversion, so the current goes as 1/(mu R^2)
 xbeta_wide_cascode beta_mirror beta_gate wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to xbeta_diode_cascode
-xbeta_wide wide_drain beta_gate beta_source vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; K=4
+xbeta_wide wide_drain beta_gate beta_source vss sky130_fd_pr__nfet_01v8 w=6 l=2 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; K=4
 * two RL units set 25 uA at tt
 xbeta_res_1 beta_source beta_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xbeta_res_2 beta_res_1 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
@@ -100,7 +100,7 @@ xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against t
 .subckt tha_bias_replica vdd vss bias_n reference common amplifier_out bleed_gate
 
 * replica of one input side
-xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 70-unit tail
+xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 mult=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 70-unit tail
 xreplica_pair replica_drain common replica_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 160/0.25 pair
 xreplica_cascode replica_load vdd replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; a tenth of the 60/0.15 track cascode, gate at vdd as in track
 xreplica_bleed replica_drain bleed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one of the ten bleed units of a side

@@ -1,28 +1,18 @@
-* Steering cascodes and switched followers
+* Steering cascodes, switched followers and hold capacitors
 
-.subckt tha_core vdd vss track hold follow pulldown bias_n drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n
+.subckt tha_core vdd vss track hold drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n
 
 * track cascodes
-xtrack_p load_p track drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 60/0.15 for a low input impedance against the pair and bleed output conductance
-xtrack_n load_n track drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrack_p load_p track drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 60/0.15 for a low input impedance against the pair and bleed output conductance
+xtrack_n load_n track drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dummy cascodes
-xdummy_p dummy_p hold drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the track cascode so the pair drain load does not change
-xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummy_p dummy_p hold drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the track cascode so the pair drain load does not change
+xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * switched followers, own deep n-well
-xfollow_p vdd load_p held_p held_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on source, L=0.3 cuts gds for gain, 80 um sets about 0.8 V of Vgs at 2 mA
-xfollow_n vdd load_n held_n held_n sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* follower sinks
-xsink_p sink_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=83 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 83 bias units, 2.07 mA at tt
-xsink_n sink_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=83 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* sink switches
-xfollow_sw_p held_p follow sink_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20/0.15 drops under 0.1 V at 2 mA
-xfollow_sw_n held_n follow sink_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpull_sw_p load_p pulldown sink_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to the follow switch
-xpull_sw_n load_n pulldown sink_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollow_p vdd load_p held_p held_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on source, L=0.3 cuts gds for gain, 80 um sets about 0.8 V of Vgs at 2 mA
+xfollow_n vdd load_n held_n held_n sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold capacitors
 xhold_p_a held_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 ; four 0.22 pF units, 0.89 pF, for the common-centroid array
