@@ -8,27 +8,30 @@ vfollower_drain follower_drain 0 {vdd-0.6}
 vbleed_drain bleed_drain 0 {vdd-0.85}
 
 * loads of the three bias lines
-.subckt bias_loads bias_n bias_p bias_bleed load_supply sink_drain follower_drain bleed_drain
-* tails and follower sinks, about 300 units
-xsink sink_drain bias_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=300 mult=300 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.subckt bias_loads bias_n bias_sink bias_p bias_bleed load_supply sink_drain follower_drain bleed_drain
+* tails, 140 units
+xtail sink_drain bias_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=140 mult=140 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* follower sinks, 166 units
+xsink sink_drain bias_sink 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=166 mult=166 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * output follower sources, 32 units a side
 xfollower follower_drain bias_p load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=64 mult=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * drain bleeds, 20 a side
 xbleed bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wire estimates
 cwire_n bias_n 0 100f
+cwire_sink bias_sink 0 100f
 cwire_p bias_p 0 50f
 cwire_bleed bias_bleed 0 50f
 .ends bias_loads
 
 * closed-loop bias, the operating point that the opened copy must reproduce
-xbias vdd 0 closed_n closed_p closed_bleed tha_bias
-xclosed_loads closed_n closed_p closed_bleed load_supply sink_drain follower_drain bleed_drain bias_loads
+xbias vdd 0 closed_n closed_sink closed_p closed_bleed tha_bias
+xclosed_loads closed_n closed_sink closed_p closed_bleed load_supply sink_drain follower_drain bleed_drain bias_loads
 
 * copy of the same bias with its replica loop opened at the amplifier output
-xreference vdd 0 bias_n bias_p reference common tha_bias_reference
+xreference vdd 0 bias_n bias_sink bias_p reference common tha_bias_reference
 xloop vdd 0 bias_n reference common bias_bleed bleed_gate tha_bias_replica
-xopen_loads bias_n bias_p bias_bleed load_supply sink_drain follower_drain bleed_drain bias_loads
+xopen_loads bias_n bias_sink bias_p bias_bleed load_supply sink_drain follower_drain bleed_drain bias_loads
 
 * give the amplifier the replica bleed gate that the break moved to the other side
 xbleed_replica bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

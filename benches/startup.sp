@@ -8,10 +8,13 @@ vsink_drain sink_drain 0 0.5
 vfollower_drain follower_drain 0 pwl(0 0 1u {vdd-0.6})
 vbleed_drain bleed_drain 0 pwl(0 0 1u {vdd-0.85})
 
-xbias vdd 0 bias_n bias_p bias_bleed tha_bias
+xbias vdd 0 bias_n bias_sink bias_p bias_bleed tha_bias
 
-* tails, follower sinks and replica, about 300 units
-xsink sink_drain bias_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=300 mult=300 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tails, 140 units
+xtail sink_drain bias_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=140 mult=140 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* follower sinks, 166 units
+xsink sink_drain bias_sink 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=166 mult=166 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output follower sources, 32 units a side
 xfollower follower_drain bias_p load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=64 mult=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -21,6 +24,7 @@ xbleed bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lv
 
 * wire estimates
 cwire_n bias_n 0 100f
+cwire_sink bias_sink 0 100f
 cwire_p bias_p 0 50f
 cwire_bleed bias_bleed 0 50f
 

@@ -1,11 +1,11 @@
 * Constant-gm bias with bleed replica loop
 
-.subckt tha_bias vdd vss bias_n bias_p bias_bleed
-xreference vdd vss bias_n bias_p reference common tha_bias_reference
+.subckt tha_bias vdd vss bias_n bias_sink bias_p bias_bleed
+xreference vdd vss bias_n bias_sink bias_p reference common tha_bias_reference
 xloop vdd vss bias_n reference common bias_bleed bias_bleed tha_bias_replica
 .ends tha_bias
 
-.subckt tha_bias_reference vdd vss bias_n bias_p reference common
+.subckt tha_bias_reference vdd vss bias_n bias_sink bias_p reference common
 
 * beta multiplier
 xbeta_diode_cascode beta_gate beta_gate diode_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide lvt, gate on the diode node holds both drains below it
@@ -27,7 +27,12 @@ xstart_sense start beta_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 
 
 * unit outputs
 xunit_n_feed bias_n beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; one unit
-xunit_n_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the unit that every tail and sink mirrors
+xunit_n_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the unit that every tail mirrors
+* Give the switched sinks a line of their own. Their drains jump at every clock
+* edge, and on the shared line the kicks reached the tails as clock-rate ripple.
+xunit_sink_feed bias_sink beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 m=4 mult=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; four units, a quarter of the diode impedance
+xunit_sink_diode bias_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; four units, so each sink unit still carries one unit
+xunit_sink_hold bias_sink vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF beside the 15 pF of sink gates
 xunit_p_feed bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; one unit
 xunit_p_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; the unit that the output follower sources mirror
 
