@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from analysis import command, held
+from analysis import command, held, spectrum
 from analysis.waveform import MeasurementError, column, read_table
 
 PROGRAM = "analysis.sample"
@@ -49,12 +49,21 @@ def measure(options):
             f"against a full scale of {options.fullscale:.3g} V")
     gain, offset = np.polyfit(vin, output, 1)
 
+    # Take the spectrum of the last coherent record
+    if count < options.points:
+        raise MeasurementError(
+            f"{count} held samples, {options.points} needed for the held-sample spectrum")
+    record = output[-options.points:]
+    command.progress(PROGRAM, f"spectrum of the last {options.points} samples, {options.cycles} cycles")
+    held_spectrum = spectrum.analyze(record, options.cycles)
+
     figures = {
         "error_pct": float(np.max(np.abs(output - vin))) / options.fullscale * 100,
         "gain": float(gain),
         "offset_mv": float(offset) * 1e3,
         "samples": count,
         "pedestal_mv": float(np.mean(common_held - common_edge)) * 1e3,
+        "held_hd3_db": held_spectrum.hd3_db,
     }
     command.report(figures)
 
@@ -64,6 +73,8 @@ def main(argv=None):
     arguments.add_argument("--fullscale", type=float, default=0.8, help="differential full scale in Vpp")
     arguments.add_argument("--margin", type=float, default=0.1e-9, help="read the held value this long before the track edge, in s")
     arguments.add_argument("--skip", type=int, default=2, help="falling edges to skip while settling")
+    arguments.add_argument("--points", type=int, default=32, help="held samples in the coherent record")
+    arguments.add_argument("--cycles", type=int, default=3, help="input cycles in the coherent record")
     options = arguments.parse_args(argv)
     command.run(PROGRAM, lambda: measure(options))
 

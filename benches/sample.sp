@@ -23,20 +23,28 @@ xdut vdd 0 clk in_p in_n out_p out_n tha
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
+* copy of a switched follower at its hold bias, for its threshold
+* The copy sits outside the macro, so the probe also works with the core extracted.
+vprobe_source probe_source 0 0.6
+vprobe_gate probe_gate probe_source 0.3
+xprobe vdd probe_gate probe_source probe_source sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .control
 set num_threads=1
 save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
 + v(xdut.track) v(xdut.hold) v(xdut.follow) v(xdut.pulldown)
 + v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.drain_p) v(xdut.drain_n)
 + v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n)
++ v(xdut.bias_n) v(xdut.bias_sink) v(xdut.bias_bleed)
 * saturation voltages at the start, in track at the common mode
 op
 let tail_vdsat_v = @m.xdut.xinput.xtail_p.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_vdsat_v = @m.xdut.xsink.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_vdsat_v = @m.xdut.xcore.xtrack_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print tail_vdsat_v sink_vdsat_v cascode_vdsat_v
+let follower_vth_v = @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vth]
+print tail_vdsat_v sink_vdsat_v follower_vth_v
 set tail_vdsat = $&tail_vdsat_v
 set sink_vdsat = $&sink_vdsat_v
+set follower_vth = $&follower_vth_v
 
 tran 10p 138n
 let supply_v = mean(v(vdd))
@@ -61,16 +69,78 @@ meas tran held_max_v max held_high from=8n to=136n
 meas tran load_max_v max load_high from=8n to=136n
 meas tran out_max_v max out_high from=8n to=136n
 
-* hold depth: follower gate late in a hold phase, against the lowest held level
-meas tran gate_hold_v find v(xdut.load_p) at=135.8n
-meas tran held_hold_v find v(xdut.held_p) at=135.8n
+* ripple of each bias line over the last eight periods
+meas tran bias_n_ripple_v pp v(xdut.bias_n) from=104n to=136n
+meas tran bias_sink_ripple_v pp v(xdut.bias_sink) from=104n to=136n
+meas tran bias_bleed_ripple_v pp v(xdut.bias_bleed) from=104n to=136n
+let bias_n_ripple_mv = 1000*bias_n_ripple_v
+let bias_sink_ripple_mv = 1000*bias_sink_ripple_v
+let bias_bleed_ripple_mv = 1000*bias_bleed_ripple_v
+print bias_n_ripple_mv bias_sink_ripple_mv bias_bleed_ripple_mv
+
+* largest follower Vgs over each hold, from 0.5 ns after the clock falls
+let vgs_p = v(xdut.load_p) - v(xdut.held_p)
+let vgs_n = v(xdut.load_n) - v(xdut.held_n)
+let drop_p = supply_v - v(xdut.load_p)
+let drop_n = supply_v - v(xdut.load_n)
+let hold_vgs_max_v = -1
+let drop_min_v = 10
+let drop_sum_v = 0
+let windows = 0
+let index = 2
+while index < 34
+  let hold_start = (index + 0.5)*4n + 0.5n
+  let hold_stop = (index + 1)*4n - 0.05n
+  let vgs_p_max = -10
+  let vgs_n_max = -10
+  meas tran vgs_p_max max vgs_p from=$&hold_start to=$&hold_stop
+  meas tran vgs_n_max max vgs_n from=$&hold_start to=$&hold_stop
+  if vgs_p_max < -5 | vgs_n_max < -5
+    echo hold window $&index not measured
+    let hold_vgs_max_v = -100
+  end
+  if vgs_p_max > hold_vgs_max_v
+    let hold_vgs_max_v = vgs_p_max
+  end
+  if vgs_n_max > hold_vgs_max_v
+    let hold_vgs_max_v = vgs_n_max
+  end
+
+* lowest load drop over the track phase that follows, from 1 ns after the clock rises
+  let track_start = (index + 1)*4n + 1n
+  let track_stop = (index + 1.5)*4n
+  let low_p = 10
+  let low_n = 10
+  let mean_p = -10
+  let mean_n = -10
+  meas tran low_p min drop_p from=$&track_start to=$&track_stop
+  meas tran low_n min drop_n from=$&track_start to=$&track_stop
+  meas tran mean_p avg drop_p from=$&track_start to=$&track_stop
+  meas tran mean_n avg drop_n from=$&track_start to=$&track_stop
+  if low_p > 5 | low_n > 5 | mean_p < -5 | mean_n < -5
+    echo track window $&index not measured
+    let drop_min_v = -100
+  end
+  if low_p < drop_min_v
+    let drop_min_v = low_p
+  end
+  if low_n < drop_min_v
+    let drop_min_v = low_n
+  end
+  let drop_sum_v = drop_sum_v + mean_p + mean_n
+  let windows = windows + 2
+  let index = index + 1
+end
+let drop_mean_v = drop_sum_v / windows
+let cascode_min_pct = 100*drop_min_v/drop_mean_v
+let hold_margin_v = $follower_vth - hold_vgs_max_v
+print drop_min_v drop_mean_v cascode_min_pct
 
 * margins against the levels each node must clear
 let source_margin_v = source_min_v - $tail_vdsat
 let held_margin_v = held_min_v - $sink_vdsat
 let out_margin_v = supply_v - 0.1 - out_max_v
-let hold_vgs_max_v = gate_hold_v - held_min_v
-print source_margin_v held_margin_v out_margin_v hold_vgs_max_v
+print source_margin_v held_margin_v out_margin_v hold_vgs_max_v hold_margin_v
 
 * phase skews at the last clock edges
 meas tran clock_fall when v(clk)=$&half fall=33

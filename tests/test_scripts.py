@@ -15,9 +15,9 @@ FEEDTHROUGH = ("feedthrough", "--frequency", 120e6, "--periods", 12, "--start", 
 ACQUISITION = ("acquisition", "--vdd", 1.8, "--after", 1.6e-9, "--step", 0.8)
 
 
-def expected_sample_error(gain, offset, skip=2):
+def expected_sample_error(gain, offset, skip=2, count=34):
     """Worst held error of make_cases.sample_case, from its input at the falling edges."""
-    edges = make_cases.PERIOD / 2 + make_cases.PERIOD * np.arange(skip, 34)
+    edges = make_cases.PERIOD / 2 + make_cases.PERIOD * np.arange(skip, count)
     vin = make_cases.AMPLITUDE * np.sin(2 * math.pi * 3 / 32 * 250e6 * edges + 0.2)
     return float(np.max(np.abs((gain - 1) * vin + offset))) / 0.8 * 100
 
@@ -34,7 +34,8 @@ def test_sample_case_by_subprocess(post):
     result = post("sample", "--dir", CASES, "--vdd", 1.8)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["error_pct", "gain", "offset_mv", "samples", "pedestal_mv"]
+    assert list(figures) == ["error_pct", "gain", "offset_mv", "samples", "pedestal_mv", "held_hd3_db"]
+    assert figures["held_hd3_db"] < -100
     assert figures["gain"] == pytest.approx(0.97, abs=1e-4)
     assert figures["offset_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["samples"] == 32
@@ -129,11 +130,13 @@ def test_sample_pedestal_sign(measure, case_folder):
     assert figures["pedestal_mv"] == pytest.approx(7.0, abs=0.01)
 
 
-def test_sample_skip_and_fullscale(measure):
-    status, figures, _ = measure(SAMPLE[0], "--dir", CASES, *SAMPLE[1:], "--skip", 5, "--fullscale", 1.6)
+def test_sample_skip_and_fullscale(measure, case_folder):
+    folder = case_folder("sample.txt", edges=37)
+    status, figures, _ = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], "--skip", 5, "--fullscale", 1.6)
     assert status == 0
-    assert figures["samples"] == 29
-    assert figures["error_pct"] == pytest.approx(expected_sample_error(0.97, 3e-3, skip=5) / 2, rel=1e-3)
+    assert figures["samples"] == 32
+    assert figures["error_pct"] == pytest.approx(
+        expected_sample_error(0.97, 3e-3, skip=5, count=37) / 2, rel=1e-3)
 
 
 def test_inverted_clock_gives_a_wrong_answer(measure, case_folder):
@@ -142,16 +145,18 @@ def test_inverted_clock_gives_a_wrong_answer(measure, case_folder):
         columns["clk"] = make_cases.VDD - columns["clk"]
 
     folder = case_folder("sample.txt", edit=invert)
-    status, figures, _ = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:])
+    status, figures, _ = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], "--skip", 1)
     assert status == 0
     assert figures["error_pct"] > 5
 
 
 def test_sample_refuses_too_few_samples(measure, case_folder):
-    folder = case_folder("sample.txt", edges=11)
-    status, _, error = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], "--skip", 2)
+    # One input cycle in eight samples keeps the short record coherent
+    folder = case_folder("sample.txt", edges=11, frequency=250e6 / 8)
+    record = ("--points", 8, "--cycles", 1)
+    status, _, error = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], *record, "--skip", 2)
     assert status == 0
-    status, _, error = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], "--skip", 4)
+    status, _, error = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], *record, "--skip", 4)
     assert status == 1
     assert "at least 8" in error
 
@@ -384,3 +389,20 @@ def test_acquisition_garbled_inputs_fail(measure, case_folder, edit, message):
     status, _, error = measure(ACQUISITION[0], "--dir", folder, *ACQUISITION[1:])
     assert status == 1
     assert message in error
+
+
+# Held-sample third harmonic
+
+@pytest.mark.parametrize("hd3_db", [-60.0, -54.0])
+def test_sample_held_hd3(measure, case_folder, hd3_db):
+    folder = case_folder("sample.txt", hd3=10 ** (hd3_db / 20))
+    status, figures, errors = measure("sample", "--dir", folder, "--vdd", 1.8)
+    assert status == 0, errors
+    assert figures["held_hd3_db"] == pytest.approx(hd3_db, abs=0.1)
+
+
+def test_sample_held_hd3_needs_a_whole_record(measure, case_folder):
+    folder = case_folder("sample.txt", edges=30)
+    status, figures, errors = measure("sample", "--dir", folder, "--vdd", 1.8)
+    assert status != 0
+    assert "needed for the held-sample spectrum" in errors

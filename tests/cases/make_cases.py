@@ -79,7 +79,7 @@ def running_clock(count):
     return rising, falling, PERIOD * count + PERIOD / 4
 
 
-def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 32 * 250e6):
+def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 32 * 250e6, hd3=0.0):
     rising, falling, stop = running_clock(edges)
     times = sampling_grid(edge_points(rising, falling), stop, 0.9e-9)
 
@@ -87,7 +87,8 @@ def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 
         return AMPLITUDE * np.sin(2 * math.pi * frequency * t + 0.2)
 
     def differential(t):
-        return gain * vin(t) + offset
+        third = AMPLITUDE * np.sin(3 * (2 * math.pi * frequency * t + 0.2))
+        return gain * vin(t) + hd3 * gain * third + offset
 
     output = held_wave(times, rising, falling, differential)
     common = held_wave(times, rising, falling, lambda t: np.full_like(t, COMMON), pedestal)
