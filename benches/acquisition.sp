@@ -25,8 +25,13 @@ xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(clk)
+save v(out_p) v(out_n) v(clk) v(xdut.bias_bleed)
 tran 5p 30n
+
+* movement of the bleed gates over the track phase after the step
+meas tran bleed_pp_v pp v(xdut.bias_bleed) from=8.5n to=14n
+let bleed_movement_mv = 1000*bleed_pp_v
+print bleed_movement_mv
 
 * waveforms for the settling measurement
 let outp = v(out_p)
