@@ -33,6 +33,9 @@ xunit_n_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=
 xunit_sink_feed bias_sink beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 m=4 mult=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; four units, a quarter of the diode impedance
 xunit_sink_diode bias_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; four units, so each sink unit still carries one unit
 xunit_sink_hold bias_sink vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF beside the 15 pF of sink gates
+* Hold the tail line still. Near triode at the source trough, the tails' gate-drain
+* capacitance grows and kicks their own gates with the signal's even part.
+xunit_tail_hold vss bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 m=70 mult=70 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 30 pF of gate, inverted at the diode's own Vgs at every corner
 xunit_p_feed bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; one unit
 xunit_p_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; the unit that the output follower sources mirror
 
