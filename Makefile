@@ -1,9 +1,10 @@
 # Track-and-hold make targets
 
 CONFIG := signoff/tha.toml
+CORE_CONFIG := signoff/tha_core.toml
 PYTHON ?= python3
 
-.PHONY: main test signoff check times
+.PHONY: main test signoff check times layout layout-png extract coupling
 
 # Run the sample and SFDR benches at tt
 main:
@@ -24,3 +25,15 @@ check: test signoff
 # Print each bench's analysis time from the last sign-off run
 times:
 	$(PYTHON) scripts/bench_times.py build/signoff/tha/spec
+
+# Draw the core with klayout.db
+layout:
+	$(PYTHON) layout/tha_core.py build/gds/tha_core.gds
+
+# Redraw the core's picture for the documents
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/gds/tha_core.gds doc/tha_core.png
+
+# Extract the drawn core
+extract: layout
+	signoff extract $(CORE_CONFIG) tha_core
