@@ -27,9 +27,10 @@ xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 set num_threads=1
 op
 
-* hold capacitance of one side as simulated
-let hold_f = @c.xdut.xcore.xhold_p_a.c1[capacitance] + @c.xdut.xcore.xhold_p_b.c1[capacitance] + @c.xdut.xcore.xhold_p_c.c1[capacitance] + @c.xdut.xcore.xhold_p_d.c1[capacitance]
-print hold_f > noise_hold.txt
+* every capacitance as simulated
+* The hold capacitors are picked out of this list by their nodes in the netlist,
+* because the extracted core renumbers its devices.
+show c : capacitance > noise_capacitors.txt
 
 * track path, device totals for the budget
 noise v(out_p,out_n) vsource_p dec 20 10k 10G 1

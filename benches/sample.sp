@@ -33,8 +33,7 @@ save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
 op
 let tail_vdsat_v = @m.xdut.xinput.xtail_p.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_vdsat_v = @m.xdut.xsink.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_vdsat_v = @m.xdut.xcore.xtrack_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print tail_vdsat_v sink_vdsat_v cascode_vdsat_v
+print tail_vdsat_v sink_vdsat_v
 set tail_vdsat = $&tail_vdsat_v
 set sink_vdsat = $&sink_vdsat_v
 
