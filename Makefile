@@ -15,9 +15,9 @@ main:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Run the whole sign-off
-signoff:
-	signoff run $(CONFIG)
+# Run the whole sign-off of the macro and of the drawn core
+signoff: layout
+	status=0; for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 # Test, then sign off
 check: test signoff
@@ -37,3 +37,7 @@ layout-png: layout
 # Extract the drawn core
 extract: layout
 	signoff extract $(CORE_CONFIG) tha_core
+
+# Print the dummy-to-held coupling of the extracted core, failing above 1 fF
+coupling: extract
+	$(PYTHON) -m analysis.coupling build/extracted/tha_core.spice --limit 1
