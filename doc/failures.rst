@@ -114,3 +114,34 @@ quadrature term through the pair drain capacitance. A 240 um pair with shared ta
 at tt, 51.1 dB at ss_cold and 54.6 dB at ff_hot in trials, partly by cancellation between the two
 terms. That change is not taken into the cells yet, because the corner work has to give the tails
 compliance at ss_cold and keep cascode current at the trough in a way that holds at every corner.
+
+Drawn core without gate poly
+----------------------------
+The first DRC run of the drawn core gave 40 KLayout and 28 Magic errors of poly width
+(poly.1a) and 240 Magic errors of poly spacing to diffusion (poly.4). The layout script drew
+the gate extensions, end caps and contact bars but not the gate poly over the diffusion, so each
+end cap stood alone. The script now draws every gate across its diffusion.
+
+Hold units left floating where via4 met via3
+--------------------------------------------
+LVS of the drawn core found two hold units whose top plates were on nets of their own. The met5
+links that cross the array landed their via4 straight on the via3 of those units, and Magic then
+lost the units' top-plate contacts. Each met5 link now lands on a pad 1.5 um beside the unit's
+via3 pad, joined to it on met4.
+
+Hold-unit top plates counted twice by the extraction
+----------------------------------------------------
+With met4 drawn over the whole of each hold unit, the extracted core carried 54 fF from each
+held node to vss and 11 to 15 fF between the two held nodes, on top of the MIM model. A unit
+drawn alone showed that Magic counts met4 over the MIM's top plate as met4 over the bottom plate,
+about 10 fF a unit. Each unit is now contacted at a 1.2 um pad in its centre and joined by 0.6 um
+straps, which gives 18 fF to vss and 1 fF between the held nodes.
+
+Benches that probed the core by device name
+-------------------------------------------
+Once `signoff/tha.toml` simulated the extracted core, the sample bench stopped on its cascode
+probe (`@m.xdut.xcore.xtrack_p...[vdsat]`) and the noise bench on its hold-capacitor probes,
+because the extraction renumbers the core's devices. The sample bench no longer prints the
+cascode's saturation voltage. The noise bench now prints every capacitance with ngspice's
+`show`, and the noise budget picks the hold units out of that table, and the cascodes and
+followers out of the noise totals, by their nets in the simulated netlist.

@@ -32,9 +32,9 @@ corner.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), from the whole run of
-`signoff run signoff/tha.toml` listed under "Run record". A row marked pending stands in
-`signoff/pending` with its reason.
+Figures are from the schematic, from the whole run of `signoff run signoff/tha.toml`
+listed under "Run record", which was made before the core was drawn. The figures of the drawn
+core are under "Drawn core". A row marked pending stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -57,8 +57,57 @@ Figures are from the schematic (no block is drawn yet), from the whole run of
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
 output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The other parts
-of the specification not built yet (drawn core, model, datasheet, layout and model faults) are
-listed in `signoff/pending`.
+of the specification not built yet (model, datasheet and model fault) are listed in
+`signoff/pending`.
+
+## Drawn core
+
+The core (`tha_core`) is drawn by `layout/tha_core.py` with klayout.db, on the kit's layers. The
+device sizes are named at the top of that script, so a change of size is one edit there and one
+in `cells/tha_core.spice`. Each side's track and dummy cascodes share one diffusion, interdigitated
+in pairs of fingers about each drain. Each follower sits in its own deep n-well, with its p-well
+tapped to its source (the held node) and an n-well ring tied to vdd. The four hold units of each
+side form a common centroid, ABBA down the left column and BAAB down the right, with a column of
+dummy units tied to vss at each end. The two sides are mirrored about the vertical axis, and the
+dummy-load wiring stays at the cascodes, well away from every held-node wire, so it needs no
+crossing. `signoff/tha.toml` names the layout, so every row of the macro simulates the extracted
+core, and `signoff/tha_core.toml` signs the core off on its own.
+
+![Drawn core](doc/tha_core.png)
+
+The picture is made by `scripts/layout_png.py` (`make layout-png`). The ports are labelled on
+these metals:
+
+| port | metal |
+|---|---|
+| `vdd` | met2 |
+| `vss` | met3, the hold capacitors' bottom plate |
+| `track`, `hold` | met1 |
+| `drain_p`, `drain_n`, `load_p`, `load_n`, `dummy_p`, `dummy_n` | met2 |
+| `held_p`, `held_n` | met4 |
+
+The figures below come from the whole run of `signoff run signoff/tha_core.toml`, which ended
+with `SIGNOFF PASS`, except the last three rows, which come from
+`signoff sim signoff/tha.toml BENCH --corner tt` with the extracted core.
+
+| figure | value |
+|---|---|
+| area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 14 devices and 12 ports match |
+| extracted wiring capacitance | 219.7 fF |
+| coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
+| feedthrough at tt, ss_cold, ff_hot | -81.64, -79.24, -84.87 dB (limit -50 dB) |
+| planted layout fault (followers without their deep n-well) | caught by LVS |
+| function_typical (sample bench) | 2.263 % of full scale |
+| power (sample bench) | 17.82 mW |
+| acquisition | 0.0714 % of step |
+
+The extraction holds no capacitor at all between a dummy node and a held node, so each coupling
+figure is 0. You can print the four figures with `make coupling`, which fails above 1 fF. The
+extraction gives each follower's p-well only an area capacitance of 120 aF/um2 to its deep
+n-well, with no sidewall, so `cells/tha.spice` keeps the rest of the kit's junction capacitance,
+23 fF a side, as an estimate.
 
 ## Using it
 
@@ -72,19 +121,25 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | `make main` | runs the sample and SFDR benches at the typical corner and prints their figures |
 | `make check` | runs the measurement tests, then the whole sign-off (the test command of CI) |
 | `make times` | prints the analysis time of each bench from the last sign-off run |
+| `make layout` | draws the core into `build/gds/tha_core.gds` |
+| `make extract` | draws and extracts the core into `build/extracted/tha_core.spice` |
+| `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
+| `make layout-png` | redraws `doc/tha_core.png` from the layout |
 
-`bash .ci/run` installs what the run needs and calls `make check`.
+`bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
+off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
+| `layout/` | the klayout.db script that draws the core |
 | `benches/` | one ngspice deck a specification row, plus the clock generator's block bench |
-| `analysis/` | held-sample, spectrum, single-bin DFT, settling and noise-budget measurements (numpy) |
-| `tests/` | tests of the measurements, their generated cases and the planted fault |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | the design review table and the record of design failures |
+| `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget and coupling measurements (numpy) |
+| `tests/` | tests of the measurements, their generated cases and the planted faults |
+| `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
+| `doc/` | the design review table, the record of design failures and the picture of the drawn core |
 
 ## Run record
 
