@@ -66,7 +66,7 @@ def pocket_margin():
 
 
 def device_x():
-    """Centre of each side's devices: deep n-wells apart, cascode taps clear of the vss spine."""
+    """Centre of each side's devices, with the deep n-wells apart and the cascode taps clear of the vss spine."""
     follower = (FOLLOWER_FINGERS * (SOURCE_DRAIN + FOLLOWER_LENGTH) + SOURCE_DRAIN) / 2 + pocket_margin() + WELL_INSIDE
     cascode = (2 * CASCODE_FINGERS * (SOURCE_DRAIN + CASCODE_LENGTH) + SOURCE_DRAIN) / 2 + DIFF_TO_TAP + TAP_WIDTH
     return math.ceil(2 * max(follower + DEEP_WELL_SPACE / 2, cascode + 1.5)) / 2
@@ -152,7 +152,7 @@ def transistor(drawing, x0, y0, width, length, fingers):
 
 
 def gate_contacts(drawing, groups, edge, up):
-    """Join each group of gates with a contacted poly bar beyond one diffusion edge; returns the met1 bar's span in y."""
+    """Join each group of gates with a contacted poly bar beyond one diffusion edge. Returns the met1 bar's span in y."""
     sign = 1 if up else -1
 
     def at(offset):
@@ -212,7 +212,7 @@ def cascodes(drawing, centre, bottom):
     outer = tap_column(drawing, x0 - DIFF_TO_TAP - TAP_WIDTH, y0, y1, "psdm")
     inner = tap_column(drawing, x1 + DIFF_TO_TAP, y0, y1, "psdm")
 
-    # Buses: dummy farthest from the follower, load nearest
+    # Place the dummy bus farthest from the follower and the load bus nearest
     sources, loads, dummies = strips[0::2], strips[1::4], strips[3::4]
     port = outer - 2.0
     height = 0.12 * CASCODE_WIDTH
@@ -261,7 +261,7 @@ def follower(drawing, centre, bottom):
         drawing.cuts("mcon", bx0 + 0.2, by0 + 0.12, bx1 - 0.2, by1 - 0.12)
         drawing.box("met1", tx0 + 0.075, by0 + 0.045, tx1 - 0.075, by1 - 0.045)
 
-    # Buses: held below, vdd above, out to the ring's inner side
+    # Run the held bus below the vdd bus, and the vdd bus out to the ring's inner side
     ring_inner = tx1 - TAP_WIDTH / 2
     height = 0.24 * FOLLOWER_WIDTH
     held = (y0 + 0.1 * FOLLOWER_WIDTH, y0 + 0.1 * FOLLOWER_WIDTH + height)
@@ -304,7 +304,8 @@ def side(top_of_array):
 
 
 def array(drawing):
-    """Hold capacitors in a common centroid with dummy columns; returns the top of the met3 plate."""
+    """Hold capacitors in a common centroid, ABBA down the left column and BAAB down the right with p as A,
+    and a column of dummy units at each end. Returns the top of the met3 plate."""
     step = HOLD_SIDE + ROW_GAP
     columns = {
         "outer_left": -(CENTRE_GAP / 2 + 2 * HOLD_SIDE + CHANNEL),
@@ -312,7 +313,6 @@ def array(drawing):
         "right": CENTRE_GAP / 2,
         "outer_right": CENTRE_GAP / 2 + HOLD_SIDE + CHANNEL,
     }
-    # Pattern ABBA down the left column and BAAB down the right, with p as A
     rows = 4
     top = PLANE_MARGIN + rows * HOLD_SIDE + (rows - 1) * ROW_GAP
     plane = (columns["outer_left"] - PLANE_MARGIN, 0, columns["outer_right"] + HOLD_SIDE + PLANE_MARGIN, top + PLANE_MARGIN)
@@ -333,7 +333,7 @@ def array(drawing):
         (x0, y0), (x1, y1) = start, end
         drawing.box("met4", min(x0, x1) - STRAP / 2, min(y0, y1) - STRAP / 2, max(x0, x1) + STRAP / 2, max(y0, y1) + STRAP / 2)
 
-    # Tie each dummy's top plate down to the plate beside it
+    # Tie each dummy's top plate down to the bottom plate beside it
     for name, outward in (("outer_left", -1), ("outer_right", 1)):
         for row in range(rows):
             x, y = pads[name, row]
@@ -344,9 +344,8 @@ def array(drawing):
 
     # Channel wires beside the active columns, with tabs to the outer-row units of their own side
     channels = {"p": -(CENTRE_GAP / 2 + HOLD_SIDE + CHANNEL / 2), "n": CENTRE_GAP / 2 + HOLD_SIDE + CHANNEL / 2}
-    for (side, x), column in zip(channels.items(), ("left", "right")):
-        strap((x, pads[column, 0][1]), (x, top + PLANE_MARGIN))
-        strap((x, pads[column, 0][1]), (x, pads[column, rows - 1][1]))
+    for x, column in zip(channels.values(), ("left", "right")):
+        strap((x, pads[column, rows - 1][1]), (x, top + PLANE_MARGIN))
         for row in (0, rows - 1):
             strap((x, pads[column, row][1]), pads[column, row])
 
@@ -354,8 +353,8 @@ def array(drawing):
     for name in ("left", "right"):
         strap(pads[name, 1], pads[name, 2])
 
-    # Cross links on met5: p over row 1 to the right column, n over row 2 to the left column
-    # Magic cannot stack via4 on via3, so each link lands beside the pad
+    # Cross the array on met5, p over row 1 to the right column and n over row 2 to the left
+    # Land each link beside its pad, because Magic loses a MIM contact that has a via4 on it
     for channel, row, target in ((channels["p"], 1, "right"), (channels["n"], 2, "left")):
         x, y = pads[target, row]
         x += 1.5 if channel > x else -1.5
