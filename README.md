@@ -68,9 +68,10 @@ in `cells/tha_core.spice`. Each side's track and dummy cascodes share one diffus
 in pairs of fingers about each drain. Each follower sits in its own deep n-well, with its p-well
 tapped to its source (the held node) and an n-well ring tied to vdd. The four hold units of each
 side form a common centroid, ABBA down the left column and BAAB down the right, with a column of
-dummy units tied to vss at each end. The two sides are mirrored about the vertical axis, and the
-dummy-load wiring stays at the cascodes, well away from every held-node wire, so it needs no
-crossing. `signoff/tha.toml` names the layout, so every row of the macro simulates the extracted
+dummy units tied to vss at each end. The two sides are mirrored about the vertical axis, except
+the met5 links that cross the array, which run over the second row for `held_p` and over the
+third for `held_n`. The dummy-load wiring stays at the cascodes, well away from every held-node
+wire, so it needs no crossing. `signoff/tha.toml` names the layout, so every row of the macro simulates the extracted
 core, and `signoff/tha_core.toml` signs the core off on its own.
 
 ![Drawn core](doc/tha_core.png)
