@@ -3,9 +3,11 @@ Design review
 
 The plan of the track-and-hold was reviewed twice before the first circuit, by reading and by
 hand calculation only. The first review found R1 to R9, which the plan fixed before design began.
-The second review found cases C1 to C4 after the plan was fixed. This table records each finding,
-its fix in this design, and the bench or run that covers it now. Figures are from the schematic run
-of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench at each corner.
+The second review found cases C1 to C4 after the plan was fixed. A review of the first circuit by
+simulation found cases L1 to L9. This table records each finding, its fix in this design, and the
+bench or run that covers it now. Figures are from the schematic run of ``signoff run
+signoff/tha.toml``, from ``signoff sim`` of the sample bench at each corner, and for L6 from
+``make powerup``.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +105,13 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
        made ngspice move the held level by up to 15 mV (see the failure record). Both are
        estimates until the core is drawn.
      - acquisition row; the extracted-core check is listed under core_layout
+   * - L6
+     - The whole macro had never powered up in simulation. Its supply ramp stalled with femtosecond
+       steps from vdd near 1 V.
+     - Leaves the power-up state of the macro unknown
+     - The stall was numerical. The kit's pw2dn diode on each held node has a series resistance of
+       about 6 picoohms, and runs capped at 20,000 points stalled with it and ran the 3 us in
+       3,013 points without it. The 54 fF junction estimate had already replaced it, so no cell
+       changed. The macro powers up with the bias at 25.1, 15.7 and 45.7 uA (tt, ss_cold, ff_hot).
+     - ``make powerup`` (the power-up bench at three corners, outside CI); startup row on the bias
+       block

@@ -81,7 +81,32 @@ A 3 us supply-ramp run of the whole macro took over ten minutes in ngspice. From
 with vdd near 1 V and the bias not yet started, the time step fell to femtoseconds. Gear integration
 cut the first 0.7 us from 104 s to 25 s, but the whole run still did not finish in ten minutes. The
 start-up bench therefore drives the bias block's real loads as devices (300 nfet bias units, 64
-output-source units and 20 bleed units). The cause of the stiff interval is not found yet.
+output-source units and 20 bleed units).
+
+The cause was the kit's pw2dn diode on each held node, the device of the entry "Held samples moved
+with the time step". It was a numerical effect in ngspice and not a state of the circuit. Its model
+gives a series resistance of 0.9 nanoohm, which ngspice divides by the area factor of 150, so each
+diode had about 6 picoohms. The first-cut cells were run at tt in plain ngspice copies of the
+power-up bench with the clock stopped, each capped at 20,000 time points by ``stop after``. With the
+clock held at full level through the ramp, the cap was reached at 0.71 us. The first step under
+0.1 ps came at 0.61 us with vdd at 1.1 V, and from there the held nodes reversed direction at 1,134
+of the next 3,000 steps while the bias lines moved smoothly. The same run without the two diodes
+reached 3 us in 3,013 points and 2.2 s. With a clock that follows the supply, the stall came at once
+(2.6 ns in 12,000 points). In the present cells with that clock, a plain diode in place of the 54 fF
+estimate reached only 11.8 ns in 20,000 points with a 6 picoohm series resistance and drove a held
+node to -0.36 V, while the same diode without series resistance ran the 3 us in 3,013 points. The
+54 fF junction estimate that replaced the diode for the held-sample error had already removed the
+cause, so no cell was changed.
+
+The power-up bench now ramps the whole macro with the clock running, and ``make powerup`` runs it at
+tt, ss_cold and ff_hot. Two microseconds after the ramp the bias reference carries 25.1 uA at tt,
+15.7 uA at ss_cold and 45.7 uA at ff_hot, the same as the bias-block bench, and the replica drop is
+0.298, 0.299 and 0.304 V. The running clock makes each run take 95 to 127 s of analysis time on a
+shared machine, over two minutes at tt in one of two runs, so the start-up row stays on the
+bias-block bench. With the clock stopped low through the ramp at tt, the followers charge the held
+nodes to 1.61 V before the sinks start, and the outputs sit at 1.80 V. A held node has no DC path in
+hold, so it keeps that level until the first track phase, which brings it to 0.72 V within a
+nanosecond.
 
 Noise, attempt 1
 ----------------

@@ -72,6 +72,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | `make main` | runs the sample and SFDR benches at the typical corner and prints their figures |
 | `make check` | runs the measurement tests, then the whole sign-off (the test command of CI) |
 | `make times` | prints the analysis time of each bench from the last sign-off run |
+| `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
 
 `bash .ci/run` installs what the run needs and calls `make check`.
 
@@ -80,7 +81,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench and the whole-macro power-up bench |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling and noise-budget measurements (numpy) |
 | `tests/` | tests of the measurements, their generated cases and the planted fault |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
