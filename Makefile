@@ -2,9 +2,10 @@
 
 CONFIG := signoff/tha.toml
 CORE_CONFIG := signoff/tha_core.toml
+CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: main test signoff check times layout layout-png extract coupling
+.PHONY: main test signoff check times layout layout-png extract coupling powerup
 
 # Run the sample and SFDR benches at tt
 main:
@@ -41,3 +42,11 @@ extract: layout
 # Print the dummy-to-held coupling of the extracted core, failing above 1 fF
 coupling: extract
 	$(PYTHON) -m analysis.coupling build/extracted/tha_core.spice --limit 1
+
+# Power up the whole macro at each corner, outside the sign-off
+powerup:
+	for corner in $(CORNERS); do \
+	  echo "powerup at $$corner"; \
+	  signoff sim $(CONFIG) powerup --corner $$corner || exit 1; \
+	  $(PYTHON) scripts/bench_times.py build/signoff/tha.sim.powerup/spec || exit 1; \
+	done

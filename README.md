@@ -126,6 +126,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | `make extract` | draws and extracts the core into `build/extracted/tha_core.spice` |
 | `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
 | `make layout-png` | redraws `doc/tha_core.png` from the layout |
+| `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
 
 `bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
 off both `signoff/tha.toml` and `signoff/tha_core.toml`.
@@ -136,7 +137,7 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
 | `layout/` | the klayout.db script that draws the core |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench and the whole-macro power-up bench |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget and coupling measurements (numpy) |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
 | `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
