@@ -12,6 +12,8 @@ EDGE = 50e-12
 RECOVERY = 0.2e-9
 COMMON = 0.9
 AMPLITUDE = 0.4
+HELD_COMMON = 0.65
+OUT_COMMON = 1.25
 
 
 def write_table(path, columns):
@@ -161,11 +163,35 @@ def acquisition_case(rise_tau=0.25e-9, fall_tau=0.2e-9, step=0.8):
     }
 
 
+def static_case(buffer=(1.1, -0.01), follower=(0.97, -0.02), shifter_p=(0.92, -0.15, -0.08),
+                shifter_n=(0.92, -0.15, -0.08), span=0.4, points=161):
+    """DC sweep of polynomial stages, each differential or single-ended in its own input.
+
+    buffer and follower are (linear, cubic) coefficients of the differential transfer. Each
+    output follower side is (linear, quadratic, cubic) in its held level about HELD_COMMON.
+    """
+    vin = np.linspace(-span, span, points)
+    load = buffer[0] * vin + buffer[1] * vin ** 3
+    held = follower[0] * load + follower[1] * load ** 3
+    columns = {"v-sweep": vin, "vin": vin, "load": load, "held": held}
+
+    # Shift each side up through its own follower
+    sides = {}
+    for name, deviation, (linear, quadratic, cubic) in (("p", held / 2, shifter_p), ("n", -held / 2, shifter_n)):
+        sides[f"held_{name}"] = HELD_COMMON + deviation
+        sides[f"out_{name}"] = (OUT_COMMON + linear * deviation + quadratic * deviation ** 2
+                                + cubic * deviation ** 3)
+    columns["out"] = sides["out_p"] - sides["out_n"]
+    columns.update(sides)
+    return columns
+
+
 CASES = {
     "sample.txt": sample_case,
     "sfdr.txt": sfdr_case,
     "feedthrough.txt": feedthrough_case,
     "acquisition.txt": acquisition_case,
+    "static.txt": static_case,
 }
 
 
@@ -174,7 +200,7 @@ def main(folder=None):
     for name, build in CASES.items():
         columns = build()
         write_table(folder / name, columns)
-        print(f"wrote {folder / name} ({len(columns['time'])} points)", file=sys.stderr)
+        print(f"wrote {folder / name} ({len(next(iter(columns.values())))} points)", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,52 @@
+Track-and-hold static transfer bench
+* clock held high, differential input swept over full scale
+
+.include cells/tha.spice
+.param common=1.1
+
+* supply
+vsupply vdd 0 {vdd}
+
+* differential sweep about the common mode, 50 ohm a side
+vcommon common 0 {common}
+vdifference difference 0 dc 0
+ehalf_p source_p common difference 0 0.5
+ehalf_n source_n common difference 0 -0.5
+rsource_p source_p in_p 50
+rsource_n source_n in_n 50
+
+* clock held high from 50 ohm
+vclock clock_source 0 dc {vdd}
+rclock clock_source clk 50
+
+xdut vdd 0 clk in_p in_n out_p out_n tha
+
+* sampler load
+xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.control
+set num_threads=1
+save v(in_p) v(in_n) v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n) v(out_p) v(out_n)
+* Sweep in 5 mV steps. Under the kit's compatibility mode every sweep point
+* starts again from gmin stepping, about 0.1 s a point.
+dc vdifference -0.4 0.4 5m
+
+* stage voltages for the transfer fits
+let vin = v(in_p) - v(in_n)
+let load = v(xdut.load_p) - v(xdut.load_n)
+let held = v(xdut.held_p) - v(xdut.held_n)
+let out = v(out_p) - v(out_n)
+let held_p = v(xdut.held_p)
+let held_n = v(xdut.held_n)
+let out_p = v(out_p)
+let out_n = v(out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata static.txt vin load held out held_p held_n out_p out_n
+
+* analysis time for the run record
+rusage time
+.endc
+
+.end

@@ -80,8 +80,8 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench |
-| `analysis/` | held-sample, spectrum, single-bin DFT, settling and noise-budget measurements (numpy) |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench and the static-transfer sweep |
+| `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget and static-transfer measurements (numpy) |
 | `tests/` | tests of the measurements, their generated cases and the planted fault |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `doc/` | the design review table and the record of design failures |
