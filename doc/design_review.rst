@@ -3,9 +3,12 @@ Design review
 
 The plan of the track-and-hold was reviewed twice before the first circuit, by reading and by
 hand calculation only. The first review found R1 to R9, which the plan fixed before design began.
-The second review found cases C1 to C4 after the plan was fixed. This table records each finding,
+The second review found cases C1 to C4 after the plan was fixed. The review of the first circuit
+found cases L1 to L9, and each is added here once it is fixed. This table records each finding,
 its fix in this design, and the bench or run that covers it now. Figures are from the schematic run
 of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench at each corner.
+The figures of R5, C3 and L8 are from ``signoff sim`` of the sample and static benches at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +50,9 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
    * - R5
      - pfet_01v8_lvt |VT| at ss_cold puts the output above the saturation limit of its source.
      - Blocks function and sfdr at ss_cold
-     - The output follower is 400/0.5 with low overdrive. The highest output at ss_cold is 1.485 V,
-       0.035 V inside its limit.
-     - output_headroom row (met)
+     - The output follower is 800/0.35 (see L8). The highest output at ss_cold is 1.338 V,
+       0.182 V inside its limit.
+     - output_headroom row (met); output_flatness row (met)
    * - R6
      - The follower charges the hold capacitor until its gate has fallen by one overdrive, giving a
        signal-dependent pedestal.
@@ -91,15 +94,28 @@ of ``signoff run signoff/tha.toml`` and from ``signoff sim`` of the sample bench
    * - C3
      - At ss_cold the level stack does not close for the output follower or for the pull-down.
      - Costs sfdr and acquisition at ss_cold
-     - The output half does not occur in simulation (0.035 V of margin, see R5). The pull-down half
+     - The output half does not occur in simulation (0.182 V of margin, see R5). The pull-down half
        does: in hold the follower gate sits at 0.81 V against a lowest held level of 0.33 V, so the
        follower Vgs reaches 0.49 V in hold at ss_cold. Still open.
      - hold_vgs_max_v printed by the sample bench; sfdr and acquisition rows (not met)
    * - C4
      - The wells of both followers were missing from every simulation.
      - Costs acquisition margin
-     - The kit's pd2nw diode (300 um^2) is on each output. Each held node carries a 54 fF estimate of
+     - The kit's pd2nw diode (500 um^2) is on each output. Each held node carries a 54 fF estimate of
        its p-well to deep n-well junction, because the kit's pw2dn diode on that floating node
        made ngspice move the held level by up to 15 mV (see the failure record). Both are
        estimates until the core is drawn.
      - acquisition row; the extracted-core check is listed under core_layout
+   * - L8
+     - At ss_cold the 400/0.5 output follower put the output at 1.463 V in a static sweep, 0.16 V
+       below vdd, where its source compresses. Its incremental gain fell from 0.921 at mid-swing to
+       0.844 at the top, a static HD3 of -51.2 dBc (-49.6 dBc from the input against -65.5 dBc at
+       the held node), while output_headroom passed with 0.035 V. The gain moved by 3.3 % over the
+       swing at tt and 1.7 % at ff_hot.
+     - Blocks sfdr at ss_cold
+     - The follower is 800/0.35, whose |Vgs| is 0.15 V lower, with the same source. Its static HD3
+       is -76.9, -69.2 and -86.8 dBc at tt, ss_cold and ff_hot, and its gain moves by 0.65, 0.50 and
+       0.62 %. HD3 misses the -72 dBc that the architecture's linearity budget allots at ss_cold, because a wider follower or a larger source
+       loads the output and held nodes enough to break acquisition.
+     - output_flatness row, at most 2 % at every corner (met; the old follower gives 3.29, 8.34
+       and 1.73 %); shifter_hd3_db printed by the static bench

@@ -114,3 +114,46 @@ quadrature term through the pair drain capacitance. A 240 um pair with shared ta
 at tt, 51.1 dB at ss_cold and 54.6 dB at ff_hot in trials, partly by cancellation between the two
 terms. That change is not taken into the cells yet, because the corner work has to give the tails
 compliance at ss_cold and keep cascode current at the trough in a way that holds at every corner.
+
+Static sweep slow under the sign-off's compatibility mode
+---------------------------------------------------------
+The first static-transfer bench swept the input in 801 steps of 1 mV and took 77 s, against 0.6 s
+for the same deck in plain ngspice with results within 0.12 uV. The sign-off runs ngspice in its
+``hsa`` compatibility mode, and there every sweep point started again from gmin stepping. The bench
+now sweeps 161 points of 5 mV, which takes 16 s.
+
+Output follower compressed at ss_cold
+-------------------------------------
+The static-transfer bench showed the 400/0.5 output follower putting the output at 1.463 V at
+ss_cold, 0.16 V below vdd. Its pfet source there has a gds/I of 2.4 /V against 0.6 /V at 0.5 V of
+Vsd, so the follower current fell toward the top of the swing. The incremental gain fell from 0.921
+at mid-swing to 0.844 at the top, and the follower alone gave a static HD3 of -51.2 dBc, while the
+output_headroom row passed with 0.035 V. The follower is now 800/0.35, whose |Vgs| is 0.15 V lower.
+Its HD3 is -76.9, -69.2 and -86.8 dBc at tt, ss_cold and ff_hot, and its gain moves by 0.50 to
+0.65 % over the swing. The row output_flatness now holds it to 2 %.
+
+Wide output follower and long sources slowed acquisition
+--------------------------------------------------------
+A first fix used a 1600/0.35 follower and L = 1 sources fed from bias_p through a local nfet mirror.
+Its static HD3 was -75.2 dBc at ss_cold, but the drain junctions on each output grew from 0.31 pF
+to 1.07 pF. Acquisition at ss_cold rose from 0.041 % to 5.99 % and sfdr at ss_cold fell from 53.3 to
+38.9 dB. The local mirror also copied the bias unit 18 % high at tt, because its L = 0.5 feed sits
+at a larger Vsd than the bias_p diode. A 1000/0.35 follower with the old sources still gave 0.146 %
+at ss_cold and 0.106 % at tt, so the follower was held at 800/0.35.
+
+Linear output follower lost a cancellation at tt
+------------------------------------------------
+With the 800/0.35 follower, sfdr at tt fell from 51.69 to 49.52 dB. The third harmonic of the held
+samples moved by a vector of -59.7 dBc at about 140 degrees from the remaining third harmonic,
+close to the old follower's static HD3 of -59.1 dBc. The compressive old follower had cancelled
+part of the input buffer's third harmonic. The cure belongs to the input buffer (see the sfdr row
+in the pending list), so the follower was not made nonlinear again.
+
+Function error at ff_hot after the output follower change
+---------------------------------------------------------
+With the 800/0.35 follower the worst held-sample error at ff_hot rose from 3.68 % to 4.66 % of full
+scale, against the limit of 5 %, because the sampled gain fell from 0.949 to 0.927. The follower's
+own static gain at ff_hot fell from 0.919 to 0.909, which accounts for about half of it. The rest is
+not traced yet. The low gain of the whole path at ff_hot (0.88 in the static sweep) comes from the
+input buffer.
+
