@@ -157,16 +157,17 @@ def test_wider_sweep_is_cut_to_full_scale(measure, case_folder):
 
 @pytest.mark.parametrize("weaker, stronger", [("p", "n"), ("n", "p")])
 def test_worst_side_in_both_orders(measure, case_folder, weaker, stronger):
-    sides = {f"shifter_{weaker}": (0.92, -0.3, -0.2), f"shifter_{stronger}": (0.92, -0.1, -0.2)}
+    sides = {f"shifter_{weaker}": (0.90, -0.3, -0.2), f"shifter_{stronger}": (0.94, -0.1, -0.2)}
     folder = case_folder("static.txt", **sides)
     status, figures, errors = measure(STATIC, "--dir", folder)
     assert status == 0, errors
 
     # Top of each side's swing is its own largest deviation
     edge = expected()["held_max_v"] - make_cases.HELD_COMMON
-    top = 0.92 + 2 * -0.3 * edge + 3 * -0.2 * edge ** 2
+    top = 0.90 + 2 * -0.3 * edge + 3 * -0.2 * edge ** 2
+    assert figures["shifter_gain_mid"] == pytest.approx(0.90, rel=1e-4)
     assert figures["shifter_gain_top"] == pytest.approx(top, rel=2e-3)
-    assert figures["shifter_flatness_pct"] == pytest.approx((1 - top / 0.92) * 100, rel=2e-3)
+    assert figures["shifter_flatness_pct"] == pytest.approx((1 - top / 0.90) * 100, rel=2e-3)
 
 
 # Missing or garbled input
