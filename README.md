@@ -137,8 +137,8 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
 | `layout/` | the klayout.db script that draws the core |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench and the whole-macro power-up bench |
-| `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget and coupling measurements (numpy) |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep |
+| `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer and coupling measurements (numpy) |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
 | `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
 | `doc/` | the design review table, the record of design failures and the picture of the drawn core |
