@@ -16,7 +16,7 @@ xsink sink_drain bias_sink 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=166 mult=166 a
 * output follower sources, 32 units a side
 xfollower follower_drain bias_p load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=64 mult=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * drain bleeds, 20 a side
-xbleed bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleed bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=40 mult=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wire estimates
 cwire_n bias_n 0 100f
 cwire_sink bias_sink 0 100f
@@ -34,7 +34,7 @@ xloop vdd 0 bias_n reference common bias_bleed bleed_gate tha_bias_replica
 xopen_loads bias_n bias_sink bias_p bias_bleed load_supply sink_drain follower_drain bleed_drain bias_loads
 
 * give the amplifier the replica bleed gate that the break moved to the other side
-xbleed_replica bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleed_replica bleed_drain bias_bleed load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * close the loop at DC only and inject the test signal behind the break
 lbreak bias_bleed bleed_gate 1e9

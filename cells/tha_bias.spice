@@ -45,13 +45,14 @@ xvbe_shift pnp_gate pnp_gate emitter emitter sky130_fd_pr__nfet_01v8_lvt w=20 l=
 xvbe_pnp vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 ; the kit substrate pnp, base and collector on vss
 
 * reference drop below vdd
-* The drop is R_ref (I_vbe + I_unit/9) with I_vbe about VBE/(32 RL units), so only
-* current ratios count against RL. The falling VBE part and the rising constant-gm part
-* hold it at 0.299 to 0.308 V over tt, ss_cold, ff_hot and both supply crossings, with
-* a mismatch sigma of 2.3 mV at tt. The bleed amplifier adds a sigma of 2.3 mV, and
-* -5 to 0 mV while its output stays between 0.7 and 1.1 V.
+* The drop is R_ref (I_vbe + I_sink) with I_vbe about VBE/(31 RL units) and I_sink about a
+* tenth of a unit, so only current ratios count against RL. The falling VBE part and the
+* rising constant-gm part hold it at 0.310 to 0.317 V over tt, ss_cold and ff_hot. The
+* reference had a mismatch sigma of 2.3 mV at tt with the first sizes. The bleed
+* amplifier adds a sigma of 2.3 mV, and -5 to 0 mV while its output stays between 0.7
+* and 1.1 V.
 xvbe_follow reference pnp_gate vbe_copy vbe_copy sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to xvbe_shift, puts VBE across the string below
-* 32 RL units
+* 31 RL units
 xvbe_res_1 vbe_copy vbe_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_2 vbe_res_1 vbe_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_3 vbe_res_2 vbe_res_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
@@ -82,8 +83,7 @@ xvbe_res_27 vbe_res_26 vbe_res_27 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_28 vbe_res_27 vbe_res_28 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_29 vbe_res_28 vbe_res_29 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_30 vbe_res_29 vbe_res_30 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_31 vbe_res_30 vbe_res_31 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_32 vbe_res_31 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_31 vbe_res_30 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 * 10 RL units to vdd
 xreference_res_1 vdd reference_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreference_res_2 reference_res_1 reference_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
@@ -95,7 +95,7 @@ xreference_res_7 reference_res_6 reference_res_7 vss sky130_fd_pr__res_high_po w
 xreference_res_8 reference_res_7 reference_res_8 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreference_res_9 reference_res_8 reference_res_9 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreference_res_10 reference_res_9 reference vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xreference_sink reference bias_n vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=3 ad=1.125 as=1.125 pd=8.34 ps=8.34 ; about a ninth of a unit, sized for equal drops at ss_cold and ff_hot
+xreference_sink reference bias_n vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; sized with the VBE string for a drop near 0.31 V, where the sfdr of ss_cold and ff_hot peaks
 
 * replica input common mode
 xcommon_upper pnp_gate common vss sky130_fd_pr__res_high_po w=1.41 l=327.7 ; with xcommon_lower takes 0.70 of the falling gate level
@@ -109,9 +109,9 @@ xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against t
 
 * replica of one input side
 xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 mult=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 70-unit tail
-xreplica_pair replica_drain common replica_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 160/0.25 pair
+xreplica_pair replica_drain common replica_source vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.35 ad=6.496 as=6.496 pd=45.38 ps=45.38 ; a tenth of the 224/0.35 pair
 xreplica_cascode replica_load vdd replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; a tenth of the 60/0.15 track cascode, gate at vdd as in track
-xreplica_bleed replica_drain bleed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one of the ten bleed units of a side
+xreplica_bleed replica_drain bleed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 160/0.5 bleed of a side
 * two strings of five RL units, ten times RL
 xreplica_load_a_1 vdd replica_load_a_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreplica_load_a_2 replica_load_a_1 replica_load_a_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
