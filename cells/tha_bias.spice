@@ -110,7 +110,7 @@ xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against t
 * replica of one input side
 xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 mult=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 70-unit tail
 xreplica_pair replica_drain common replica_source vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.35 ad=6.496 as=6.496 pd=45.38 ps=45.38 ; a tenth of the 224/0.35 pair
-xreplica_cascode replica_load vdd replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; a tenth of the 60/0.15 track cascode, gate at vdd as in track
+xreplica_cascode replica_load vdd replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a tenth of the 40/0.15 track cascode, gate at vdd as in track
 xreplica_bleed replica_drain bleed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 160/0.5 bleed of a side
 * two strings of five RL units, ten times RL
 xreplica_load_a_1 vdd replica_load_a_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33

@@ -3,12 +3,12 @@
 .subckt tha_core vdd vss track hold drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n
 
 * track cascodes
-xtrack_p load_p track drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 60/0.15 for a low input impedance against the pair and bleed output conductance
-xtrack_n load_n track drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrack_p load_p track drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 40/0.15, low input impedance against little pair-drain capacitance, small enough for the Vgs that keeps the pair saturated at ss_cold
+xtrack_n load_n track drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dummy cascodes
-xdummy_p dummy_p hold drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the track cascode so the pair drain load does not change
-xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdummy_p dummy_p hold drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same as the track cascode so the pair drain load does not change
+xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * switched followers, own deep n-well
 xfollow_p vdd load_p held_p held_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on source, L=0.3 cuts gds for gain, 80 um sets about 0.8 V of Vgs at 2 mA

@@ -10,7 +10,7 @@ import klayout.db as db
 # Device sizes in um, as in the core's schematic
 CASCODE_WIDTH = 10
 CASCODE_LENGTH = 0.15
-CASCODE_FINGERS = 6
+CASCODE_FINGERS = 4
 FOLLOWER_WIDTH = 10
 FOLLOWER_LENGTH = 0.3
 FOLLOWER_FINGERS = 8
