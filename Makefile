@@ -5,7 +5,15 @@ CORE_CONFIG := signoff/tha_core.toml
 CORNERS := tt ss_cold ff_hot
 PYTHON ?= python3
 
-.PHONY: main test signoff check times layout layout-png extract coupling powerup
+# Crossing corners, run by hand and never in CI
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := ss_1v62_cold ff_1v62_hot ss_1v98_cold ss_rc_low_1v98_hot ss_rc_low_1v62_hot ff_rc_high_1v98_hot
+CROSSING_BENCHES := startup stability clkgen sample acquisition
+CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps
+CROSSING_RUNS := build/crossings
+CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))
+
+.PHONY: main test signoff check times layout layout-png extract coupling powerup crossings
 
 # Run the sample and SFDR benches at tt
 main:
@@ -50,3 +58,27 @@ powerup:
 	  signoff sim $(CONFIG) powerup --corner $$corner || exit 1; \
 	  $(PYTHON) scripts/bench_times.py build/signoff/tha.sim.powerup/spec || exit 1; \
 	done
+
+# Run each block's shortest bench at every crossing, one at a time, then print the table
+# A run that misses a row exits 1, so each exit status is kept for the table and the loop goes on.
+crossings:
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	git describe --always --abbrev=12 --dirty > $(CROSSING_RUNS)/commit
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    record=$(CROSSING_RUNS)/$$corner/$$bench; \
+	    simulation=build/signoff/$(CROSSING_NAME).sim.$$bench/spec; \
+	    mkdir -p $$record; \
+	    rm -rf build/signoff/$(CROSSING_NAME).sim.$$bench; \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > $$record/output.txt 2>&1; \
+	    echo $$? > $$record/status; \
+	    for file in $$simulation/values.csv $$simulation/$$bench/$$corner/run.log; do \
+	      if [ -f $$file ]; then cp $$file $$record/; fi; \
+	    done; \
+	  done; \
+	done
+	$(PYTHON) scripts/crossings.py $(CROSSING_RUNS) --config $(CROSSING_CONFIG) \
+	  --corners $(CROSSINGS) --benches $(CROSSING_BENCHES) --printed $(CROSSING_FIGURES) \
+	  --rst $(CROSSING_RUNS)/table.rst
