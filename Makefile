@@ -9,7 +9,7 @@ PYTHON ?= python3
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_1v62_cold ff_1v62_hot ss_1v98_cold ss_rc_low_1v98_hot ss_rc_low_1v62_hot ff_rc_high_1v98_hot
 CROSSING_BENCHES := startup stability clkgen sample acquisition
-CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps
+CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sample.gain sample.held_hd3_db
 CROSSING_RUNS := build/crossings
 CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))
 
@@ -74,7 +74,7 @@ crossings:
 	    echo "crossings: $$bench at $$corner"; \
 	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > $$record/output.txt 2>&1; \
 	    echo $$? > $$record/status; \
-	    for file in $$simulation/values.csv $$simulation/$$bench/$$corner/run.log; do \
+	    for file in $$simulation/values.csv $$simulation/$$bench/$$corner/run.log $$simulation/$$bench/$$corner/post.log; do \
 	      if [ -f $$file ]; then cp $$file $$record/; fi; \
 	    done; \
 	  done; \

@@ -43,25 +43,25 @@ def number(text, where):
     return value
 
 
-def load_config(path, root):
-    """Corners, benches and rows of a configuration and of every file it includes."""
+def load_config(path, root, seen=None):
+    """Corners, benches and rows of a configuration, those of its includes first, as signoff lists them."""
+    seen = set() if seen is None else seen
     merged = {"corner": [], "bench": [], "spec": []}
-    queue, seen = [path], set()
-    while queue:
-        file = queue.pop(0)
-        if file.resolve() in seen:
-            continue
-        seen.add(file.resolve())
-        try:
-            data = tomllib.loads(read_text(file))
-        except tomllib.TOMLDecodeError as error:
-            raise CrossingError(f"{file}: not TOML ({error})") from None
+    if path.resolve() in seen:
+        return merged
+    seen.add(path.resolve())
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingError(f"{path}: not TOML ({error})") from None
 
-        # Follow includes from the project root, as signoff does
-        includes = data.get("include", [])
-        queue += [root / name for name in ([includes] if isinstance(includes, str) else includes)]
-        for key in merged:
-            merged[key] += data.get(key, [])
+    # Follow includes from the project root, as signoff does
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        for key, entries in load_config(root / name, root, seen).items():
+            merged[key] += entries
+    for key in merged:
+        merged[key] += data.get(key, [])
     return merged
 
 
@@ -101,14 +101,14 @@ def read_status(path):
 def read_verdicts(path, corner):
     """Signoff's verdict on each row, from the lines 'row NAME, STATUS: ... at CORNER'."""
     verdicts = {}
-    for number_, line in enumerate(read_text(path).splitlines(), 1):
+    for line_number, line in enumerate(read_text(path).splitlines(), 1):
         if not line.startswith("row "):
             continue
         match = VERDICT.match(line)
         if not match:
-            raise CrossingError(f"{path}:{number_}: unparsed verdict line {line!r}")
+            raise CrossingError(f"{path}:{line_number}: unparsed verdict line {line!r}")
         if match["corner"] != corner:
-            raise CrossingError(f"{path}:{number_}: verdict at {match['corner']}, not {corner}")
+            raise CrossingError(f"{path}:{line_number}: verdict at {match['corner']}, not {corner}")
         verdicts[match["row"]] = match["status"]
     return verdicts
 
@@ -122,30 +122,31 @@ def read_values(path, corner):
     if table[0] != VALUES_HEADER:
         raise CrossingError(f"{path}: header {table[0]}, not {VALUES_HEADER}")
     values = {}
-    for number_, fields in enumerate(table[1:], 2):
+    for line_number, fields in enumerate(table[1:], 2):
         if len(fields) != len(VALUES_HEADER):
-            raise CrossingError(f"{path}:{number_}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+            raise CrossingError(f"{path}:{line_number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, netlist = fields
         if where != corner:
-            raise CrossingError(f"{path}:{number_}: figure at {where}, not {corner}")
-        values[row] = (number(value, f"{path}:{number_}"), unit, netlist)
+            raise CrossingError(f"{path}:{line_number}: figure at {where}, not {corner}")
+        values[row] = (number(value, f"{path}:{line_number}"), unit, netlist)
     return values
 
 
-def read_printed(path):
-    """Figures that a deck printed as 'name = number' in its ngspice log."""
+def read_printed(paths):
+    """Figures that a deck or its post script printed as 'name = number'."""
     figures = {}
-    for line in read_text(path).splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match["name"]] = float(match["value"])
-            except ValueError:
-                continue
+    for path in paths:
+        for line in read_text(path).splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    figures[match["name"]] = float(match["value"])
+                except ValueError:
+                    continue
     return figures
 
 
-def judge_cell(entry, kind, verdict):
+def cell_text(entry, kind, verdict):
     """Cell text and whether it counts as a miss."""
     if entry is None:
         return "no figure", True
@@ -191,25 +192,26 @@ def collect(runs, config, benches, corners, printed):
                     if name not in values or name not in verdicts:
                         raise CrossingError(f"{folder}: exit 0 but row {name} has no figure or verdict")
 
-            # Read the printed figures of a bench that has no row
+            # Read the figures shown without a row
             wanted = [name for owner, name in printed if owner == bench]
             figures = {}
             if wanted and (status == 0 or (folder / "run.log").exists()):
-                figures = read_printed(folder / "run.log")
+                logs = [folder / "run.log"] + [folder / "post.log"] * (folder / "post.log").exists()
+                figures = read_printed(logs)
 
             # Fill the cells of this run
             run_missed = False
             for row in rows_by_bench[bench]:
                 kind = "typical" if row.get("corners") and corner not in row["corners"] else "judged"
                 kind = "printed" if row.get("stretch") else kind
-                text, missed = judge_cell(values.get(row["name"]), kind, verdicts.get(row["name"]))
+                text, missed = cell_text(values.get(row["name"]), kind, verdicts.get(row["name"]))
                 cells[(bench, row["name"], corner)] = text
                 run_missed |= missed
                 if missed:
                     notes.append(f"{bench} at {corner}: {row['name']} {text}")
             for name in wanted:
                 entry = (figures[name], "", "") if name in figures else None
-                text, missed = judge_cell(entry, "printed", None)
+                text, missed = cell_text(entry, "printed", None)
                 cells[(bench, name, corner)] = text
                 run_missed |= missed
                 if missed:

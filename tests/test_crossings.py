@@ -200,6 +200,32 @@ def test_failed_run_with_every_row_met_is_a_miss(project):
     assert "1 of 4 runs missed" in result.stdout
 
 
+def test_post_script_figure_and_row_order(project):
+    # Rows of the including file follow those of the included file
+    (project / "crossings.toml").write_text((project / "crossings.toml").read_text() + """
+[[spec]]
+name = "settle"
+figure = "loop.settle_ns"
+max = 2
+unit = "ns"
+""")
+    for corner, settle, gain in (("cold", 1.5, 0.97), ("hot", 2.5, 0.91)):
+        record = project / "runs" / corner / "loop"
+        rows = loop_rows(71.5) + [("settle", settle, "ns", "met on" if settle <= 2 else "missed on")]
+        (record / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+            f"{name},{corner},{value},{unit},schematic\n" for name, value, unit, _ in rows))
+        (record / "output.txt").write_text("".join(
+            f"row {name}, {verdict}: {value} {unit} at {corner}\n" for name, value, unit, verdict in rows))
+        (record / "run.log").write_text("settle_ns = 1\n")
+        (record / "post.log").write_text(f"analysis.loop: read\ngain = {gain}\n")
+    result = run(project, "--printed", "clock.skew_ps", "loop.gain")
+    assert result.returncode == 1
+    names = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("loop ") and not line.startswith("loop at ")]
+    assert names == ["margin", "drop", "power", "settle", "gain"]
+    assert table_line(result.stdout, "loop", "gain").split()[-4:] == ["0.9700", "printed", "0.9100", "printed"]
+    assert table_line(result.stdout, "loop", "settle").split()[-2:] == ["2.500", "missed"]
+
+
 def test_missing_printed_figure_is_a_miss(project):
     (project / "runs" / "hot" / "clock" / "run.log").write_text("error: measure skew failed\n")
     result = run(project)

@@ -127,6 +127,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
 | `make layout-png` | redraws `doc/tha_core.png` from the layout |
 | `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
+| `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows (see the crossings document in `doc/`) |
 
 `bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
 off both `signoff/tha.toml` and `signoff/tha_core.toml`.
