@@ -61,7 +61,7 @@ powerup:
 
 # Run each block's shortest bench at every crossing, one at a time, then print the table
 # A run that misses a row exits 1, so each exit status is kept for the table and the loop goes on.
-crossings:
+crossings: layout
 	rm -rf $(CROSSING_RUNS)
 	mkdir -p $(CROSSING_RUNS)
 	git describe --always --abbrev=12 --dirty > $(CROSSING_RUNS)/commit
