@@ -68,15 +68,17 @@ crossings: layout
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    record=$(CROSSING_RUNS)/$$corner/$$bench; \
-	    simulation=build/signoff/$(CROSSING_NAME).sim.$$bench/spec; \
+	    simulation=build/signoff/$(CROSSING_NAME).sim.$$bench; \
+	    run=$$simulation/spec/$$bench/$$corner; \
 	    mkdir -p $$record; \
-	    rm -rf build/signoff/$(CROSSING_NAME).sim.$$bench; \
+	    rm -rf $$simulation; \
 	    echo "crossings: $$bench at $$corner"; \
 	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > $$record/output.txt 2>&1; \
 	    echo $$? > $$record/status; \
-	    for file in $$simulation/values.csv $$simulation/$$bench/$$corner/run.log $$simulation/$$bench/$$corner/post.log; do \
+	    for file in $$simulation/spec/values.csv $$run/run.log $$run/post.log; do \
 	      if [ -f $$file ]; then cp $$file $$record/; fi; \
 	    done; \
+	    if [ -d $$simulation/netlists ]; then ls $$simulation/netlists > $$record/netlists; fi; \
 	  done; \
 	done
 	$(PYTHON) scripts/crossings.py $(CROSSING_RUNS) --config $(CROSSING_CONFIG) \

@@ -132,6 +132,17 @@ def read_values(path, corner):
     return values
 
 
+def read_netlists(path):
+    """Cells that a run simulated as extracted, from the names of its netlist files."""
+    extracted = set()
+    for line in read_text(path).split():
+        if not line.endswith(".spice"):
+            raise CrossingError(f"{path}: '{line}' is not a netlist file")
+        if not line.endswith(".schematic.spice"):
+            extracted.add(line.removesuffix(".spice"))
+    return extracted
+
+
 def read_printed(paths):
     """Figures that a deck or its post script printed as 'name = number'."""
     figures = {}
@@ -165,14 +176,14 @@ def cell_text(entry, kind, verdict):
 
 
 def collect(runs, config, benches, corners, printed):
-    """Table lines, run notes, netlists and the number of misses from every run folder."""
+    """Table lines, run notes, extracted cells and the number of misses from every run folder."""
     rows_by_bench = {bench: [] for bench in benches}
     for row in config["spec"]:
         bench, _, _ = row["figure"].partition(".")
         if bench in rows_by_bench and "samples" not in row:
             rows_by_bench[bench].append(row)
 
-    lines, notes, netlists, misses = [], [], set(), 0
+    lines, notes, extracted, misses = [], [], set(), 0
     cells = {}
     for corner in corners:
         for bench in benches:
@@ -183,7 +194,8 @@ def collect(runs, config, benches, corners, printed):
             values = {}
             if status == 0 or (folder / "values.csv").exists():
                 values = read_values(folder / "values.csv", corner)
-            netlists |= {entry[2] for entry in values.values()}
+            if status == 0 or (folder / "netlists").exists():
+                extracted |= read_netlists(folder / "netlists")
 
             # Check that a clean run judged every row it carries
             expected = [row["name"] for row in rows_by_bench[bench]]
@@ -233,7 +245,7 @@ def collect(runs, config, benches, corners, printed):
         for owner, name in printed:
             if owner == bench:
                 lines.append((bench, name, "no row", [cells[(bench, name, corner)] for corner in corners]))
-    return lines, notes, netlists, misses
+    return lines, notes, extracted, misses
 
 
 def plain_table(header, lines):
@@ -243,8 +255,8 @@ def plain_table(header, lines):
                      for line in table)
 
 
-def rst_table(header, lines):
-    text = [".. list-table::", "   :header-rows: 1", ""]
+def rst_table(title, header, lines):
+    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for line in [header] + [[bench, row, limit, *cells] for bench, row, limit, cells in lines]:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" for cell in line[1:]]
@@ -286,7 +298,7 @@ def main(arguments=None):
             raise CrossingError(f"{options.runs / 'commit'}: '{commit}' is not a commit")
 
         # Gather every run
-        lines, notes, netlists, misses = collect(
+        lines, notes, extracted, misses = collect(
             options.runs, config, options.benches, options.corners, printed)
     except CrossingError as error:
         print(f"{PROGRAM}: error: {error}", file=sys.stderr, flush=True)
@@ -294,7 +306,11 @@ def main(arguments=None):
 
     # Print the table
     header = ["bench", "row", "limit", *options.corners]
-    print(f"Crossing runs of commit {commit}, {', '.join(sorted(netlists)) or 'no'} netlists")
+    cells = "every cell on its schematic"
+    if extracted:
+        cells = f"{', '.join(sorted(extracted))} extracted, every other cell on its schematic"
+    title = f"Crossing runs of commit {commit}, {cells}"
+    print(title)
     for name in options.corners:
         print(f"  {name}: {describe_corner(corners[name])}")
     print()
@@ -308,7 +324,7 @@ def main(arguments=None):
     if options.rst:
         rst_header = ["Bench", "Row", "Limit"] + [
             f"{name} ({describe_corner(corners[name])})" for name in options.corners]
-        options.rst.write_text(rst_table(rst_header, lines))
+        options.rst.write_text(rst_table(title, rst_header, lines))
         progress(f"wrote {options.rst}")
     return 1 if misses else 0
 

@@ -73,6 +73,7 @@ def write_run(folder, corner, bench, status, rows=(), log=None, values=True):
         (record / "values.csv").write_text("\n".join(lines) + "\n")
     if log is not None:
         (record / "run.log").write_text(log)
+    (record / "netlists").write_text("tha_bias.schematic.spice\ntha_core.spice\n")
     return record
 
 
@@ -117,7 +118,7 @@ def table_line(stdout, bench, row):
 def test_every_row_met(project):
     result = run(project)
     assert result.returncode == 0, result.stderr
-    assert "commit 0123456789ab, schematic netlists" in result.stdout
+    assert "commit 0123456789ab, tha_core extracted, every other cell on its schematic" in result.stdout
     assert "hot: ff, 1.62 V, 125 C, res high, cap high" in result.stdout
     assert "cold: ss, 1.62 V, -40 C, RC nominal" in result.stdout
     assert table_line(result.stdout, "loop", "margin").split()[-4:] == ["71.50", "met", "65.25", "met"]
@@ -125,6 +126,14 @@ def test_every_row_met(project):
     assert table_line(result.stdout, "clock", "skew_ps").split()[-4:] == ["33.38", "printed", "28.50", "printed"]
     assert "0 of 4 runs missed" in result.stdout
     assert "reading" in result.stderr
+
+
+def test_schematic_only_runs(project):
+    for record in (project / "runs").glob("*/*"):
+        (record / "netlists").write_text("tha_bias.schematic.spice\ntha_core.schematic.spice\n")
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert "commit 0123456789ab, every cell on its schematic" in result.stdout
 
 
 def test_typical_only_row_is_printed_not_judged(project):
@@ -143,7 +152,7 @@ def test_table_for_the_document(project):
     result = run(project, "--rst", str(project / "table.rst"))
     assert result.returncode == 0, result.stderr
     text = (project / "table.rst").read_text()
-    assert text.startswith(".. list-table::")
+    assert text.startswith(".. list-table:: Crossing runs of commit 0123456789ab, tha_core extracted")
     assert "     - hot (ff, 1.62 V, 125 C, res high, cap high)" in text
     assert "   * - loop\n     - margin\n     - at least 60 degrees\n     - 71.50 met\n     - 65.25 met" in text
 
@@ -271,6 +280,8 @@ def substitute(path, old, new):
     (substitute("runs/hot/loop/output.txt", "row margin, met", "row margin met"), "unparsed verdict line"),
     (substitute("runs/hot/loop/output.txt", "row margin,", "margin,"), "row margin has no figure or verdict"),
     (remove("runs/cold/clock/run.log"), "run.log: no such file"),
+    (remove("runs/cold/clock/netlists"), "netlists: no such file"),
+    (replace("runs/cold/clock/netlists", "tha_core.gds\n"), "'tha_core.gds' is not a netlist file"),
     (replace("crossings.toml", "[[corner]\n"), "not TOML"),
     (remove("rows.toml"), "rows.toml: no such file"),
 ])
