@@ -282,3 +282,13 @@ own static gain at ff_hot fell from 0.919 to 0.909, which accounts for about hal
 not traced yet. The low gain of the whole path at ff_hot (0.88 in the static sweep) comes from the
 input buffer.
 
+
+Crossing corners missed function, tail compliance and acquisition
+-----------------------------------------------------------------
+The first run of ``make crossings`` met every row at ss 1.62 V -40 C and at ss 1.98 V -40 C, with
+passives nominal, but not elsewhere. At ff 1.62 V 125 C the held-sample error was 6.34 % of full
+scale with a gain of 0.883, and the lowest held level fell to 0.188 V. With slow transistors and low
+passives at 125 C the tails left saturation by 0.025 to 0.028 V and the lowest cascode current fell
+to 7.1 % of its mean. Acquisition missed its 0.1 % at four of the six crossings, with up to 0.337 %.
+Nothing was changed yet, because the cells are being reworked. The figures stand in the crossings
+document and in the pending list.

@@ -127,7 +127,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
 | `make layout-png` | redraws `doc/tha_core.png` from the layout |
 | `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows (see the crossings document in `doc/`) |
+| `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows, recorded in `doc/crossings.rst` |
 
 `bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
 off both `signoff/tha.toml` and `signoff/tha_core.toml`.
@@ -138,11 +138,12 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
 | `layout/` | the klayout.db script that draws the core |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep, and `crossings.toml`, which adds the crossing corners for `make crossings` |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer and coupling measurements (numpy) |
+| `scripts/` | the bench-time, layout-picture and crossing-table scripts |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
 | `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
-| `doc/` | the design review table, the record of design failures and the picture of the drawn core |
+| `doc/` | the design review table, the record of design failures, the crossing-corner record and the picture of the drawn core |
 
 ## Run record
 
