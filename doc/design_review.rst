@@ -105,6 +105,49 @@ signoff/tha.toml``, from ``signoff sim`` of the named bench at each corner, and 
        made ngspice move the held level by up to 15 mV (see the failure record). Both are
        estimates until the core is drawn.
      - acquisition row; the extracted-core check is listed under core_layout
+   * - L1
+     - The kit divides MOS mismatch by sqrt(l w mult), and ``m`` leaves ``mult`` at 1, so the pair,
+       tails and sinks had 4 to 9 times their true sigma. sfdr_mismatch read 48.0 dB worst.
+     - Misleads every mismatch row
+     - Every multiplied kit device carries ``mult`` equal to ``m``.
+     - ``tests/test_cells.py`` fails on any cell device whose ``m`` and ``mult`` differ;
+       sfdr_mismatch row
+   * - L2
+     - At full scale the cascode current fell to 90 of 544 uA at tt, and the load-node HD3 at
+       121 MHz was -48 dBc in track against -63 dBc at 15 MHz, so the dominant term is dynamic.
+     - Blocks sfdr at every corner
+     - In track the cascode carries exactly the RL current, so its lowest value is bounded near
+       1 - swing/drop of its mean, and neither a larger drop nor a lower cascode gate helped (see
+       the failure records). The fix works on what that current swing drives. The pair is
+       224/0.35, whose output conductance no longer shunts the cascode. The bleeds are 160/0.5 and
+       stay saturated with 2.5 mA at ff_hot, where the 80/0.5 bleeds reached 1.48 mS of output
+       conductance. The cascodes are 40/0.15 for less pair-drain capacitance. The replica drop sits
+       near 0.31 V. The lowest cascode current is 27.6, 28.9 and 26.7 % of its mean (tt,
+       ss_cold, ff_hot).
+     - static bench (each stage's static HD3); cascode_current row, at least 15 % at every corner;
+       sfdr row (not met at tt)
+   * - L3
+     - Steering edges kicked ``bias_bleed`` by 10 mV at ff_hot and the replica loop restored it
+       over 5 ns, so acquisition was 0.515 %.
+     - Blocks acquisition at ff_hot
+     - The kick reached the bleed gates through the shared tail and sink line. With separate lines
+       (L4) the bleed gate moves by 0.08 mV over a track phase at ff_hot, and acquisition is 0.068,
+       0.015 and 0.038 % (tt, ss_cold, ff_hot).
+     - acquisition row; bleed movement printed by the acquisition bench
+   * - L4
+     - Tails and switched sinks shared ``bias_n``, which rippled 16 mV at ff_hot.
+     - Costs sfdr and acquisition margin
+     - The sinks have their own line from a four-unit diode with 2 pF of MIM decoupling. The tail
+       line carries 30 pF of nfet decoupling, because the tails near triode at ff_hot otherwise
+       kicked their own gates with the signal (held-sample HD3 -41.5 dBc). Ripple is 0.5 to 1.7 mV
+       on the tail line and 6.7 to 19 mV on the sink line.
+     - ripple of each line printed by the sample bench; function and sfdr rows at ff_hot
+   * - L5
+     - The follower's Vgs in hold reached 0.49 V at ss_cold against a threshold near 0.55 V.
+     - Costs droop and feedthrough margin at ss_cold
+     - Measured over every hold phase, the largest Vgs is 0.46 V at ss_cold against a threshold of
+       0.63 V for the follower at its hold bias, a margin of 0.17 V. No change was needed.
+     - hold_cutoff row, at least 0.1 V at every corner
    * - L6
      - The whole macro had never powered up in simulation. Its supply ramp stalled with femtosecond
        steps from vdd near 1 V.
@@ -128,3 +171,18 @@ signoff/tha.toml``, from ``signoff sim`` of the named bench at each corner, and 
        loads the output and held nodes enough to break acquisition.
      - output_flatness row, at most 2 % at every corner (met; the old follower gives 3.29, 8.34
        and 1.73 %); shifter_hd3_db printed by the static bench
+   * - L7
+     - The two tails inject their noise differentially, 569 uV of 668 uV.
+     - Blocks noise
+     - Attempt 2 degenerated the bleeds (664 uV) and attempt 3 the tails (627 uV). Both cost the
+       function row at ff_hot and were not kept. 250 uV needs about eight times the buffer and
+       sink current, over 100 mW.
+     - noise row (not met, pending); doc/failures.rst
+   * - L9
+     - Held samples at 23.4 MHz and tt carried an HD3 of -54.5 dBc against -60.6 dBc static.
+     - Blocks sfdr with L2
+     - The held-sample HD3 moved with the output follower (L8) and the tail line (L4), and with
+       both fixed it is -57.1, -51.2 and -49.7 dBc (tt, ss_cold, ff_hot). The follower's
+       signal-dependent turn-off was not isolated in a run of its own, so what remains at ss_cold
+       and ff_hot is not traced yet, and R6 stays open.
+     - held-sample HD3 printed by the sample bench at each corner
