@@ -292,3 +292,35 @@ passives at 125 C the tails left saturation by 0.025 to 0.028 V and the lowest c
 to 7.1 % of its mean. Acquisition missed its 0.1 % at four of the six crossings, with up to 0.337 %.
 Nothing was changed yet, because the cells are being reworked. The figures stand in the crossings
 document and in the pending list.
+
+SFDR, attempt 3
+---------------
+Once the output follower was fixed, sfdr fell to 49.0, 49.8 and 51.4 dB at tt, ss_cold and ff_hot,
+because the old follower's compression had partly cancelled the input buffer's distortion. At
+ff_hot the buffer's static gain was 0.99 against 1.10 at tt and the function error 5.6 %. The
+operating point showed why. The 80/0.5 bleeds carried 2.5 mA at ff_hot with about 1.1 V of
+overdrive and sat near triode, with 1.48 mS of output conductance against 0.28 mS at tt, so the
+pair-drain node shunted the signal away from the cascode. Trials on copies of the cells, sfdr at
+tt, ss_cold and ff_hot:
+
+- pair 224/0.35: 54.8, 57.6 and 63.3 dB, but 6.7 % function error at ff_hot
+- pairs of 200/0.35, 256/0.35, 280/0.35, 288/0.45 and 320/0.5: each worse at one corner or more
+- 224/0.35 pair with 160/0.5 bleeds: gain 0.93 and 3.8 % at ff_hot; 240/0.5 bleeds were worse
+- half the tail current from VBE/R: 53.4, 47.7 and 50.7 dB, not kept
+- a replica drop falling to 0.274 V at ff_hot: 44.8 dB there; near 0.31 V at every corner: 54.3,
+  60.2 and 59.1 dB
+- regular-VT cascodes: 43.8 dB at ss_cold, where the pair drain falls too low
+- cascodes of 20, 30, 40 and 80 um: 40 um best (20 and 30 um lose ss_cold); 40/0.2 was worse
+
+The cells now have the 224/0.35 pair, 160/0.5 bleeds, a replica drop of 0.310 to 0.317 V and
+40/0.15 cascodes. With the core extracted, sfdr is 54.3, 58.1 and 58.9 dB (``signoff sim`` of the
+sfdr bench at each corner), so the tt corner still misses by 1.7 dB. In track at 121 MHz the load
+node still carries an HD3 near -49 dBc at tt, from the cascode's Vgs swinging with its current
+against the pair-drain capacitance.
+
+Trial copies simulated the drawn core
+-------------------------------------
+Once ``signoff/tha.toml`` gave ``tha_core`` its layout, every simulation used the extracted core.
+Trial copies that changed ``cells/tha_core.spice`` but not the layout script therefore simulated
+the old core, and a wider follower and three cascode sizes seemed to change nothing. Trials of the
+core now run with ``--schematic``, against a base that does the same.
