@@ -8,7 +8,7 @@ PYTHON ?= python3
 # Crossing corners, run by hand and never in CI
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_1v62_cold ff_1v62_hot ss_1v98_cold ss_rc_low_1v98_hot ss_rc_low_1v62_hot ff_rc_high_1v98_hot
-CROSSING_BENCHES := startup stability clkgen sample acquisition
+CROSSING_BENCHES := startup stability clkgen sample acquisition static
 CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sample.gain sample.held_hd3_db
 CROSSING_RUNS := build/crossings
 CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))

@@ -25,6 +25,9 @@ xdut vdd 0 clk in_p in_n out_p out_n tha
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
+* Tight DC tolerances, so that the fit resolves an HD3 below -90 dBc
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15
+
 .control
 set num_threads=1
 save v(in_p) v(in_n) v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n) v(out_p) v(out_n)
