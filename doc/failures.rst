@@ -318,8 +318,8 @@ sfdr bench at each corner), so the tt corner still misses by 1.7 dB. In track at
 node still carries an HD3 near -49 dBc at tt, from the cascode's Vgs swinging with its current
 against the pair-drain capacitance. Without the 30 pF on the tail line, sfdr reads 55.8, 59.7
 and 56.4 dB, but the held-sample HD3 at 23 MHz and ff_hot falls back to -44.3 dBc, so the gain at
-tt comes from the tail-line kick partly cancelling the buffer's distortion. The decoupling stays,
-and so does a 10 pF version's 54.9, 58.7 and 59.0 dB as a record.
+tt comes from the tail-line kick partly cancelling the buffer's distortion. The decoupling stays.
+A 10 pF decoupling capacitor gave 54.9, 58.7 and 59.0 dB.
 
 Trial copies simulated the drawn core
 -------------------------------------
