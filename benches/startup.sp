@@ -43,28 +43,50 @@ let common_v = v(xdut.xbias.common)[final]
 let supply_a = 1
 meas tran supply_a avg i(vsupply) from=2.5u to=3u
 
-* time the last exit from a 1% band around the final bias_n
+* time each line's last exit from a 1% band around its final level
 let settle_ns = -1
-if bias_n_v > 0.1
-  let band_error = abs(v(xdut.bias_n)/bias_n_v - 1)
-  let settle_s = -1
-  meas tran settle_s when band_error=0.01 cross=last
-  if settle_s > 1e-6
-    let settle_ns = 1e9*settle_s - 1000
-  else
-    if settle_s > 0
-      let settle_ns = 0
+let lines_settle_ns = 0
+let line_index = 0
+while line_index < 3
+  if line_index = 0
+    let line = v(xdut.bias_n)
+  end
+  if line_index = 1
+    let line = v(xdut.bias_sink)
+  end
+  if line_index = 2
+    let line = v(xdut.bias_bleed)
+  end
+  let line_final = line[final]
+  let line_ns = -1
+  if line_final > 0.1
+    let band_error = abs(line/line_final - 1)
+    let settle_s = -1
+    meas tran settle_s when band_error=0.01 cross=last
+    if settle_s > 1e-6
+      let line_ns = 1e9*settle_s - 1000
+    else
+      if settle_s > 0
+        let line_ns = 0
+      end
     end
   end
+
+* report a line that never started as settling at the end of the run
+  if line_ns < 0
+    echo bias line $&line_index never settled inside the run
+    let line_ns = 2000
+  end
+  if line_index = 0
+    let settle_ns = line_ns
+  end
+  if line_ns > lines_settle_ns
+    let lines_settle_ns = line_ns
+  end
+  let line_index = line_index + 1
 end
 
-* report a bias that never started as settling at the end of the run
-if settle_ns < 0
-  echo bias_n never settled inside the run
-  let settle_ns = 2000
-end
-
-print bias_ua settle_ns drop_v reference_v common_v bias_n_v bias_sink_v bias_p_v bleed_v
+print bias_ua settle_ns lines_settle_ns drop_v reference_v common_v bias_n_v bias_sink_v bias_p_v bleed_v
 
 * print the supply current only if its average was found
 if supply_a < 0

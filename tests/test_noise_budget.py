@@ -12,7 +12,7 @@ DEVICES = {
     "onoise_total.m.xdut.xinput.xbleed_p.msky130_fd_pr__pfet_01v8_lvt": 120e-6,
     "onoise_total_r.xdut.xinput.xdeg_a.rbody": 50e-6,
     "onoise_total.m.xdut.xcore.xfollow_p.msky130_fd_pr__nfet_01v8_lvt": 30e-6,
-    "onoise_total.m.xdut.xcore.xfollow_sw_p.msky130_fd_pr__nfet_01v8_lvt": 20e-6,
+    "onoise_total.m.xdut.xsink.xfollow_sw_p.msky130_fd_pr__nfet_01v8_lvt": 20e-6,
     "onoise_total_rsource_p": 40e-6,
 }
 
@@ -81,7 +81,8 @@ def test_known_budget(tmp_path, measure):
     assert figures["degeneration_uv"] == pytest.approx(50.0, rel=1e-5)
     assert figures["followers_uv"] == pytest.approx(30.0, rel=1e-5)
     assert figures["source_resistors_uv"] == pytest.approx(40.0, rel=1e-5)
-    assert figures["other_uv"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["sinks_uv"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["other_uv"] == 0
     assert figures["hold_pf"] == pytest.approx(1.0, rel=1e-6)
 
 
