@@ -4,7 +4,10 @@ Design review
 The plan of the track-and-hold was reviewed twice before the first circuit, by reading and by
 hand calculation only. The first review found R1 to R9, which the plan fixed before design began.
 The second review found cases C1 to C4 after the plan was fixed. A review of the first circuit by
-simulation found cases L1 to L9. This table records each finding, its fix in this design, and the
+simulation found cases L1 to L9. After the bias lines were split, the sinks moved to their own
+cell and the input buffer was resized, those changes were reviewed by reading, against the cells and
+the kit's model files, and that review found A1 to A5. It was made after the changes were built,
+not before. This table records each finding, its fix in this design, and the
 bench or run that covers it now. Figures are from the schematic run of ``signoff run
 signoff/tha.toml``, from ``signoff sim`` of the named bench at each corner, and for L6 from
 ``make powerup``.
@@ -155,9 +158,10 @@ signoff/tha.toml``, from ``signoff sim`` of the named bench at each corner, and 
      - The stall was numerical. The kit's pw2dn diode on each held node has a series resistance of
        about 6 picoohms, and runs capped at 20,000 points stalled with it and ran the 3 us in
        3,013 points without it. The 54 fF junction estimate had already replaced it, so no cell
-       changed. The macro powers up with the bias at 25.1, 15.7 and 45.7 uA (tt, ss_cold, ff_hot).
-     - ``make powerup`` (the power-up bench at three corners, outside CI); startup row on the bias
-       block
+       changed. On the cells of commit ab5e0ed the macro powered up with the bias at 25.1, 15.7 and
+       45.7 uA (tt, ss_cold, ff_hot).
+     - ``make powerup`` (clock running, three corners, outside CI); the startup row now ramps the
+       whole macro with the clock stopped high
    * - L8
      - At ss_cold the 400/0.5 output follower put the output at 1.463 V in a static sweep, 0.16 V
        below vdd, where its source compresses. Its incremental gain fell from 0.921 at mid-swing to
@@ -186,3 +190,37 @@ signoff/tha.toml``, from ``signoff sim`` of the named bench at each corner, and 
        signal-dependent turn-off was not isolated in a run of its own, so what remains at ss_cold
        and ff_hot is not traced yet, and R6 stays open.
      - held-sample HD3 printed by the sample bench at each corner
+   * - A1
+     - The replica_drop row reads the replica, whose amplifier forces it onto the reference, so a
+       slip in the main-to-replica ratio (say 18 bleed fingers for 20, 0.366 V of main drop at tt)
+       would pass every row.
+     - Leaves the binding quantity of R2 unjudged
+     - The mean RL drop of the real loads over the track phases is now a row. It reads 0.309,
+       0.313 and 0.301 V (tt, ss_cold, ff_hot).
+     - load_drop row, 0.27 to 0.33 V at every corner
+   * - A2
+     - Only the beta-multiplier branch was judged at start-up. The new lines hang outside that loop,
+       and bias_n carries about 42 pF on one unit, a time constant near 180 ns at ss_cold.
+     - Could leave a line unsettled when the bias is read
+     - The start-up bench times the last exit of bias_n, bias_sink and bias_bleed from their 1 %
+       bands. The slowest settles 752, 1115 and 680 ns after the ramp (tt, ss_cold, ff_hot).
+     - bias_settling row, at most 1500 ns at every corner
+   * - A3
+     - The clock generator's own bench loads every phase alike, while in the macro follow and
+       pulldown are about 60 fF lighter than track and hold, worth about 9 ps of nesting.
+     - Costs nesting margin, R3
+     - The nesting measured in the macro, with its real loads and the extracted core, is now a row.
+       It is 30.1 and 36.9 ps at tt, 47.3 and 44.7 ps at ss_cold and 25.4 and 33.5 ps at ff_hot
+       (falling and rising edge).
+     - nesting_fall and nesting_rise rows, at least 15 ps at every corner
+   * - A4
+     - The noise-budget test still placed the follow switch in the core, so a broken sinks group
+       would go unseen.
+     - Hides a fault in the noise budget
+     - The fixture places it in the sink cell and checks the sinks group.
+     - ``tests/test_noise_budget.py``
+   * - A5
+     - Documents still showed the first-cut figures and the old partition.
+     - Misleads a reader
+     - The README, the pending list and the power-up record name the run of each figure.
+     - README run record; ``signoff/pending``

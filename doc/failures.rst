@@ -99,11 +99,12 @@ node to -0.36 V, while the same diode without series resistance ran the 3 us in 
 cause, so no cell was changed.
 
 The power-up bench now ramps the whole macro with the clock running, and ``make powerup`` runs it at
-tt, ss_cold and ff_hot. Two microseconds after the ramp the bias reference carries 25.1 uA at tt,
-15.7 uA at ss_cold and 45.7 uA at ff_hot, the same as the bias-block bench, and the replica drop is
-0.298, 0.299 and 0.304 V. The running clock makes each run take 95 to 127 s of analysis time on a
-shared machine, over two minutes at tt in one of two runs, so the start-up row stays on the
-bias-block bench. With the clock stopped low through the ramp at tt, the followers charge the held
+tt, ss_cold and ff_hot. On the cells of commit ab5e0ed, before the bias lines were split, the bias
+reference carried 25.1 uA at tt, 15.7 uA at ss_cold and 45.7 uA at ff_hot two microseconds after
+the ramp, and the replica drop was 0.298, 0.299 and 0.304 V. The running clock makes each run take
+95 to 127 s of analysis time, so it stays a make target outside CI. With the clock stopped high the
+whole macro powers up in about 7 s of analysis time a corner, so the start-up bench of the sign-off
+now ramps the whole macro that way. With the clock stopped low through the ramp at tt, the followers charge the held
 nodes to 1.61 V before the sinks start, and the outputs sit at 1.80 V. A held node has no DC path in
 hold, so it keeps that level until the first track phase, which brings it to 0.72 V within a
 nanosecond.
