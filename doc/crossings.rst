@@ -24,7 +24,7 @@ shows the verdict that ``signoff sim`` gave each row. The rows whose limits hold
 (function_typical and power) are printed and not judged, as in the sign-off. The script also
 writes the table as reStructuredText to ``build/crossings/table.rst``, which is the table below. It
 exits non-zero when a row misses or a run fails, and prints no table when a record is missing or
-garbled. The whole run took 5 minutes 5 seconds of wall time and 5.3 CPU minutes.
+garbled.
 
 Benches and corners
 -------------------
@@ -50,10 +50,11 @@ acquisition, so both are run. Fast transistors with high passives gave the slowe
 Results
 -------
 
-The figures are from ``make crossings`` at commit f0c9554cfc07, with tha_core extracted and every
+The figures are from ``make crossings`` at commit e5a176e, with tha_core extracted and every
 other block on its schematic. Each cell gives the figure in the unit of its limit and the verdict.
+The whole run took 5 minutes 45 seconds of wall time and 6.1 CPU minutes.
 
-.. list-table:: Crossing runs of commit f0c9554cfc07, tha_core extracted, every other cell on its schematic
+.. list-table:: Crossing runs of commit e5a176e90a4c, tha_core extracted, every other cell on its schematic
    :header-rows: 1
 
    * - Bench
@@ -77,21 +78,30 @@ other block on its schematic. Each cell gives the figure in the unit of its limi
    * - startup
      - replica_drop
      - 0.27 to 0.33 V
-     - 0.3054 met
-     - 0.2829 met
-     - 0.3080 met
-     - 0.3061 met
-     - 0.3045 met
-     - 0.2732 met
+     - 0.3173 met
+     - 0.2942 met
+     - 0.3204 met
+     - 0.3187 met
+     - 0.3153 met
+     - 0.2846 met
+   * - startup
+     - bias_settling
+     - at most 1500 ns
+     - 941.5 met
+     - 937.7 met
+     - 735.1 met
+     - 654.0 met
+     - 849.9 met
+     - 843.0 met
    * - stability
      - stability
      - at least 60 degrees
-     - 71.53 met
-     - 71.44 met
-     - 70.25 met
-     - 70.33 met
-     - 73.38 met
-     - 71.49 met
+     - 67.06 met
+     - 65.27 met
+     - 65.51 met
+     - 62.83 met
+     - 66.19 met
+     - 66.22 met
    * - clkgen
      - skew_fall_ps
      - no row
@@ -122,98 +132,135 @@ other block on its schematic. Each cell gives the figure in the unit of its limi
    * - sample
      - function_typical
      - at most 5 % of full scale
-     - 2.507 typical only
-     - 6.341 typical only
-     - 2.478 typical only
-     - 5.480 typical only
-     - 4.619 typical only
-     - 3.887 typical only
+     - 2.246 typical only
+     - 4.576 typical only
+     - 2.174 typical only
+     - 5.158 typical only
+     - 5.339 typical only
+     - 2.813 typical only
    * - sample
      - function
      - at most 5 % of full scale
-     - 2.507 met
-     - 6.341 missed
-     - 2.478 met
-     - 5.480 missed
-     - 4.619 met
-     - 3.887 met
+     - 2.246 met
+     - 4.576 met
+     - 2.174 met
+     - 5.158 missed
+     - 5.339 missed
+     - 2.813 met
    * - sample
      - power
      - at most 20 mW
      - 12.37 typical only
-     - 20.88 typical only
-     - 16.20 typical only
-     - 36.43 typical only
-     - 26.32 typical only
-     - 21.82 typical only
+     - 20.85 typical only
+     - 16.19 typical only
+     - 36.54 typical only
+     - 26.36 typical only
+     - 21.78 typical only
    * - sample
      - tail_compliance
      - at least 0 V
-     - 0.09097 met
-     - 0.07224 met
-     - 0.09232 met
-     - -0.02817 missed
-     - -0.02497 missed
-     - 0.1112 met
+     - 0.1182 met
+     - 0.09369 met
+     - 0.1187 met
+     - -0.006448 missed
+     - -0.002250 missed
+     - 0.1306 met
    * - sample
      - output_headroom
      - at least 0 V
-     - 0.2026 met
-     - 0.6135 met
-     - 0.2150 met
-     - 0.4838 met
-     - 0.4553 met
-     - 0.6173 met
+     - 0.2238 met
+     - 0.6047 met
+     - 0.2363 met
+     - 0.4970 met
+     - 0.4714 met
+     - 0.6118 met
    * - sample
      - hold_cutoff
      - at least 0.1 V
-     - 0.2009 met
-     - 0.4100 met
-     - 0.2436 met
-     - 0.5591 met
-     - 0.4015 met
-     - 0.4305 met
+     - 0.1841 met
+     - 0.4048 met
+     - 0.2279 met
+     - 0.5414 met
+     - 0.3878 met
+     - 0.4269 met
    * - sample
      - cascode_current
      - at least 15 % of mean
-     - 24.99 met
-     - 26.88 met
-     - 25.29 met
-     - 7.125 missed
-     - 8.298 missed
-     - 21.45 met
+     - 30.34 met
+     - 23.54 met
+     - 30.66 met
+     - 11.06 missed
+     - 13.13 missed
+     - 19.18 met
+   * - sample
+     - load_drop
+     - 0.27 to 0.33 V
+     - 0.3177 met
+     - 0.2936 met
+     - 0.3200 met
+     - 0.2979 met
+     - 0.2990 met
+     - 0.2861 met
+   * - sample
+     - nesting_fall
+     - at least 15 ps
+     - 46.70 met
+     - 30.10 met
+     - 30.60 met
+     - 28.20 met
+     - 36.60 met
+     - 27.30 met
+   * - sample
+     - nesting_rise
+     - at least 15 ps
+     - 44.80 met
+     - 37.80 met
+     - 33.70 met
+     - 41.80 met
+     - 52.50 met
+     - 33.80 met
    * - sample
      - gain
      - no row
+     - 0.9888 printed
+     - 0.9175 printed
      - 1.004 printed
-     - 0.8827 printed
-     - 1.016 printed
-     - 1.096 printed
-     - 0.9289 printed
-     - 0.9318 printed
+     - 1.092 printed
+     - 0.9066 printed
+     - 0.9524 printed
    * - sample
      - held_hd3_db
      - no row
-     - -53.37 printed
-     - -42.41 printed
-     - -57.45 printed
-     - -51.17 printed
-     - -35.73 printed
-     - -43.57 printed
+     - -52.62 printed
+     - -43.26 printed
+     - -55.14 printed
+     - -42.47 printed
+     - -33.66 printed
+     - -46.35 printed
    * - acquisition
      - acquisition
      - at most 0.1 % of step
-     - 0.03139 met
-     - 0.1515 missed
-     - 0.04518 met
-     - 0.1073 missed
-     - 0.3308 missed
-     - 0.3367 missed
+     - 0.02337 met
+     - 0.09644 met
+     - 0.04065 met
+     - 0.1118 missed
+     - 0.3031 missed
+     - 0.3394 missed
+   * - static
+     - output_flatness
+     - at most 2 %
+     - 0.4705 met
+     - 0.9946 met
+     - 0.4267 met
+     - 0.4971 met
+     - 0.4877 met
+     - 0.6893 met
 
 The bias and the clock generator work at every crossing. The start-up current is at least 19.5 uA,
-the replica loop holds the RL drop between 0.273 and 0.308 V with at least 70.2 degrees of phase
-margin, and the follower phases stay nested inside the steering phases by at least 30.8 ps. Both
-slow, cold crossings meet every row.
+every bias line settles within 942 ns of the ramp, the replica loop holds the RL drop between 0.285
+and 0.320 V with at least 62.8 degrees of phase margin, and the follower phases stay nested inside
+the steering phases by at least 27.3 ps in the macro. Both slow, cold crossings and fast transistors
+at 1.62 V and 125 C meet every row.
 
 Rows missed at the crossings
 ----------------------------
@@ -221,28 +268,20 @@ Rows missed at the crossings
 None of the cases below is mended yet. The cells were left as they are, and each case stands in
 the pending list under ``crossings`` until it is mended and kept as a row, or listed.
 
-The function row misses at ff_1v62_hot with 6.34 % of full scale. The gain there is 0.883 and the
-held-sample HD3 is -42.4 dB. The lowest held level is 0.188 V, below the 0.2 V that the
-architecture leaves for the sink and its switch, which is the likely cause. This was not confirmed.
+Slow transistors with low passives at 125 C leave the tails at the edge of saturation at both
+supply ends. The constant-gm currents rise as 1/(mu R^2), so with low resistors the tails carry
+more current into less compliance. The tail compliance is -0.006 V at 1.98 V and -0.002 V at
+1.62 V, the lowest cascode current falls to 11.1 % and 13.1 % of its mean against the 15 % that
+the cascode_current row asks, and the function row misses with 5.16 % and 5.34 % of full scale.
+The held-sample HD3 is -42.5 and -33.7 dBc there.
 
-Slow transistors with low passives at 125 C take the tails out of saturation at both supply ends.
-The tail compliance is -0.0282 V at 1.98 V and -0.0250 V at 1.62 V, and the lowest cascode current
-falls to 7.1 % and 8.3 % of its mean against the 15 % that the cascode_current row asks. The
-function row misses at 1.98 V with 5.48 % and a gain of 1.096. At 1.62 V it is met with 4.62 %, but
-the held-sample HD3 is -35.7 dB. The supply power at 1.98 V is 36.4 mW, against 12.4 to 26.3 mW at
-the other crossings.
-
-The acquisition row misses at four crossings against its limit of 0.1 % of the step. It is 0.152 %
-at ff_1v62_hot, 0.107 % and 0.331 % for slow transistors with low passives at 1.98 V and 1.62 V,
-and 0.337 % for fast transistors with high passives. In the last case the rising and the falling
-steps are both slow (0.326 % and 0.337 %).
+The acquisition row misses at three crossings against its limit of 0.1 % of the step: 0.112 % and
+0.303 % for slow transistors with low passives at 1.98 V and 1.62 V, and 0.339 % for fast
+transistors with high passives at 1.98 V, where the high resistors and capacitors slow the load
+and hold poles together.
 
 Not run at the crossings
 ------------------------
 
 The sfdr, feedthrough and noise benches are not the shortest bench of any block and are not run at
-the crossings, nor is any mismatch sample. The output follower's own row, output_flatness, is on
-the static bench, which ``make crossings`` leaves out to keep the run short. A separate run of it
-with ``make crossings CROSSING_BENCHES=static CROSSING_FIGURES= CROSSING_RUNS=build/crossings_static``
-at commit f0c9554cfc07 met the row at every crossing, with at most 0.964 % at ff_1v62_hot against
-2 %, in 2.7 CPU minutes.
+the crossings, nor is any mismatch sample.

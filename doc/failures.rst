@@ -291,8 +291,12 @@ passives nominal, but not elsewhere. At ff 1.62 V 125 C the held-sample error wa
 scale with a gain of 0.883, and the lowest held level fell to 0.188 V. With slow transistors and low
 passives at 125 C the tails left saturation by 0.025 to 0.028 V and the lowest cascode current fell
 to 7.1 % of its mean. Acquisition missed its 0.1 % at four of the six crossings, with up to 0.337 %.
-Nothing was changed yet, because the cells are being reworked. The figures stand in the crossings
-document and in the pending list.
+The first run was at commit f0c9554. With the resized buffer of the third sfdr attempt (run at
+commit e5a176e), ff 1.62 V 125 C meets every row (function 4.58 %), and the crossings with slow
+transistors and low passives at 125 C still miss function (5.16 and 5.34 %), tail compliance
+(-0.006 and -0.002 V), cascode current (11.1 and 13.1 %) and acquisition (0.112 and 0.303 %), as does
+acquisition with fast transistors and high passives (0.339 %). None is mended yet. The figures stand
+in the crossings document and in the pending list.
 
 SFDR, attempt 3
 ---------------

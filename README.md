@@ -7,19 +7,23 @@ cascodes steer its current into the real loads while tracking and into matched d
 holding, so the input sees one load in both phases. Each side then has a switched source follower
 (nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM hold capacitor, and a
 pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias with start-up feeds
-every block, and a replica loop sets the drain bleeds so that the load drop is 0.30 V at every
-corner.
+every block. The tails and the switched sinks have separate, decoupled bias lines, and a replica
+loop sets the drain bleeds so that the load drop is about 0.31 V at every corner. The cascodes,
+switched followers and hold capacitors form the drawn core (`tha_core`), which every sign-off run
+simulates as extracted.
 
 ```
- in_p ─┐  tha_inbuf                tha_core                                   tha_outbuf
+ in_p ─┐  tha_inbuf                tha_core (drawn)                            tha_outbuf
  in_n ─┴─ pair + R_deg ──drain──► steering cascodes ─► load (RL) ─┐
           tails, bleeds             │ hold: dummy (Rd)             ▼
           RL, Rd loads              │               switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
-                                    │               sink: follow → held, pulldown → gate     (0.3 pF each)
-                                    └ C_H (MIM, 0.89 pF a side) on held
+                                    └ C_H (MIM, 0.89 pF a side) on held                   (0.3 pF each)
+                          tha_sink: sink current, follow → held, pulldown → load
  clk ─► tha_clkgen ─► track, hold, follow, pulldown
-                      tha_bias ─► bias_n, bias_p, bias_bleed (replica loop) to every block
+        tha_bias ─► bias_n (tails), bias_sink (sinks), bias_p, bias_bleed (replica loop)
 ```
+
+There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Ports
 
