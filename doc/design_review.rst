@@ -8,9 +8,10 @@ simulation found cases L1 to L9. After the bias lines were split, the sinks move
 cell and the input buffer was resized, those changes were reviewed by reading, against the cells and
 the kit's model files, and that review found A1 to A5. It was made after the changes were built,
 not before. This table records each finding, its fix in this design, and the
-bench or run that covers it now. Figures are from the schematic run of ``signoff run
-signoff/tha.toml``, from ``signoff sim`` of the named bench at each corner, and for L6 from
-``make powerup``.
+bench or run that covers it now. Rows R1 to C4 give the figures of the first cut's schematic run
+(commit 87058b4) unless a row names another run. Rows L1 to A5 give figures from ``signoff sim`` of
+the named bench on the cells of commit 93456a9, with the core extracted, which the whole CI run of
+commit a484ad9 repeats (see the README), and L6 gives those of ``make powerup``.
 
 .. list-table::
    :header-rows: 1

@@ -36,33 +36,54 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Figures are from the schematic, from the whole run of `signoff run signoff/tha.toml`
-listed under "Run record", which was made before the core was drawn. The figures of the drawn
-core are under "Drawn core". A row marked pending stands in `signoff/pending` with its reason.
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit a484ad9,
+listed under "Run record". Every row simulates the whole macro with `tha_core` drawn and extracted
+and every other block on its schematic. A row marked pending stands in `signoff/pending` with its
+reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical: worst held sample error | at most 5 % of full scale | 2.27 | | | met |
-| function: the same at every corner | at most 5 % of full scale | 2.27 | 2.46 | 3.68 | met |
-| sfdr at 121.09 MHz | at least 56 dB | 51.69 | 53.34 | 42.24 | pending |
-| sfdr_mismatch, 16 samples at tt | at least 56 dB | 48.01 (worst) | | | pending |
-| sfdr_stretch at tt | at least 62 dB | 51.69 | | | missed (stretch, gates nothing) |
-| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -117.4 | -88.6 | -102.7 | met |
-| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.073 | 0.041 | 0.515 | pending |
-| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 668 | | | pending |
-| power at 250 MS/s | at most 20 mW | 17.85 | | | met |
-| startup, bias unit current 2 us after a 1 us ramp | at least 5 uA | 25.1 | 15.7 | 45.7 | met |
-| stability of the replica loop, phase margin | at least 60 degrees | 69.2 | 73.8 | 70.4 | met |
+| function_typical: worst held sample error | at most 5 % of full scale | 1.85 | | | met |
+| function: the same at every corner | at most 5 % of full scale | 1.85 | 2.48 | 3.05 | met |
+| sfdr at 121.09 MHz | at least 56 dB | 54.25 | 58.06 | 58.93 | pending |
+| sfdr_mismatch, 16 samples at tt | at least 56 dB | 51.40 (worst), 55.49 (best) | | | pending |
+| sfdr_stretch at tt | at least 62 dB | 54.25 | | | missed (stretch, gates nothing) |
+| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -85.07 | -75.45 | -90.15 | met |
+| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.068 | 0.015 | 0.038 | met |
+| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 698.7 | | | pending |
+| power at 250 MS/s | at most 20 mW | 18.32 | | | met |
+| startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 45.7 | met |
+| stability of the replica loop, phase margin | at least 60 degrees | 64.8 | 69.8 | 62.4 | met |
 | model_agreement | at most 3 dB | | | | pending, no model yet |
-| replica_drop (project row) | 0.27 to 0.33 V | 0.298 | 0.299 | 0.304 | met |
-| tail_compliance (project row) | at least 0 V | 0.094 | 0.104 | 0.032 | met |
-| output_headroom (project row) | at least 0 V | 0.185 | 0.035 | 0.398 | met |
+| replica_drop (project row) | 0.27 to 0.33 V | 0.310 | 0.311 | 0.317 | met |
+| load_drop, mean RL drop of the real loads (project row) | 0.27 to 0.33 V | 0.309 | 0.313 | 0.301 | met |
+| tail_compliance (project row) | at least 0 V | 0.118 | 0.136 | 0.040 | met |
+| cascode_current, lowest against mean (project row) | at least 15 % | 27.6 | 28.9 | 26.7 | met |
+| hold_cutoff, follower threshold less its largest hold Vgs (project row) | at least 0.1 V | 0.338 | 0.152 | 0.544 | met |
+| output_headroom (project row) | at least 0 V | 0.400 | 0.216 | 0.660 | met |
+| output_flatness, output follower gain over the swing (project row) | at most 2 % | 0.65 | 0.44 | 0.66 | met |
+| bias_settling, slowest bias line after the ramp (project row) | at most 1500 ns | 752 | 1115 | 680 | met |
+| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.1 | 47.3 | 25.4 | met |
+| nesting_rise, follow after track (project row) | at least 15 ps | 36.9 | 44.7 | 33.5 | met |
+
+`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_mismatch, noise and
+model_agreement stand in the pending list. `signoff run signoff/tha_core.toml` ends in
+`SIGNOFF PASS`. The planted circuit fault (uncrossed pair drains) is caught by function_typical and
+the planted layout fault (followers without their deep n-well) by LVS.
+
+The sfdr row misses at tt after three recorded attempts, which `doc/failures.rst` gives with their
+figures. The limit there is the input buffer's distortion in track at 121 MHz. In track the
+cascode carries exactly the RL current, whose lowest value is bounded near 1 - swing/drop of its
+mean, and its Vgs swing against the pair-drain capacitance leaves a load-node HD3 near -49 dBc.
+Under mismatch the same term spreads from 51.4 to 55.5 dB.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
-output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The other parts
-of the specification not built yet (model, datasheet and model fault) are listed in
-`signoff/pending`.
+output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The design
+minimises noise subject to every other row, and 250 uV would take about eight times the buffer and
+sink current (see `doc/failures.rst`). The crossings of the specification's ranges are recorded in
+`doc/crossings.rst`. The parts of the specification not built yet (model, datasheet and model
+fault) are listed in `signoff/pending`.
 
 ## Drawn core
 
@@ -91,22 +112,18 @@ these metals:
 | `drain_p`, `drain_n`, `load_p`, `load_n`, `dummy_p`, `dummy_n` | met2 |
 | `held_p`, `held_n` | met4 |
 
-The figures below come from the whole run of `signoff run signoff/tha_core.toml`, which ended
-with `SIGNOFF PASS`, except the last three rows, which come from
-`signoff sim signoff/tha.toml BENCH --corner tt` with the extracted core.
+The figures below come from the same run of `bash .ci/run`, whose `signoff run
+signoff/tha_core.toml` ended with `SIGNOFF PASS`.
 
 | figure | value |
 |---|---|
 | area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 14 devices and 12 ports match |
-| extracted wiring capacitance | 219.7 fF |
+| extracted wiring capacitance (`tha_core.wiring_fF`) | 199.1 fF |
 | coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
-| feedthrough at tt, ss_cold, ff_hot | -81.64, -79.24, -84.87 dB (limit -50 dB) |
+| feedthrough at tt, ss_cold, ff_hot, other blocks on their schematics | -85.07, -75.45, -90.15 dB (limit -50 dB) |
 | planted layout fault (followers without their deep n-well) | caught by LVS |
-| function_typical (sample bench) | 2.263 % of full scale |
-| power (sample bench) | 17.82 mW |
-| acquisition | 0.0714 % of step |
 
 The extraction holds no capacitor at all between a dummy node and a held node, so each coupling
 figure is 0. You can print the four figures with `make coupling`, which fails above 1 fF. The
@@ -151,20 +168,24 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone, run on
-2026-12-20 on a machine with 8 cores. Only this run record changed after it. The whole CI run,
-tests and sign-off, took 1 minute 39 seconds of wall time and about 10 CPU minutes. `make times`
-printed the analysis time of each bench:
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit a484ad9,
+with `HOME` unset and `CI=true`, run on 2026-12-20 on a machine with 8 cores. Only the documents
+changed after it. The whole CI run (drawing the core, 233 tests, both sign-offs and their planted
+faults) took 3 minutes 9 seconds of wall time and 16.5 CPU minutes, against the 30-minute aim.
+`make times` printed the analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 3 | 0.2 | 0.07 |
-| feedthrough | 3 | 0.3 | 0.09 |
-| noise | 1 | 0.0 | 0.00 |
-| sample | 3 | 0.6 | 0.22 |
-| sfdr | 19 | 7.8 | 0.45 |
+| acquisition | 3 | 0.3 | 0.11 |
+| feedthrough | 3 | 0.3 | 0.11 |
+| noise | 1 | 0.0 | 0.01 |
+| sample | 3 | 0.8 | 0.28 |
+| sfdr | 19 | 11.3 | 0.69 |
 | stability | 3 | 0.0 | 0.00 |
-| startup | 3 | 0.0 | 0.01 |
+| startup | 3 | 0.1 | 0.05 |
+| static | 3 | 1.2 | 0.61 |
+| all | 38 | 14.1 | |
 
-The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The planted fault
-reruns the sample bench at every corner.
+The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The planted circuit
+fault reruns the sample bench at every corner. The core's own sign-off (DRC, LVS, extraction, the
+feedthrough bench at three corners and its planted fault) took 23 s of wall time.
