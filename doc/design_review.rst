@@ -71,15 +71,17 @@ commit a484ad9 repeats (see the README), and L6 gives those of ``make powerup``.
    * - R8
      - A full run is 84 CPU minutes before extraction.
      - Costs the 30-minute aim
-     - Mismatch is 16 samples. The sfdr bench takes 0.46 CPU minutes at a 10 ps step, and the whole
-       sign-off took about 10 CPU minutes, 1.7 minutes on 8 cores.
+     - Mismatch is 16 samples. With the core extracted the longest sfdr run takes 0.69 CPU minutes,
+       and the whole CI run of commit a484ad9 took 16.5 CPU minutes, 3.2 minutes on 8 cores.
      - CPU time recorded in the README
    * - R9
      - Dummy nodes swing in hold, so 3 fF of coupling to a held node reaches -50 dB of feedthrough.
      - Costs feedthrough margin after extraction
-     - The schematic gives -117 dB at tt, -89 dB at ss_cold and -103 dB at ff_hot. The layout rule
-       (under 1 fF, crossed dummy wiring) waits for the drawn core.
-     - feedthrough row (met on the schematic); core_layout pending
+     - The drawn core keeps the dummy wiring at the cascodes, away from every held-node wire, and
+       the extraction holds no capacitor between a dummy node and a held node. With the core
+       extracted, feedthrough is -85.1, -75.4 and -90.1 dB (tt, ss_cold, ff_hot).
+     - dummy_coupling row of the core, at most 1 fF (0 fF); feedthrough rows of both
+       configurations
    * - C1
      - The replica loop had no reference that holds 0.30 V over corners. A vdd divider or the bias
        current in a resistor uses all of the margin.
@@ -106,9 +108,10 @@ commit a484ad9 repeats (see the README), and L6 gives those of ``make powerup``.
      - Costs acquisition margin
      - The kit's pd2nw diode (500 um^2) is on each output. Each held node carries a 54 fF estimate of
        its p-well to deep n-well junction, because the kit's pw2dn diode on that floating node
-       made ngspice move the held level by up to 15 mV (see the failure record). Both are
-       estimates until the core is drawn.
-     - acquisition row; the extracted-core check is listed under core_layout
+       made ngspice move the held level by up to 15 mV (see the failure record). The extraction of
+       the drawn core gives each p-well 10.5 fF of area junction to its deep n-well and no
+       sidewall, so ``cells/tha.spice`` keeps the remaining 23 fF a side as an estimate.
+     - acquisition row, on the extracted core
    * - L1
      - The kit divides MOS mismatch by sqrt(l w mult), and ``m`` leaves ``mult`` at 1, so the pair,
        tails and sinks had 4 to 9 times their true sigma. sfdr_mismatch read 48.0 dB worst.
