@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,20 @@ for folder in (ROOT, CASES):
         sys.path.insert(0, str(folder))
 
 import make_cases  # noqa: E402
+
+
+def without(name):
+    """Case edit that drops a column."""
+    def edit(columns):
+        del columns[name]
+    return edit
+
+
+def with_nan(name):
+    """Case edit that puts a NaN in the middle of a column."""
+    def edit(columns):
+        columns[name][len(columns[name]) // 2] = np.nan
+    return edit
 
 
 def parse_figures(text):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import make_cases
-from conftest import CASES, parse_figures
+from conftest import CASES, parse_figures, with_nan, without
 
 SAMPLE = ("sample", "--vdd", 1.8)
 SFDR = ("sfdr", "--vdd", 1.8, "--rate", 250e6, "--samples", 64, "--cycles", 31, "--start", 20e-9)
@@ -169,18 +169,6 @@ def test_sample_refuses_a_still_input(measure, case_folder):
     status, _, error = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:])
     assert status == 1
     assert "too little for a gain fit" in error
-
-
-def without(name):
-    def edit(columns):
-        del columns[name]
-    return edit
-
-
-def with_nan(name):
-    def edit(columns):
-        columns[name][len(columns[name]) // 2] = np.nan
-    return edit
 
 
 def flat_clock(columns):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import make_cases
-from conftest import CASES, parse_figures
+from conftest import CASES, parse_figures, with_nan, without
 
 STATIC = "static"
 NAMES = ["buffer_gain", "buffer_hd3_db", "follower_gain", "follower_hd3_db", "shifter_gain",
@@ -171,18 +171,6 @@ def test_worst_side_in_both_orders(measure, case_folder, weaker, stronger):
 
 
 # Missing or garbled input
-
-def without(name):
-    def edit(columns):
-        del columns[name]
-    return edit
-
-
-def with_nan(name):
-    def edit(columns):
-        columns[name][len(columns[name]) // 2] = np.nan
-    return edit
-
 
 def folded_load(columns):
     columns["load"] = 0.4 - columns["load"] ** 2
