@@ -169,8 +169,9 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 ## Run record
 
 The figures above and the times below are from `bash .ci/run` on a clean clone of commit a484ad9,
-with `HOME` unset and `CI=true`, run on 2026-12-20 on a machine with 8 cores. Only the documents
-changed after it. The whole CI run (drawing the core, 233 tests, both sign-offs and their planted
+with `HOME` unset and `CI=true`, run on 2026-12-20 on a machine with 8 cores. After it only the
+documents changed and two test helpers moved into `tests/conftest.py`, after which the tests were
+run again (233 passed). The whole CI run (drawing the core, 233 tests, both sign-offs and their planted
 faults) took 3 minutes 9 seconds of wall time and 16.5 CPU minutes, against the 30-minute aim.
 `make times` printed the analysis time of each bench of the macro's sign-off:
 
