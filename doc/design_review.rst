@@ -190,10 +190,14 @@ commit a484ad9 repeats (see the README), and L6 gives those of ``make powerup``.
      - Held samples at 23.4 MHz and tt carried an HD3 of -54.5 dBc against -60.6 dBc static.
      - Blocks sfdr with L2
      - The held-sample HD3 moved with the output follower (L8) and the tail line (L4), and with
-       both fixed it is -57.1, -51.2 and -49.7 dBc (tt, ss_cold, ff_hot). The follower's
-       signal-dependent turn-off was not isolated in a run of its own, so what remains at ss_cold
-       and ff_hot is not traced yet, and R6 stays open.
-     - held-sample HD3 printed by the sample bench at each corner
+       both fixed it is -57.1, -51.2 and -49.7 dBc (tt, ss_cold, ff_hot), against -65.1, -56.2 and
+       -66.9 dBc for the static path. Reading the held value 1.5 ns earlier in the hold moves it
+       by under 1 dB, so droop is not the cause. At ff_hot the load node already carries -52.7 dBc
+       in continuous track at 23.4 MHz, and a still tail line gave -68.1 dBc, so there the term is
+       the tails' self-kick that the 30 pF decoupling only halves (L4). At tt the load carries
+       -65.2 dBc in track, so the 8 dB that sampling adds there is the follower's turn-off (R6)
+       or another sampling effect not yet isolated. Not fixed; R6 stays open.
+     - held-sample HD3 printed by the sample bench at each corner; static bench
    * - A1
      - The replica_drop row reads the replica, whose amplifier forces it onto the reference, so a
        slip in the main-to-replica ratio (say 18 bleed fingers for 20, 0.366 V of main drop at tt)

@@ -332,3 +332,15 @@ Once ``signoff/tha.toml`` gave ``tha_core`` its layout, every simulation used th
 Trial copies that changed ``cells/tha_core.spice`` but not the layout script therefore simulated
 the old core, and a wider follower and three cascode sizes seemed to change nothing. Trials of the
 core now run with ``--schematic``, against a base that does the same.
+
+Sampling term of the held samples
+---------------------------------
+On the final cells of the third sfdr attempt, the held samples at 23.4 MHz carry an HD3 of -57.1,
+-51.2 and -49.7 dBc at tt, ss_cold and ff_hot, while the static path gives -65.1, -56.2 and
+-66.9 dBc. Reading the held values 1.5 ns earlier in each hold changed the figure at ff_hot by
+0.6 dB, so the held nodes do not droop with the signal. In continuous track at 23.4 MHz the load
+node gives -52.7 dBc at ff_hot and -65.2 dBc at tt, so at ff_hot the distortion is already there
+before sampling. It is the tails kicking their own gate line near triode, which an ideal still
+line removed (-68.1 dBc) and the 30 pF decoupling only halves. Feeding half the tail current from
+VBE/R, which lowers the ff_hot tail current from 1.75 to about 1.28 times typical, did not help:
+sfdr 52.0, 49.2 and 54.7 dB and a held-sample HD3 of -48.8 dBc at ff_hot. Nothing was changed.
