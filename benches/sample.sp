@@ -87,6 +87,7 @@ let hold_vgs_max_v = -1
 let drop_min_v = 10
 let drop_sum_v = 0
 let windows = 0
+let unmeasured = 0
 let index = 2
 while index < 34
   let hold_start = (index + 0.5)*4n + 0.5n
@@ -97,7 +98,7 @@ while index < 34
   meas tran vgs_n_max max vgs_n from=$&hold_start to=$&hold_stop
   if vgs_p_max < -5 | vgs_n_max < -5
     echo hold window $&index not measured
-    let hold_vgs_max_v = -100
+    let unmeasured = 1
   end
   if vgs_p_max > hold_vgs_max_v
     let hold_vgs_max_v = vgs_p_max
@@ -119,7 +120,7 @@ while index < 34
   meas tran mean_n avg drop_n from=$&track_start to=$&track_stop
   if low_p > 5 | low_n > 5 | mean_p < -5 | mean_n < -5
     echo track window $&index not measured
-    let drop_min_v = -100
+    let unmeasured = 1
   end
   if low_p < drop_min_v
     let drop_min_v = low_p
@@ -132,6 +133,13 @@ while index < 34
   let index = index + 1
 end
 let drop_mean_v = drop_sum_v / windows
+
+* make every row on these figures fail when a window went unmeasured
+if unmeasured > 0
+  let hold_vgs_max_v = 100
+  let drop_min_v = 1
+  let drop_mean_v = -1
+end
 let cascode_min_pct = 100*drop_min_v/drop_mean_v
 let hold_margin_v = $follower_vth - hold_vgs_max_v
 print drop_min_v drop_mean_v cascode_min_pct

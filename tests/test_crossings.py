@@ -100,9 +100,9 @@ def project(tmp_path):
     return tmp_path
 
 
-def run(project, *extra):
-    command = [sys.executable, str(SCRIPT), str(project / "runs"), "--config", str(project / "crossings.toml"),
-               "--root", str(project), *ARGUMENTS, *extra]
+def run(project, *extra, runs="runs", arguments=ARGUMENTS):
+    command = [sys.executable, str(SCRIPT), str(project / runs), "--config", str(project / "crossings.toml"),
+               "--root", str(project), *arguments, *extra]
     return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
 
@@ -294,9 +294,7 @@ def test_garbled_input_fails(project, edit, message):
 
 
 def test_missing_run_folder_fails(project):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(project / "elsewhere"), "--config", str(project / "crossings.toml"),
-         "--root", str(project), *ARGUMENTS], capture_output=True, text=True, timeout=60)
+    result = run(project, runs="elsewhere")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "does not exist" in result.stderr
@@ -306,9 +304,7 @@ def test_missing_run_of_a_listed_corner_fails(project):
     (project / "crossings.toml").write_text(
         (project / "crossings.toml").read_text() + '\n[[corner]]\nname = "third"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
     arguments = ARGUMENTS[:3] + ["third"] + ARGUMENTS[3:]
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(project / "runs"), "--config", str(project / "crossings.toml"),
-         "--root", str(project), *arguments], capture_output=True, text=True, timeout=60)
+    result = run(project, arguments=arguments)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "third/loop/status: no such file" in result.stderr
@@ -320,9 +316,7 @@ def test_missing_run_of_a_listed_corner_fails(project):
     (["--corners", "cold", "--benches", "loop", "--printed", "skew_ps"], "is not BENCH.NAME"),
 ])
 def test_unknown_names_fail(project, arguments, message):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(project / "runs"), "--config", str(project / "crossings.toml"),
-         "--root", str(project), *arguments], capture_output=True, text=True, timeout=60)
+    result = run(project, arguments=arguments)
     assert result.returncode == 1
     assert result.stdout == ""
     assert message in result.stderr
