@@ -11,7 +11,7 @@ not before. This table records each finding, its fix in this design, and the
 bench or run that covers it now. Rows R1 to C4 give the figures of the first cut's schematic run
 (commit 87058b4) unless a row names another run. Rows L1 to A5 give figures from ``signoff sim`` of
 the named bench on the cells of commit 93456a9, with the core extracted, which the whole CI run of
-commit a484ad9 repeats (see the README), and L6 gives those of ``make powerup``.
+commit 7d40cc5 repeats (see the README), and L6 gives those of ``make powerup``.
 
 .. list-table::
    :header-rows: 1

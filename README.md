@@ -36,7 +36,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit a484ad9,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 7d40cc5,
 listed under "Run record". Every row simulates the whole macro with `tha_core` drawn and extracted
 and every other block on its schematic. A row marked pending stands in `signoff/pending` with its
 reason.
@@ -168,11 +168,11 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit a484ad9,
-with `HOME` unset and `CI=true`, run on 2026-12-20 on a machine with 8 cores. After it only the
-documents changed and two test helpers moved into `tests/conftest.py`, after which the tests were
-run again (233 passed). The whole CI run (drawing the core, 233 tests, both sign-offs and their planted
-faults) took 3 minutes 9 seconds of wall time and 16.5 CPU minutes, against the 30-minute aim.
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit 7d40cc5,
+with `HOME` unset and `CI=true`, run on 2026-12-21 on a machine with 8 cores. Only the documents
+changed after it. The whole CI run (drawing the core, 233 tests, both sign-offs and their planted
+faults) took 3 minutes 9 seconds of wall time and 17.6 CPU minutes, against the 30-minute aim.
+An earlier run of commit a484ad9 gave the same figures.
 `make times` printed the analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
