@@ -11,39 +11,49 @@ PROGRAM = "analysis.sfdr"
 SPACING_TOLERANCE = 0.01
 
 
-def measure(options):
-    folder = command.run_folder(options)
-    vdd = command.supply(options)
-    if not options.rate > 0:
-        raise MeasurementError(f"--rate must be positive, not {options.rate}")
-
-    # Read the waveform
-    path = folder / "sfdr.txt"
-    table = read_table(path)
-    time = table["time"]
-    signals = {name: column(table, name, path) for name in ("outp", "outn")}
-    clock = column(table, "clk", path)
-    command.progress(PROGRAM, f"read {len(time)} points from {path}")
+def held_output(time, clock, signals, vdd, rate, count, start, margin):
+    """Differential held samples of the first count falling edges after start, spaced at the rate."""
+    if not rate > 0:
+        raise MeasurementError(f"--rate must be positive, not {rate}")
 
     # Take the first held samples after the start
-    samples = held.extract(time, clock, signals, vdd, options.margin)
-    chosen = np.nonzero(samples.edges > options.start)[0][: options.samples]
-    command.progress(PROGRAM, f"{len(samples)} falling edges, {len(chosen)} used after {options.start:.3g} s")
-    if len(chosen) < options.samples:
+    samples = held.extract(time, clock, signals, vdd, margin)
+    chosen = np.nonzero(samples.edges > start)[0][:count]
+    command.progress(PROGRAM, f"{len(samples)} falling edges, {len(chosen)} used after {start:.3g} s")
+    if len(chosen) < count:
         raise MeasurementError(
-            f"{len(chosen)} held samples after {options.start:.3g} s, {options.samples} needed")
+            f"{len(chosen)} held samples after {start:.3g} s, {count} needed")
 
     # Check the edges are spaced at the sample rate
     spacing = np.diff(samples.edges[chosen])
-    nominal = 1 / options.rate
+    nominal = 1 / rate
     worst = float(np.max(np.abs(spacing / nominal - 1)))
     if worst > SPACING_TOLERANCE:
         raise MeasurementError(
             f"falling edges are spaced {spacing.min():.4g} to {spacing.max():.4g} s, "
             f"not {nominal:.4g} s within {SPACING_TOLERANCE:.0%}")
 
+    return samples.held["outp"][chosen] - samples.held["outn"][chosen]
+
+
+def read_waveform(folder):
+    """Time, the two outputs and the clock of sfdr.txt in a run folder."""
+    path = folder / "sfdr.txt"
+    table = read_table(path)
+    time = table["time"]
+    signals = {name: column(table, name, path) for name in ("outp", "outn")}
+    clock = column(table, "clk", path)
+    command.progress(PROGRAM, f"read {len(time)} points from {path}")
+    return time, signals, clock
+
+
+def measure(options):
+    folder = command.run_folder(options)
+    vdd = command.supply(options)
+
     # Analyze the differential output
-    output = samples.held["outp"][chosen] - samples.held["outn"][chosen]
+    time, signals, clock = read_waveform(folder)
+    output = held_output(time, clock, signals, vdd, options.rate, options.samples, options.start, options.margin)
     result = spectrum.analyze(output, options.cycles)
     command.progress(PROGRAM, f"largest spur in bin {result.spur_bin} of {options.samples}")
     figures = {
@@ -56,14 +66,18 @@ def measure(options):
     command.report(figures)
 
 
-def main(argv=None):
+def parser():
     arguments = command.parser(PROGRAM, "Coherent spectrum of the held differential output in sfdr.txt.")
     arguments.add_argument("--rate", type=float, required=True, help="sample rate in Hz")
     arguments.add_argument("--samples", type=int, required=True, help="held samples in the record")
     arguments.add_argument("--cycles", type=int, required=True, help="input cycles in the record (fundamental bin)")
     arguments.add_argument("--start", type=float, required=True, help="use falling edges after this time, in s")
     arguments.add_argument("--margin", type=float, default=0.1e-9, help="read the held value this long before the track edge, in s")
-    options = arguments.parse_args(argv)
+    return arguments
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
     command.run(PROGRAM, lambda: measure(options))
 
 
