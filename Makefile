@@ -13,7 +13,7 @@ CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sampl
 CROSSING_RUNS := build/crossings
 CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))
 
-.PHONY: main test signoff check times layout layout-png extract coupling powerup crossings
+.PHONY: main test signoff check times layout layout-png plots extract coupling powerup crossings
 
 # Run the sample and SFDR benches at tt
 main:
@@ -42,6 +42,10 @@ layout:
 # Redraw the core's picture for the documents
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/gds/tha_core.gds doc/tha_core.png
+
+# Draw the datasheet's plots from the last sign-off run and the model's sweep, outside CI
+plots: layout-png
+	$(PYTHON) scripts/plots.py
 
 # Extract the drawn core
 extract: layout

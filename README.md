@@ -134,9 +134,9 @@ n-well, with no sidewall, so `cells/tha.spice` keeps the rest of the kit's junct
 ## Using it
 
 You need ngspice, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off command (`signoff help`). `signoff` judges every row of the
-specification from the benches in `benches/`, and only a run whose last line is `SIGNOFF PASS` is
-signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff`, the project's sign-off command (`signoff help`). `make plots` also needs matplotlib.
+`signoff` judges every row of the specification from the benches in `benches/`, and only a run
+whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
@@ -147,6 +147,7 @@ signed off. A last line of `SIGNOFF OPEN` means that everything that failed is o
 | `make extract` | draws and extracts the core into `build/extracted/tha_core.spice` |
 | `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
 | `make layout-png` | redraws `doc/tha_core.png` from the layout |
+| `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
 | `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows, recorded in `doc/crossings.rst` |
 
@@ -161,10 +162,10 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 | `layout/` | the klayout.db script that draws the core |
 | `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep, and `crossings.toml`, which adds the crossing corners for `make crossings` |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer and coupling measurements (numpy) |
-| `scripts/` | the bench-time, layout-picture and crossing-table scripts |
+| `scripts/` | the bench-time, layout-picture, crossing-table and datasheet-plot scripts |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
 | `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
-| `doc/` | the design review table, the record of design failures, the crossing-corner record and the picture of the drawn core |
+| `doc/` | the datasheet and its plots, the design review table, the record of design failures, the crossing-corner record and the picture of the drawn core |
 
 ## Run record
 
