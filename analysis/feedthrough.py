@@ -9,10 +9,8 @@ PROGRAM = "analysis.feedthrough"
 SMALLEST_INPUT = 1e-3
 
 
-def measure(options):
-    folder = command.run_folder(options)
-
-    # Read the waveform
+def ratios(folder, frequency, start, periods):
+    """Differential output against input amplitude at the tone, and the input amplitude in V."""
     path = folder / "feedthrough.txt"
     table = read_table(path)
     time = table["time"]
@@ -21,19 +19,23 @@ def measure(options):
     command.progress(PROGRAM, f"read {len(time)} points from {path}")
 
     # Correlate input and output with the tone
-    window = (options.frequency, options.start, options.periods)
+    window = (frequency, start, periods)
     input_amplitude, _ = dft.tone(time, vin, *window)
     output_amplitude, _ = dft.tone(time, output, *window)
-    command.progress(
-        PROGRAM, f"{options.periods} periods at {options.frequency:.4g} Hz from {options.start:.3g} s")
+    command.progress(PROGRAM, f"{periods} periods at {frequency:.4g} Hz from {start:.3g} s")
     if input_amplitude < SMALLEST_INPUT:
         raise MeasurementError(
             f"input amplitude {input_amplitude * 1e3:.3g} mV is too small to judge feedthrough")
     if not output_amplitude > 0:
         raise MeasurementError("output holds no trace of the tone, feedthrough is undecided")
+    return output_amplitude / input_amplitude, input_amplitude
 
+
+def measure(options):
+    folder = command.run_folder(options)
+    ratio, input_amplitude = ratios(folder, options.frequency, options.start, options.periods)
     figures = {
-        "feedthrough_db": 20 * math.log10(output_amplitude / input_amplitude),
+        "feedthrough_db": 20 * math.log10(ratio),
         "in_mv": input_amplitude * 1e3,
     }
     command.report(figures)

@@ -180,13 +180,12 @@ def temperature(options):
     return noise.kelvin(celsius)
 
 
-def measure(options):
-    folder = command.run_folder(options)
-    kelvin = temperature(options)
+def estimate(folder, netlist_path, kelvin):
+    """Output noise figures in uV of one noise run folder."""
 
     # Read the track-path totals, the core's netlist and the hold capacitance
     totals = read_totals(folder / "noise_totals.txt")
-    elements = read_netlist(Path(options.netlist or os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"))
+    elements = read_netlist(Path(netlist_path))
     hold = hold_capacitance(read_capacitors(folder / "noise_capacitors.txt"), elements)
     command.progress(PROGRAM, f"read {len(totals)} totals, hold capacitance {hold * 1e12:.4f} pF a side")
 
@@ -198,6 +197,12 @@ def measure(options):
                "sampled_uv": sampled * 1e6, "hold_pf": hold * 1e12}
     figures.update({f"{name}_uv": value * 1e6 for name, value in shares.items()})
     return figures
+
+
+def measure(options):
+    folder = command.run_folder(options)
+    netlist_path = options.netlist or os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+    return estimate(folder, netlist_path, temperature(options))
 
 
 def main(arguments=None):
