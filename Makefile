@@ -3,6 +3,9 @@
 CONFIG := signoff/tha.toml
 CORE_CONFIG := signoff/tha_core.toml
 CORNERS := tt ss_cold ff_hot
+CORNER ?= tt
+MODEL_RUNS := build/signoff/tha.sim.model/spec/model
+RECORDS := build/records
 PYTHON ?= python3
 
 # Crossing corners, run by hand and never in CI
@@ -13,7 +16,7 @@ CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sampl
 CROSSING_RUNS := build/crossings
 CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))
 
-.PHONY: main test signoff check times layout layout-png plots extract coupling powerup crossings
+.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings
 
 # Run the sample and SFDR benches at tt
 main:
@@ -42,6 +45,11 @@ layout:
 # Redraw the core's picture for the documents
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/gds/tha_core.gds doc/tha_core.png
+
+# Fit the model at one corner, then run its long records (make records CORNER=ss_cold), outside CI
+records: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) -m model.records $(MODEL_RUNS)/$(CORNER) $(RECORDS)/$(CORNER)
 
 # Draw the datasheet's plots from the last sign-off run and the model's sweep, outside CI
 plots: layout-png

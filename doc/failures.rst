@@ -344,3 +344,29 @@ before sampling. It is the tails kicking their own gate line near triode, which 
 line removed (-68.1 dBc) and the 30 pF decoupling only halves. Feeding half the tail current from
 VBE/R, which lowers the ff_hot tail current from 1.75 to about 1.28 times typical, did not help:
 sfdr 52.0, 49.2 and 54.7 dB and a held-sample HD3 of -48.8 dBc at ff_hot. Nothing was changed.
+
+Model buffer from its static transfer
+-------------------------------------
+The first model plan took the input buffer's nonlinearity from its static transfer. At tt that
+transfer gives an HD3 of about -65 dBc at full scale, while the load node in continuous track
+(clock held high, core extracted, 100 ns runs) carries -66.6, -65.9 and -49.9 dBc at 30.3, 60.5
+and 121.1 MHz. A model built on the static transfer would therefore have read about 10 dB better
+than the transistors at 121.09 MHz. Three buffer forms were tried in Python on those track runs
+before the SystemVerilog model was written:
+
+- a pair-drain node that integrates the difference between the load that the pair asks for and
+  the load that the cascode gives, with the cascode's static characteristic and the drain
+  capacitance from an AC impedance run (379 fF): -47.4 dBc at 121 MHz but -53.1 dBc at 60 MHz,
+  because it misses a term that cancels the cascode's at lower frequencies
+- the static polynomial plus rate terms whose weights grow with the level, fitted at 30 and 60 MHz:
+  -61.4 dBc predicted at 121 MHz
+- the same with the static polynomial taken from the DC sweep and curvature terms added: -54.0 dBc
+  at 121 MHz, because the DC sweep lets the slow bias loops follow the input
+
+The model now fits the buffer's polynomial together with rate and curvature terms to track-mode
+runs at 31.25 and 62.5 MHz. In the prototype that fit predicted -50.7 dBc at 121 MHz against the
+transistors' -49.9 dBc, and the model bench then gave a model SFDR of 53.88 dB against 54.25 dB for the
+transistors (``signoff sim`` of the model bench at tt, commit 498c166). The model takes the
+followers from the static sweep as planned. The hold step is needed too: without the pedestal
+polynomial, the prototype read 52.1 dB, because the pedestal's cubic part cancels about a quarter
+of the buffer's HD3 at the held node.

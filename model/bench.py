@@ -114,6 +114,7 @@ def measure(options):
     folders = block_runs(folder, header, netlist)
     parameters = fit_parameters(folders, vdd, kelvin, netlist)
     run.write_parameters(folder / "fitted.svh", parameters)
+    run.save_fit(folder / "fitted.json", parameters, os.environ.get("SIGNOFF_CORNER", "unknown"), vdd)
 
     # Compare the noiseless model with the transistors, whose devices are silent in transient
     frequency = CYCLES * RATE / SAMPLES

@@ -354,7 +354,7 @@ def main(argv=None):
     arguments.add_argument("--run", default="build/signoff/tha/spec", help="spec folder of a sign-off run")
     arguments.add_argument("--corner", default="tt", help="corner of the waveforms")
     arguments.add_argument("--config", default="signoff/tha.toml", help="configuration whose benches made the run")
-    arguments.add_argument("--sweep", default="build/records/sfdr_frequency.csv", help="model SFDR against frequency")
+    arguments.add_argument("--sweep", default="build/records/tt/sfdr_frequency.csv", help="model SFDR against frequency")
     arguments.add_argument("--layout", default="build/gds/tha_core.gds", help="drawn core")
     arguments.add_argument("--layout-picture", default="doc/tha_core.png", help="picture of the drawn core")
     arguments.add_argument("--output", default="doc", help="folder for the pictures")
