@@ -344,3 +344,14 @@ before sampling. It is the tails kicking their own gate line near triode, which 
 line removed (-68.1 dBc) and the 30 pF decoupling only halves. Feeding half the tail current from
 VBE/R, which lowers the ff_hot tail current from 1.75 to about 1.28 times typical, did not help:
 sfdr 52.0, 49.2 and 54.7 dB and a held-sample HD3 of -48.8 dBc at ff_hot. Nothing was changed.
+
+Model fits accepted degenerate inputs
+-------------------------------------
+The tests of the model fits found three inputs that gave figures where they should have failed.
+Two track records at one input frequency passed the buffer fit, which counted records and not
+frequencies. At a single tone the curvature is a multiple of the input, so the fit put the curvature
+terms near zero and turned a cubic term of -0.020 into +0.005, with a residual under 1 uV. The
+pedestal fit counted points and not levels, so four points on two held levels passed. A parameter
+set that lacked a model parameter raised a KeyError instead of a measurement error. The buffer fit
+now needs two distinct frequencies, the pedestal fit needs four levels more than 1 mV apart, and a
+missing parameter fails as a measurement error.

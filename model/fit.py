@@ -72,8 +72,10 @@ def buffer_terms(records):
     polynomial of the input plus rate and curvature terms whose weights grow with the level.
     Returns the terms by name and the rms residual in V.
     """
-    if len(records) < 2:
-        raise MeasurementError(f"{len(records)} track records, two input frequencies needed")
+    # Count frequencies, because at one tone the curvature is a multiple of the input
+    frequencies = {record[3] for record in records}
+    if len(frequencies) < 2:
+        raise MeasurementError(f"{len(records)} track records at {len(frequencies)} frequency, two input frequencies needed")
     rows, loads = [], []
     for time, vin, load, frequency, start, periods in records:
         (x, y), length = window(time, (vin, load), frequency, start, periods, f"track record at {frequency:.4g} Hz")
@@ -139,8 +141,11 @@ def pedestal(levels, steps):
     """Offset, linear and cubic terms of the pedestal against the held value."""
     levels, steps = np.asarray(levels, float), np.asarray(steps, float)
     finite("pedestal", levels, steps)
-    if len(levels) < 4 or not np.ptp(levels) > 0:
-        raise MeasurementError(f"pedestal: {len(levels)} points, at least 4 distinct levels needed")
+
+    # Count levels over 1 mV apart, as edges on one stair differ by microvolts
+    distinct = 1 + int(np.sum(np.diff(np.sort(levels)) > 1e-3))
+    if distinct < 4:
+        raise MeasurementError(f"pedestal: {distinct} distinct levels in {len(levels)} points, at least 4 needed")
     basis = np.column_stack([np.ones_like(levels), levels, levels ** 3])
     coefficients, *_ = np.linalg.lstsq(basis, steps, rcond=None)
     return tuple(float(value) for value in coefficients)

@@ -100,6 +100,8 @@ def write_parameters(path, parameters, noise=True):
     """The model's parameter overrides, one line each, for the bench to include."""
     lines = []
     for name, _, _ in PARAMETERS:
+        if name not in parameters:
+            raise MeasurementError(f"parameter {name} is missing")
         value = parameters[name] if (noise or name != "NOISE_RMS") else 0.0
         if not math.isfinite(value):
             raise MeasurementError(f"parameter {name} is undecided ({value})")
