@@ -324,14 +324,16 @@ def test_parameters_are_written_in_module_order(tmp_path):
     assert "NOISE_RMS(0.000000000000e+00)" in (tmp_path / "quiet.svh").read_text()
 
 
-@pytest.mark.parametrize("edit, message", [
-    ({"TRACK_POLE_HZ": math.nan}, "TRACK_POLE_HZ is undecided"),
-    ({"SHIFTER_O3": math.inf}, "SHIFTER_O3 is undecided"),
-    ({"PEDESTAL_P3": None}, "PEDESTAL_P3 is missing"),
+@pytest.mark.parametrize("name, value, message", [
+    ("TRACK_POLE_HZ", math.nan, "TRACK_POLE_HZ is undecided"),
+    ("SHIFTER_O3", math.inf, "SHIFTER_O3 is undecided"),
+    ("PEDESTAL_P3", None, "PEDESTAL_P3 is missing"),
 ])
-def test_undecided_parameter_fails(tmp_path, edit, message):
-    parameters = {**neutral(), **edit}
-    parameters = {name: value for name, value in parameters.items() if value is not None}
+def test_undecided_parameter_fails(tmp_path, name, value, message):
+    parameters = neutral()
+    parameters[name] = value
+    if value is None:
+        del parameters[name]
     with pytest.raises(MeasurementError, match=message):
         run.icarus(tmp_path, parameters, 31 / 64 * 250e6, 0.4, VDD)
     assert not (tmp_path / "held.vvp").exists()
@@ -348,12 +350,12 @@ def test_compiler_failure_fails(tmp_path, monkeypatch):
 
 # Command bench
 
-@pytest.mark.parametrize("present", [{}, {"SIGNOFF_HEADER": "header.spice"}])
-def test_bench_outside_signoff_fails(tmp_path, present):
+@pytest.mark.parametrize("present, missing", [({}, "SIGNOFF_HEADER"), ({"SIGNOFF_HEADER": "header.spice"}, "SIGNOFF_NETLIST")])
+def test_bench_outside_signoff_fails(tmp_path, present, missing):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment.update(present)
     result = subprocess.run([sys.executable, "-m", "model.bench", "--dir", str(tmp_path), "--vdd", "1.8"],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert ("SIGNOFF_NETLIST" if present else "SIGNOFF_HEADER") + " is not set" in result.stderr
+    assert f"{missing} is not set" in result.stderr
