@@ -370,3 +370,14 @@ transistors (``signoff sim`` of the model bench at tt, commit 498c166). The mode
 followers from the static sweep as planned. The hold step is needed too: without the pedestal
 polynomial, the prototype read 52.1 dB, because the pedestal's cubic part cancels about a quarter
 of the buffer's HD3 at the held node.
+
+Model fits accepted degenerate inputs
+-------------------------------------
+The tests of the model fits found three inputs that gave figures where they should have failed.
+Two track records at one input frequency passed the buffer fit, which counted records and not
+frequencies. At a single tone the curvature is a multiple of the input, so the fit put the curvature
+terms near zero and turned a cubic term of -0.020 into +0.005, with a residual under 1 uV. The
+pedestal fit counted points and not levels, so four points on two held levels passed. A parameter
+set that lacked a model parameter raised a KeyError instead of a measurement error. The buffer fit
+now needs two distinct frequencies, the pedestal fit needs four levels more than 1 mV apart, and a
+missing parameter fails as a measurement error.

@@ -101,6 +101,8 @@ def write_parameters(path, parameters, noise=True):
     """The model's parameter overrides, one line each, for the bench to include."""
     lines = []
     for name, _, _ in PARAMETERS:
+        if name not in parameters:
+            raise MeasurementError(f"parameter {name} is missing")
         value = parameters[name] if (noise or name != "NOISE_RMS") else 0.0
         if not math.isfinite(value):
             raise MeasurementError(f"parameter {name} is undecided ({value})")
@@ -137,8 +139,9 @@ def icarus(folder, parameters, frequency, amplitude, vdd, samples=64, noise=True
     if record.exists():
         record.unlink()
     binary = folder / f"{name}.vvp"
-    settings = {"FREQUENCY": frequency, "AMPLITUDE": amplitude, "VDD": vdd, "SAMPLES": samples, "STEP_PS": step_ps}
-    overrides = [f"-Ptha_bench.{key}={value!r}" for key, value in settings.items()]
+    settings = {"FREQUENCY": float(frequency), "AMPLITUDE": float(amplitude), "VDD": float(vdd),
+                "SAMPLES": int(samples), "STEP_PS": float(step_ps)}
+    overrides = [f"-Ptha_bench.{key}={value}" for key, value in settings.items()]
     compile_line = ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary), *overrides,
                     f'-Ptha_bench.RECORD="{record}"', *map(str, MODEL_SOURCES)]
     for line in (compile_line, ["vvp", "-n", str(binary)]):
