@@ -65,18 +65,24 @@ def amplitude_sweep(folder, parameters, vdd):
     return rows
 
 
-def long_spectrum(folder, parameters, vdd):
-    """Spectrum in dBFS of a 4096-sample record and its SFDR, THD and SNR in dB."""
-    held, frequency = tone(folder, parameters, vdd, SPECTRUM_SAMPLES, SPECTRUM_BIN, FULL_SCALE, "spectrum", noise=True)
-    result = spectrum.analyze(held, SPECTRUM_BIN)
+def spectrum_figures(held, bin, rate=RATE):
+    """Spectrum rows in dBFS of one coherent record, and its SFDR, THD and SNR in dB."""
+    result = spectrum.analyze(held, bin)
     power = result.amplitude ** 2 / 2
     harmonics = set(result.harmonic_bins.values())
-    noise = sum(power[index] for index in range(1, len(power)) if index != SPECTRUM_BIN and index not in harmonics)
-    figures = {"frequency_hz": frequency, "sfdr_db": result.sfdr_db, "thd_db": result.thd_db,
-               "snr_db": 10 * math.log10(power[SPECTRUM_BIN] / noise)}
+    noise = sum(power[index] for index in range(1, len(power)) if index != bin and index not in harmonics)
+    if not noise > 0:
+        raise MeasurementError("the record holds no noise outside the tone and its harmonics, SNR is undecided")
+    figures = {"frequency_hz": bin * rate / len(held), "sfdr_db": result.sfdr_db, "thd_db": result.thd_db,
+               "snr_db": 10 * math.log10(power[bin] / noise)}
     magnitude = 20 * np.log10(np.maximum(result.amplitude, 1e-12) / FULL_SCALE)
-    rows = [(index, index * RATE / SPECTRUM_SAMPLES, value) for index, value in enumerate(magnitude)]
+    rows = [(index, index * rate / len(held), value) for index, value in enumerate(magnitude)]
     return rows, figures
+
+
+def long_spectrum(folder, parameters, vdd):
+    held, _ = tone(folder, parameters, vdd, SPECTRUM_SAMPLES, SPECTRUM_BIN, FULL_SCALE, "spectrum", noise=True)
+    return spectrum_figures(held, SPECTRUM_BIN)
 
 
 def measure(options):

@@ -359,3 +359,25 @@ def test_bench_outside_signoff_fails(tmp_path, present, missing):
     assert result.returncode != 0
     assert result.stdout == ""
     assert f"{missing} is not set" in result.stderr
+
+
+# Long-record spectrum
+def test_spectrum_figures_give_the_snr_of_a_known_noise():
+    from model import records
+    count, bin, amplitude, sigma = 4096, 1983, 0.4, 0.4e-3
+    phase = 2 * np.pi * bin * np.arange(count) / count
+    noise = np.random.default_rng(3).normal(0, sigma, count)
+    rows, figures = records.spectrum_figures(amplitude * np.sin(phase) + 0.004 * np.sin(3 * phase) + noise, bin)
+    assert figures["snr_db"] == pytest.approx(10 * np.log10(amplitude ** 2 / 2 / sigma ** 2), abs=0.3)
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.2)
+    assert rows[bin][2] == pytest.approx(0.0, abs=0.01)
+    assert len(rows) == count // 2 + 1
+
+
+def test_spectrum_figures_fail_on_a_garbled_record():
+    from model import records
+    count, bin = 64, 31
+    samples = 0.4 * np.sin(2 * np.pi * bin * np.arange(count) / count)
+    samples[7] = np.nan
+    with pytest.raises(MeasurementError):
+        records.spectrum_figures(samples, bin)
