@@ -16,7 +16,7 @@ CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sampl
 CROSSING_RUNS := build/crossings
 CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))
 
-.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings
+.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings results
 
 # Run the sample and SFDR benches at tt
 main:
@@ -54,6 +54,10 @@ records: layout
 # Draw the datasheet's plots from the last sign-off run and the model's sweep, outside CI
 plots: layout-png
 	$(PYTHON) scripts/plots.py
+
+# Write the datasheet's results from the last whole sign-off run (make results RUN="..."), outside CI
+results:
+	$(PYTHON) scripts/results.py --run "$(RUN)"
 
 # Extract the drawn core
 extract: layout

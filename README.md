@@ -148,6 +148,7 @@ whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` m
 | `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
 | `make layout-png` | redraws `doc/tha_core.png` from the layout |
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
+| `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
 | `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows, recorded in `doc/crossings.rst` |
 
@@ -162,7 +163,7 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 | `layout/` | the klayout.db script that draws the core |
 | `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep, and `crossings.toml`, which adds the crossing corners for `make crossings` |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer and coupling measurements (numpy) |
-| `scripts/` | the bench-time, layout-picture, crossing-table and datasheet-plot scripts |
+| `scripts/` | the bench-time, layout-picture, crossing-table, datasheet-plot and results-table scripts |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
 | `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
 | `doc/` | the datasheet and its plots, the design review table, the record of design failures, the crossing-corner record and the picture of the drawn core |
