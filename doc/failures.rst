@@ -381,3 +381,13 @@ pedestal fit counted points and not levels, so four points on two held levels pa
 set that lacked a model parameter raised a KeyError instead of a measurement error. The buffer fit
 now needs two distinct frequencies, the pedestal fit needs four levels more than 1 mV apart, and a
 missing parameter fails as a measurement error.
+
+Model testbench missed every sampling edge
+------------------------------------------
+The first Icarus runs of the model never finished. The testbench marked a sampling edge when the
+clock fell below half the supply, but its clock ramp, stepped each picosecond, landed exactly on
+half the supply, so the clock counted as low on neither side and no edge was seen. The testbench
+now takes an edge when the clock is no longer above half the supply, as the model does, and stops
+with an error once the record is four periods late. An earlier run hung for a second reason: a
+delay given as the model instance's parameter through a hierarchical name gave no delay, so
+simulated time stood still. The testbench now has its own step parameter and passes it down.

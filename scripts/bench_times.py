@@ -13,10 +13,11 @@ def main():
     if not folder.is_dir():
         sys.exit(f"bench_times: no run folder {folder}")
 
-    # Sum the analysis times of every run of each bench
+    # Sum the analysis times of every run of each bench, and of each deck a command bench ran
     times = {}
-    for log in sorted(folder.glob("*/*/run.log")):
-        bench = log.parent.parent.name
+    logs = sorted(folder.glob("*/*/run.log")) + sorted(folder.glob("*/*/*/run.log"))
+    for log in logs:
+        bench = log.relative_to(folder).parts[0]
         found = PATTERN.findall(log.read_text(errors="replace"))
         if not found:
             sys.exit(f"bench_times: {log} has no analysis time")

@@ -131,6 +131,22 @@ extraction gives each follower's p-well only an area capacitance of 120 aF/um2 t
 n-well, with no sidewall, so `cells/tha.spice` keeps the rest of the kit's junction capacitance,
 23 fF a side, as an estimate.
 
+## Model
+
+`model/tha.sv` is a real-number SystemVerilog model of the macro (one module, `input real` and
+`output real` ports, Icarus with `-g2012`). It carries the input buffer as an odd polynomial of
+the input with rate and curvature terms, each switched follower and output follower as an odd
+polynomial, the track and output poles, the pedestal as a polynomial of the held value, the hold
+feedthrough, the gain and offset, and the sampled noise as a seeded Gaussian of the .noise
+estimate. The command bench `model` of `signoff/tha.toml` fits every parameter to block
+simulations of the corner it runs at (track-mode runs at 31.25 and 62.5 MHz, a static sweep with
+the track AC response, a clocked pedestal staircase, the feedthrough bench and the noise bench),
+runs the model in Icarus at 121.09 MHz and runs the transistor SFDR deck itself, then prints the
+difference (`sfdr_error_db`) and every parameter. The buffer's terms come from the track-mode
+runs and not from its static transfer, because the buffer's distortion at 121 MHz is dynamic
+(see `doc/failures.rst`). `make records` fits the model at one corner and runs the records that
+are too long for CI, which the datasheet gives.
+
 ## Using it
 
 You need ngspice, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
@@ -147,7 +163,8 @@ whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` m
 | `make extract` | draws and extracts the core into `build/extracted/tha_core.spice` |
 | `make coupling` | prints the dummy-to-held coupling of the extracted core, and fails above 1 fF |
 | `make layout-png` | redraws `doc/tha_core.png` from the layout |
-| `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
+| `make records` | fits the model at tt (or `CORNER=...`) and runs its long records into `build/records/CORNER/`: SFDR against input frequency from 10.7 to 124 MHz and against amplitude from -20 dBFS to full scale, and a 4096-point spectrum, outside CI (about 7 minutes) |
+| `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
 | `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows, recorded in `doc/crossings.rst` |
@@ -162,6 +179,7 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
 | `layout/` | the klayout.db script that draws the core |
 | `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep, and `crossings.toml`, which adds the crossing corners for `make crossings` |
+| `model/` | the real-number model and its testbench, the block decks that its fit simulates, and the fit, run and long-record code |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer and coupling measurements (numpy) |
 | `scripts/` | the bench-time, layout-picture, crossing-table, datasheet-plot and results-table scripts |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
