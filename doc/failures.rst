@@ -388,6 +388,4 @@ The first Icarus runs of the model never finished. The testbench marked a sampli
 clock fell below half the supply, but its clock ramp, stepped each picosecond, landed exactly on
 half the supply, so the clock counted as low on neither side and no edge was seen. The testbench
 now takes an edge when the clock is no longer above half the supply, as the model does, and stops
-with an error once the record is four periods late. An earlier run hung for a second reason: a
-delay given as the model instance's parameter through a hierarchical name gave no delay, so
-simulated time stood still. The testbench now has its own step parameter and passes it down.
+with an error once the record is four periods late.
