@@ -389,3 +389,16 @@ clock fell below half the supply, but its clock ramp, stepped each picosecond, l
 half the supply, so the clock counted as low on neither side and no edge was seen. The testbench
 now takes an edge when the clock is no longer above half the supply, as the model does, and stops
 with an error once the record is four periods late.
+
+Model off the transistors away from tt
+--------------------------------------
+The model agrees with the transistors at tt, where the specification compares them. At the other
+corners it reads low: ``signoff sim`` of the model bench gave 49.36 dB against 58.06 dB at ss_cold
+and 56.58 dB against 58.93 dB at ff_hot (commit e7b73e8). At ss_cold the buffer is not the cause.
+In continuous track at 121 MHz the load node carries -46.9 dBc against -48.7 dBc from the fitted
+buffer terms, and the held node -50.6 dBc. The hold step takes the held samples to -58.1 dBc, and
+that step depends on the input frequency. Fitted against the held level alone, its cubic term is
+-0.037 from a clocked run at 57 MHz and -0.0027 from one at 121 MHz, against -0.023 from the
+staircase. Adding rate terms fitted at 57 MHz made the prediction at 121 MHz worse (1.9 mV rms
+against 1.0 mV). The model keeps the staircase pedestal. Its long records are given at tt only,
+and the datasheet states this limit.
