@@ -394,7 +394,8 @@ Model off the transistors away from tt
 --------------------------------------
 The model agrees with the transistors at tt, where the specification compares them. At the other
 corners it reads low: ``signoff sim`` of the model bench gave 49.36 dB against 58.06 dB at ss_cold
-and 56.58 dB against 58.93 dB at ff_hot (commit e7b73e8). At ss_cold the buffer is not the cause.
+and 56.58 dB against 58.93 dB at ff_hot (commits f8edb07 and 498c166, whose fits differ only in
+their input checks). At ss_cold the buffer is not the cause.
 In continuous track at 121 MHz the load node carries -46.9 dBc against -48.7 dBc from the fitted
 buffer terms, and the held node -50.6 dBc. The hold step takes the held samples to -58.1 dBc, and
 that step depends on the input frequency. Fitted against the held level alone, its cubic term is

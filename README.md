@@ -36,9 +36,11 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 7d40cc5,
-listed under "Run record". Every row simulates the whole macro with `tha_core` drawn and extracted
-and every other block on its schematic. A row marked pending stands in `signoff/pending` with its
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 2135a89,
+listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
+the power at each corner, the model and its long records. Every row simulates the whole macro with `tha_core` drawn and extracted
+and every other block on its schematic, and the model rows come from the model fitted to those
+simulations. A row marked pending stands in `signoff/pending` with its
 reason.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -54,7 +56,7 @@ reason.
 | power at 250 MS/s | at most 20 mW | 18.32 | | | met |
 | startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 45.7 | met |
 | stability of the replica loop, phase margin | at least 60 degrees | 64.8 | 69.8 | 62.4 | met |
-| model_agreement | at most 3 dB | | | | pending, no model yet |
+| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 0.38 (model 53.88, transistors 54.25) | | | met |
 | replica_drop (project row) | 0.27 to 0.33 V | 0.310 | 0.311 | 0.317 | met |
 | load_drop, mean RL drop of the real loads (project row) | 0.27 to 0.33 V | 0.309 | 0.313 | 0.301 | met |
 | tail_compliance (project row) | at least 0 V | 0.118 | 0.136 | 0.040 | met |
@@ -65,11 +67,13 @@ reason.
 | bias_settling, slowest bias line after the ramp (project row) | at most 1500 ns | 752 | 1115 | 680 | met |
 | nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.1 | 47.3 | 25.4 | met |
 | nesting_rise, follow after track (project row) | at least 15 ps | 36.9 | 44.7 | 33.5 | met |
+| shifter_gain, output follower gain in the model (project row) | at least 0.9 | 0.921 | | | met |
 
-`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_mismatch, noise and
-model_agreement stand in the pending list. `signoff run signoff/tha_core.toml` ends in
-`SIGNOFF PASS`. The planted circuit fault (uncrossed pair drains) is caught by function_typical and
-the planted layout fault (followers without their deep n-well) by LVS.
+`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_mismatch and noise stand in
+the pending list. `signoff run signoff/tha_core.toml` ends in
+`SIGNOFF PASS`. The planted circuit faults are caught by their rows: uncrossed pair drains by function_typical
+(99.46 % of full scale), and the output followers' n-wells on vdd by shifter_gain, whose model
+fit reads 0.815. The planted layout fault (followers without their deep n-well) is caught by LVS.
 
 The sfdr row misses at tt after three recorded attempts, which `doc/failures.rst` gives with their
 figures. The limit there is the input buffer's distortion in track at 121 MHz. In track the
@@ -82,8 +86,7 @@ transient, so the bench adds 2kT/C of the simulated hold capacitors to the track
 output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The design
 minimises noise subject to every other row, and 250 uV would take about eight times the buffer and
 sink current (see `doc/failures.rst`). The crossings of the specification's ranges are recorded in
-`doc/crossings.rst`. The parts of the specification not built yet (model, datasheet and model
-fault) are listed in `signoff/pending`.
+`doc/crossings.rst`, and the misses there stand in `signoff/pending`.
 
 ## Drawn core
 
@@ -188,25 +191,29 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit 7d40cc5,
-with `HOME` unset and `CI=true`, run on 2026-12-21 on a machine with 8 cores. Only the documents
-changed after it. The whole CI run (drawing the core, 233 tests, both sign-offs and their planted
-faults) took 3 minutes 9 seconds of wall time and 17.6 CPU minutes, against the 30-minute aim.
-An earlier run of commit a484ad9 gave the same figures.
-`make times` printed the analysis time of each bench of the macro's sign-off:
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit 2135a89,
+with `HOME` unset and `CI=true`, run on 2026-12-21 on a machine with 8 cores. Only the documents,
+their plots and the pending list's row for the datasheet changed after it. The whole CI run (drawing the core, 327 tests, both sign-offs
+and their three planted faults) took 7 minutes 24 seconds of wall time and 24.5 CPU minutes,
+against the 30-minute aim. `make times` printed the analysis time of each bench of the macro's
+sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 3 | 0.3 | 0.11 |
-| feedthrough | 3 | 0.3 | 0.11 |
+| acquisition | 3 | 0.3 | 0.10 |
+| feedthrough | 3 | 0.4 | 0.14 |
+| model | 6 | 1.5 | 0.66 |
 | noise | 1 | 0.0 | 0.01 |
-| sample | 3 | 0.8 | 0.28 |
-| sfdr | 19 | 11.3 | 0.69 |
+| sample | 3 | 1.1 | 0.43 |
+| sfdr | 19 | 14.1 | 0.86 |
 | stability | 3 | 0.0 | 0.00 |
-| startup | 3 | 0.1 | 0.05 |
-| static | 3 | 1.2 | 0.61 |
-| all | 38 | 14.1 | |
+| startup | 3 | 0.2 | 0.07 |
+| static | 3 | 1.2 | 0.57 |
+| all | 44 | 18.8 | |
 
-The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The planted circuit
-fault reruns the sample bench at every corner. The core's own sign-off (DRC, LVS, extraction, the
-feedthrough bench at three corners and its planted fault) took 23 s of wall time.
+The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The model bench runs
+at tt only, where its rows are judged, and its six counted runs are the decks it simulates for
+the fit and the transistor SFDR. The two planted circuit faults rerun the benches of their rows at tt,
+the sample bench and the model bench, which took 150 s of the sign-off. The core's own sign-off
+(DRC, LVS, extraction, the feedthrough bench at three corners and its planted fault) took under
+half a minute.
