@@ -11,7 +11,7 @@ not before. This table records each finding, its fix in this design, and the
 bench or run that covers it now. Rows R1 to C4 give the figures of the first cut's schematic run
 (commit 87058b4) unless a row names another run. Rows L1 to A5 give figures from ``signoff sim`` of
 the named bench on the cells of commit 93456a9, with the core extracted, which the whole CI run of
-commit 7d40cc5 repeats (see the README), and L6 gives those of ``make powerup``.
+commit 2135a89 repeats (see the README), and L6 gives those of ``make powerup``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ commit 7d40cc5 repeats (see the README), and L6 gives those of ``make powerup``.
        668 uV at tt), and the row is carried to three recorded attempts.
      - noise row (not met, pending)
    * - R5
-     - pfet_01v8_lvt |VT| at ss_cold puts the output above the saturation limit of its source.
+     - the pfet_01v8_lvt threshold magnitude at ss_cold puts the output above the saturation limit of its source.
      - Blocks function and sfdr at ss_cold
      - The output follower is 800/0.35 (see L8). The highest output at ss_cold is 1.338 V,
        0.182 V inside its limit.
@@ -173,7 +173,7 @@ commit 7d40cc5 repeats (see the README), and L6 gives those of ``make powerup``.
        the held node), while output_headroom passed with 0.035 V. The gain moved by 3.3 % over the
        swing at tt and 1.7 % at ff_hot.
      - Blocks sfdr at ss_cold
-     - The follower is 800/0.35, whose |Vgs| is 0.15 V lower, with the same source. Its static HD3
+     - The follower is 800/0.35, whose source-gate voltage is 0.15 V lower, with the same source. Its static HD3
        is -76.9, -69.2 and -86.8 dBc at tt, ss_cold and ff_hot, and its gain moves by 0.65, 0.50 and
        0.62 %. HD3 misses the -72 dBc that the architecture's linearity budget allots at ss_cold, because a wider follower or a larger source
        loads the output and held nodes enough to break acquisition.
@@ -196,7 +196,10 @@ commit 7d40cc5 repeats (see the README), and L6 gives those of ``make powerup``.
        in continuous track at 23.4 MHz, and a still tail line gave -68.1 dBc, so there the term is
        the tails' self-kick that the 30 pF decoupling only halves (L4). At tt the load carries
        -65.2 dBc in track, so the 8 dB that sampling adds there is the follower's turn-off (R6)
-       or another sampling effect not yet isolated. Not fixed; R6 stays open.
+       or another sampling effect not yet isolated. The model's fit of the clocked staircase
+       (CI run of commit 2135a89) gives the hold step a cubic term of -0.0186 against the held
+       level, and the model, which carries no other sampling term, reads 56.0 dB at 19.53 MHz
+       against 57.0 dB for the transistors. Not fixed; R6 stays open.
      - held-sample HD3 printed by the sample bench at each corner; static bench
    * - A1
      - The replica_drop row reads the replica, whose amplifier forces it onto the reference, so a

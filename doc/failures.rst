@@ -19,7 +19,7 @@ about 0.15 V higher.
 Standard pfets have no headroom at ss_cold
 ------------------------------------------
 A pfet_01v8 at L = 1 needs more than 1.2 V of Vsg for useful current at ss, 1.62 V and -40 C
-(|VT| near 1 V). The bleeds, the output follower sources and the bias_p reference are pfet_01v8_lvt.
+(threshold magnitude near 1 V). The bleeds, the output follower sources and the bias_p reference are pfet_01v8_lvt.
 The first bleed, a pfet_01v8 W = 4 L = 1, could not carry the ff_hot bleed current even with its gate
 at 0 V, so the replica loop saturated there and the RL drop rose to 0.45 V.
 
@@ -254,7 +254,7 @@ The static-transfer bench showed the 400/0.5 output follower putting the output 
 ss_cold, 0.16 V below vdd. Its pfet source there has a gds/I of 2.4 /V against 0.6 /V at 0.5 V of
 Vsd, so the follower current fell toward the top of the swing. The incremental gain fell from 0.921
 at mid-swing to 0.844 at the top, and the follower alone gave a static HD3 of -51.2 dBc, while the
-output_headroom row passed with 0.035 V. The follower is now 800/0.35, whose |Vgs| is 0.15 V lower.
+output_headroom row passed with 0.035 V. The follower is now 800/0.35, whose source-gate voltage is 0.15 V lower.
 Its HD3 is -76.9, -69.2 and -86.8 dBc at tt, ss_cold and ff_hot, and its gain moves by 0.50 to
 0.65 % over the swing. The row output_flatness now holds it to 2 %.
 
