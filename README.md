@@ -152,7 +152,8 @@ are too long for CI, which the datasheet gives.
 
 ## Using it
 
-You need ngspice, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
+You need ngspice, Icarus Verilog (`iverilog` and `vvp`, for the model bench), Python 3 with numpy
+and pytest, the SKY130 PDK under `PDK_ROOT`, and
 `signoff`, the project's sign-off command (`signoff help`). `make plots` also needs matplotlib.
 `signoff` judges every row of the specification from the benches in `benches/`, and only a run
 whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
