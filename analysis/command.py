@@ -47,13 +47,13 @@ def progress(program, message):
     print(f"{program}: {message}", file=sys.stderr, flush=True)
 
 
-def number(value):
-    """Fixed-point text with six significant digits, so no figure is printed with an exponent."""
+def number(value, digits=6, strip=True):
+    """Fixed-point text with the given significant digits, so no figure is printed with an exponent."""
     if value == 0:
         return "0"
-    decimals = min(max(0, 5 - math.floor(math.log10(abs(value)))), 15)
+    decimals = min(max(0, digits - 1 - math.floor(math.log10(abs(value)))), 15)
     text = f"{value:.{decimals}f}"
-    return text.rstrip("0").rstrip(".") if "." in text else text
+    return text.rstrip("0").rstrip(".") if strip and "." in text else text
 
 
 def report(figures):

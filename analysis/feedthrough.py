@@ -41,12 +41,16 @@ def measure(options):
     command.report(figures)
 
 
-def main(argv=None):
+def parser():
     arguments = command.parser(PROGRAM, "Differential hold-mode feedthrough in feedthrough.txt.")
     arguments.add_argument("--frequency", type=float, required=True, help="input tone in Hz")
     arguments.add_argument("--periods", type=int, required=True, help="whole periods in the window")
     arguments.add_argument("--start", type=float, required=True, help="window start in s")
-    options = arguments.parse_args(argv)
+    return arguments
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
     command.run(PROGRAM, lambda: measure(options))
 
 

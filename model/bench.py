@@ -1,21 +1,18 @@
 # Model fit and its agreement with the transistors
 
-import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from analysis import command, feedthrough, noise_budget, sfdr
+from analysis import command, configuration, feedthrough, noise_budget, sfdr
 from analysis.waveform import MeasurementError
 from model import fit, run
 
 PROGRAM = "model.bench"
-RATE = 250e6
-SAMPLES = 64
-CYCLES = 31
+# The sfdr and feedthrough benches' own post lines give their record and window
+CONFIG = "signoff/tha.toml"
 AMPLITUDE = 0.4
 TRACK_FREQUENCIES = ((31.25e6, "track_31.txt"), (62.5e6, "track_62.txt"))
 TRACK_START = 40e-9
@@ -23,9 +20,6 @@ TRACK_WINDOW = 64e-9
 POLE_LIMIT = 500e6
 STATIC_SPAN = 0.42
 PEDESTAL_BEFORE = 50e-12
-MARGIN = 0.1e-9
-# Tone, window start and periods of the feedthrough bench
-FEEDTHROUGH_WINDOW = (120e6, 20e-9, 12)
 
 
 def environment(name):
@@ -48,7 +42,14 @@ def block_runs(folder, header, netlist):
     return {name: run.spice(deck, folder / name, header, netlist, outputs) for name, (deck, outputs) in decks.items()}
 
 
-def fit_parameters(folders, vdd, kelvin, netlist):
+def bench_settings():
+    """Record of the sfdr bench and window of the feedthrough bench, from their post lines."""
+    merged = configuration.load(run.ROOT / CONFIG, run.ROOT)[1]
+    return (configuration.bench_options(merged, "sfdr", sfdr),
+            configuration.bench_options(merged, "feedthrough", feedthrough))
+
+
+def fit_parameters(folders, vdd, kelvin, netlist, record, window):
     """Every model parameter from the block simulations."""
     parameters = {}
 
@@ -81,12 +82,12 @@ def fit_parameters(folders, vdd, kelvin, netlist):
 
     # Fit the pedestal to the staircase
     time, clock, vin, held = run.table(folders["pedestal"] / "pedestal.txt", ["clk", "vin", "held"])
-    levels, steps = fit.pedestal_points(time, clock, vin, held, vdd, 1 / RATE, PEDESTAL_BEFORE, MARGIN)
+    levels, steps = fit.pedestal_points(time, clock, vin, held, vdd, 1 / record.rate, PEDESTAL_BEFORE, record.margin)
     parameters.update(zip(("PEDESTAL_P0", "PEDESTAL_P1", "PEDESTAL_P3"), fit.pedestal(levels, steps)))
     command.progress(PROGRAM, f"pedestal fitted to {len(levels)} sampling edges")
 
     # Refer the hold feedthrough at the output to the held value
-    ratio, _ = feedthrough.ratios(folders["feedthrough"], *FEEDTHROUGH_WINDOW)
+    ratio, _ = feedthrough.ratios(folders["feedthrough"], window.frequency, window.start, window.periods)
     parameters["FEEDTHROUGH"] = ratio / parameters["SHIFTER_O1"]
 
     # Take the sampled noise from the .noise estimate
@@ -94,11 +95,11 @@ def fit_parameters(folders, vdd, kelvin, netlist):
     return parameters
 
 
-def transistor_sfdr(folder, vdd):
+def transistor_sfdr(folder, vdd, record):
     """SFDR of the transistors' held samples, measured as the sfdr bench measures it."""
     time, signals, clock = sfdr.read_waveform(folder)
-    output = sfdr.held_output(time, clock, signals, vdd, RATE, SAMPLES, 20e-9, MARGIN)
-    return run.tone_figures(output, CYCLES)
+    output = sfdr.held_output(time, clock, signals, vdd, record.rate, record.samples, record.start, record.margin)
+    return run.tone_figures(output, record.cycles)
 
 
 def measure(options):
@@ -111,16 +112,18 @@ def measure(options):
         raise MeasurementError(f"run folder {folder} does not exist")
 
     # Simulate the blocks and fit
+    record, window = bench_settings()
     folders = block_runs(folder, header, netlist)
-    parameters = fit_parameters(folders, vdd, kelvin, netlist)
+    parameters = fit_parameters(folders, vdd, kelvin, netlist, record, window)
     run.write_parameters(folder / "fitted.svh", parameters)
     run.save_fit(folder / "fitted.json", parameters, os.environ.get("SIGNOFF_CORNER", "unknown"), vdd)
 
     # Compare the noiseless model with the transistors, whose devices are silent in transient
-    frequency = CYCLES * RATE / SAMPLES
-    model = run.tone_figures(run.icarus(folder / "icarus", parameters, frequency, AMPLITUDE, vdd, SAMPLES, noise=False), CYCLES)
-    noisy = run.tone_figures(run.icarus(folder / "icarus", parameters, frequency, AMPLITUDE, vdd, SAMPLES, noise=True, name="noisy"), CYCLES)
-    transistors = transistor_sfdr(folders["sfdr"], vdd)
+    frequency = record.cycles * record.rate / record.samples
+    tone = (frequency, AMPLITUDE, vdd, record.samples)
+    model = run.tone_figures(run.icarus(folder / "icarus", parameters, *tone, noise=False), record.cycles)
+    noisy = run.tone_figures(run.icarus(folder / "icarus", parameters, *tone, noise=True, name="noisy"), record.cycles)
+    transistors = transistor_sfdr(folders["sfdr"], vdd, record)
     command.progress(PROGRAM, f"model {model['sfdr_db']:.2f} dB, transistors {transistors['sfdr_db']:.2f} dB")
 
     # Report the agreement and every fitted parameter

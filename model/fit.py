@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from analysis.held import extract
 from analysis.waveform import MeasurementError
 
 # Buffer terms, in the model's units: V, V/ns and V/ns^2
@@ -109,14 +110,6 @@ def pole(frequency, stage_in, stage_out, highest):
     return 1 / real, real / slope
 
 
-def falling_edges(time, clock, vdd):
-    """Times where the clock falls through half the supply."""
-    time, clock = np.asarray(time, float), np.asarray(clock, float)
-    above = clock > vdd / 2
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    return time[index] + (vdd / 2 - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
-
-
 def pedestal_points(time, clock, vin, held, vdd, period, before, margin):
     """Held value in track and its pedestal for each sampling edge at a steady input.
 
@@ -126,15 +119,13 @@ def pedestal_points(time, clock, vin, held, vdd, period, before, margin):
     """
     time = np.asarray(time, float)
     finite("pedestal record", time, clock, vin, held)
-    edges = falling_edges(time, clock, vdd)
-    edges = edges[(edges - period > time[0]) & (edges + period / 2 < time[-1])]
-    steady = np.abs(np.interp(edges, time, vin) - np.interp(edges - period, time, vin)) < 1e-3
-    edges = edges[steady]
-    if len(edges) < 6:
-        raise MeasurementError(f"pedestal record: {len(edges)} sampling edges at a steady input, at least 6 needed")
-    tracked = np.interp(edges - before, time, held)
-    kept = np.interp(edges + period / 2 - margin, time, held)
-    return tracked, kept - tracked
+    samples = extract(time, np.asarray(clock, float), {"vin": np.asarray(vin, float), "held": np.asarray(held, float)}, vdd, margin)
+    earlier = samples.edges - period
+    steady = (earlier > time[0]) & (np.abs(samples.at_edge["vin"] - np.interp(earlier, time, vin)) < 1e-3)
+    if steady.sum() < 6:
+        raise MeasurementError(f"pedestal record: {steady.sum()} sampling edges at a steady input, at least 6 needed")
+    tracked = np.interp(samples.edges[steady] - before, time, held)
+    return tracked, samples.held["held"][steady] - tracked
 
 
 def pedestal(levels, steps):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import command, spectrum
+from analysis import command, configuration, spectrum
 from analysis.waveform import MeasurementError, column, read_table
 
 PROGRAM = "model"
@@ -79,15 +79,13 @@ def table(path, names, scale="time"):
 
 def complex_table(path, names):
     """Frequency and complex columns of an ngspice wrdata table of an AC analysis."""
-    text = Path(path).read_text().split("\n", 1) if Path(path).is_file() else None
-    if text is None:
-        raise MeasurementError(f"{path}: no such file")
-    header = text[0].split()
+    lines = configuration.read_text(path, "AC table").splitlines()
+    header = lines[0].split() if lines else []
     expected = ["frequency"] + [name for name in names for _ in (0, 1)]
     if header != expected:
         raise MeasurementError(f"{path}: columns {header} where {expected} were expected")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: garbled row ({error})") from None
     if data.shape[1] != len(expected) or len(data) < 4:

@@ -3,11 +3,16 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+# Import the project's helpers from its root
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from analysis import command, configuration  # noqa: E402
 
 PROGRAM = "crossings"
 VERDICT = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): .* at (?P<corner>\S+)$")
@@ -21,48 +26,20 @@ class CrossingError(Exception):
 
 
 def progress(message):
-    print(f"{PROGRAM}: {message}", file=sys.stderr, flush=True)
+    command.progress(PROGRAM, message)
 
 
 def read_text(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise CrossingError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CrossingError(f"{path}: cannot be read ({error})") from None
+    return configuration.read_text(path, error=CrossingError)
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CrossingError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise CrossingError(f"{where}: {text} is not finite")
-    return value
+    return configuration.number(text, where, CrossingError)
 
 
-def load_config(path, root, seen=None):
+def load_config(path, root):
     """Corners, benches and rows of a configuration, those of its includes first, as signoff lists them."""
-    seen = set() if seen is None else seen
-    merged = {"corner": [], "bench": [], "spec": []}
-    if path.resolve() in seen:
-        return merged
-    seen.add(path.resolve())
-    try:
-        data = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path}: not TOML ({error})") from None
-
-    # Follow includes from the project root, as signoff does
-    includes = data.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        for key, entries in load_config(root / name, root, seen).items():
-            merged[key] += entries
-    for key in merged:
-        merged[key] += data.get(key, [])
-    return merged
+    return configuration.load(path, root, CrossingError)[1]
 
 
 def describe_corner(corner):
@@ -73,22 +50,12 @@ def describe_corner(corner):
 
 
 def describe_limit(row):
-    unit = row.get("unit", "")
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
-    if "min" in row:
-        return f"at least {row['min']:g} {unit}".strip()
-    if "max" in row:
-        return f"at most {row['max']:g} {unit}".strip()
-    raise CrossingError(f"row {row['name']} has no min or max")
+    return configuration.describe_limit(row, f"row {row['name']}", CrossingError)
 
 
 def fixed(value):
     """Four significant digits without an exponent."""
-    if value == 0:
-        return "0"
-    decimals = min(max(0, 3 - math.floor(math.log10(abs(value)))), 12)
-    return f"{value:.{decimals}f}"
+    return command.number(value, 4, strip=False)
 
 
 def read_status(path):

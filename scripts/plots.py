@@ -4,10 +4,8 @@
 import argparse
 import math
 import re
-import shlex
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from analysis import acquisition, sfdr, spectrum  # noqa: E402
+from analysis import acquisition, command, configuration, sfdr, spectrum  # noqa: E402
 from analysis.waveform import MeasurementError  # noqa: E402
 
 PROGRAM = "plots"
@@ -45,65 +43,24 @@ class Run:
 
 
 def progress(message):
-    print(f"{PROGRAM}: {message}", file=sys.stderr, flush=True)
+    command.progress(PROGRAM, message)
 
 
 def read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file ({what})")
-    try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{path}: cannot be read ({error})") from None
+    return configuration.read_text(path, what, PlotError)
 
 
 def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PlotError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{where}: {text} is not finite")
-    return value
+    return configuration.number(text, where, PlotError)
 
 
-# Configuration
-
-def load_config(path, seen=None):
-    """Benches and rows of a configuration and of the files it includes, includes taken from the project root."""
-    seen = set() if seen is None else seen
-    merged = {"bench": [], "spec": []}
-    if Path(path).resolve() in seen:
-        return merged
-    seen.add(Path(path).resolve())
-    try:
-        data = tomllib.loads(read_text(path, "sign-off configuration"))
-    except tomllib.TOMLDecodeError as error:
-        raise PlotError(f"{path}: not TOML ({error})") from None
-
-    includes = data.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        for key, entries in load_config(ROOT / name, seen).items():
-            merged[key] += entries
-    for key in merged:
-        merged[key] += data.get(key, [])
-    return merged
+def load_config(path):
+    """Benches and rows of a configuration and of the files it includes."""
+    return configuration.load(path, ROOT, PlotError)[1]
 
 
 def bench_options(config, name, module):
-    """Options of a bench's post line, parsed by the measurement's own parser."""
-    benches = [bench for bench in config["bench"] if bench.get("name") == name]
-    if len(benches) != 1 or "post" not in benches[0]:
-        raise PlotError(f"the configuration has no single bench '{name}' with a post line")
-    words = shlex.split(benches[0]["post"])
-    expected = ["python3", "-m", module.PROGRAM]
-    if words[:3] != expected:
-        raise PlotError(f"the {name} bench's post line does not start with '{' '.join(expected)}'")
-    try:
-        return module.parser().parse_args(words[3:])
-    except SystemExit:
-        raise PlotError(f"the {name} bench's post line cannot be parsed: {benches[0]['post']}") from None
+    return configuration.bench_options(config, name, module, PlotError)
 
 
 def limit(config, row, key):

@@ -9,9 +9,15 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+# Import the project's helpers from its root
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from analysis import command, configuration  # noqa: E402
 
 PROGRAM = "results"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -50,83 +56,26 @@ class Figures:
 
 
 def progress(message):
-    print(f"{PROGRAM}: {message}", file=sys.stderr, flush=True)
+    command.progress(PROGRAM, message)
 
 
 def read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise ResultError(f"{path}: no such file ({what})")
-    try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ResultError(f"{path}: cannot be read ({error})") from None
+    return configuration.read_text(path, what, ResultError)
 
 
 def parse_number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ResultError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ResultError(f"{where}: {text} is not finite")
-    return value
+    return configuration.number(text, where, ResultError)
 
 
 def fixed(value):
     """Four significant digits at most, without an exponent or trailing zeros."""
-    if value == 0:
-        return "0"
-    decimals = min(max(0, 3 - math.floor(math.log10(abs(value)))), 12)
-    text = f"{value:.{decimals}f}"
-    return text.rstrip("0").rstrip(".") if "." in text else text
-
-
-# Configurations
-
-def load_toml(path, seen):
-    """Name, corners and rows of a configuration, those of its includes first."""
-    merged = {"corner": [], "spec": []}
-    if path.resolve() in seen:
-        return None, merged
-    seen.add(path.resolve())
-    try:
-        data = tomllib.loads(read_text(path, "sign-off configuration"))
-    except tomllib.TOMLDecodeError as error:
-        raise ResultError(f"{path}: not TOML ({error})") from None
-
-    # Follow includes from the project root, as signoff does
-    includes = data.get("include", [])
-    includes = [includes] if isinstance(includes, str) else includes
-    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
-        raise ResultError(f"{path}: include is neither a path nor a list of paths")
-    for name in includes:
-        for key, entries in load_toml(Path(name), seen)[1].items():
-            merged[key] += entries
-    for key in merged:
-        entries = data.get(key, [])
-        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-            raise ResultError(f"{path}: [[{key}]] is not a list of tables")
-        merged[key] += entries
-    return data.get("name"), merged
-
-
-def describe_limit(row, where):
-    unit = row.get("unit", "")
-    low = parse_number(row["min"], f"{where}, min") if "min" in row else None
-    high = parse_number(row["max"], f"{where}, max") if "max" in row else None
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g} {unit}".strip()
-    if low is not None:
-        return f"at least {low:g} {unit}".strip()
-    if high is not None:
-        return f"at most {high:g} {unit}".strip()
-    raise ResultError(f"{where} has no min or max")
+    return command.number(value, 4)
 
 
 def load_config(path, netlist, core):
     progress(f"reading {path}")
-    name, merged = load_toml(Path(path), set())
+    # Includes are taken from the working folder, the project's root when make runs this
+    name, merged = configuration.load(path, Path("."), ResultError)
     name = name or Path(path).stem
 
     # Check the corners and rows
@@ -149,7 +98,7 @@ def load_config(path, netlist, core):
             raise ResultError(f"{where} is given twice")
         names.add(row["name"])
         row = dict(row)
-        row["limit"] = describe_limit(row, where)
+        row["limit"] = configuration.describe_limit(row, where, ResultError)
         row["about"] = " ".join(str(row.get("about", "")).split())
         row["judged"] = row.get("corners", corner_names)
         if not isinstance(row["judged"], list) or not set(row["judged"]) <= set(corner_names):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 import make_cases
-from analysis.waveform import MeasurementError
+from analysis.waveform import MeasurementError, crossings
 from conftest import ROOT
 from model import fit, run
 
@@ -151,11 +151,11 @@ def staircase(end=110e-9, first_step=14.4e-9, settling=0.2e-9):
     return time, clock, vin, held
 
 
-def test_falling_edges_at_half_supply():
+def test_sampling_edges_of_the_staircase_clock_at_half_supply():
     time = np.linspace(0, 20e-9, 2001)
-    edges = fit.falling_edges(time, clock_at(time), VDD)
+    edges = crossings(time, clock_at(time), VDD / 2, "falling")
     assert edges == pytest.approx(3e-9 + EDGE / 2 + PERIOD * np.arange(5), abs=1e-15)
-    assert fit.falling_edges(time, VDD - clock_at(time), VDD) == pytest.approx(5e-9 + EDGE / 2 + PERIOD * np.arange(4), abs=1e-15)
+    assert crossings(time, VDD - clock_at(time), VDD / 2, "falling") == pytest.approx(5e-9 + EDGE / 2 + PERIOD * np.arange(4), abs=1e-15)
 
 
 def test_pedestal_recovers_known_terms():
@@ -174,7 +174,7 @@ def test_pedestal_needs_six_steady_edges():
 
 def test_pedestal_needs_edges_that_fall():
     time, clock, vin, held = staircase()
-    with pytest.raises(MeasurementError, match="0 sampling edges"):
+    with pytest.raises(MeasurementError, match="no falling clock edge"):
         fit.pedestal_points(time, np.full_like(clock, VDD), vin, held, VDD, PERIOD, 50e-12, 0.1e-9)
 
 

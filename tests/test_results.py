@@ -13,10 +13,7 @@ RUN = "a made-up run of the tests"
 PENDING_REASON = "54.3 dB at tt (58.1 ss_cold, 58.9 ff_hot), HD3 of the buffer;  see the failure record"
 MODEL_REASON = "the model bench is not built yet"
 
-LIMITS = """
-kind = "models"
-kit = "sky130"
-
+CORNERS = """
 [[corner]]
 name = "tt"
 process = "tt"
@@ -34,7 +31,12 @@ name = "ff_hot"
 process = "ff"
 vdd = 1.98
 temp = 125
+"""
 
+LIMITS = """
+kind = "models"
+kit = "sky130"
+""" + CORNERS + """
 [[spec]]
 name = "gain"
 figure = "sample.gain_db"
@@ -99,25 +101,7 @@ command = "true"
 CORE_LIMITS = """
 kind = "analog"
 kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 1.62
-temp = -40
-
-[[corner]]
-name = "ff_hot"
-process = "ff"
-vdd = 1.98
-temp = 125
-
+""" + CORNERS + """
 [[spec]]
 name = "dummy_coupling"
 figure = "coupling.coupling_ff"
