@@ -53,6 +53,10 @@ Results
 The figures are from ``make crossings`` at commit e5a176e, with tha_core extracted and every
 other block on its schematic. Each cell gives the figure in the unit of its limit and the verdict.
 The whole run took 5 minutes 45 seconds of wall time and 6.1 CPU minutes.
+The cells and the layout have not changed since. On commit 481380e, ``signoff sim`` of the sample
+bench at both slow crossings with low passives at 125 C and of the acquisition bench at the three
+crossings that miss it gave the same figures: function 5.158 and 5.339 %, tail_compliance -0.0064
+and -0.0023 V, cascode_current 11.06 and 13.13 %, and acquisition 0.1118, 0.3031 and 0.3394 %.
 
 .. list-table:: Crossing runs of commit e5a176e90a4c, tha_core extracted, every other cell on its schematic
    :header-rows: 1

@@ -273,7 +273,7 @@ parameters at tt from that run are:
      - 1408.66
      - MHz
    * - ``PEDESTAL_P0``, ``P1``, ``P3``
-     - 0.0146769, 0.0224074, -0.0185865
+     - 0.0146775, 0.0224051, -0.0185871
      - mV, V/V, 1/V\ :sup:`2`
    * - ``FEEDTHROUGH``
      - 60.5716
