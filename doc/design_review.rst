@@ -11,7 +11,7 @@ not before. This table records each finding, its fix in this design, and the
 bench or run that covers it now. Rows R1 to C4 give the figures of the first cut's schematic run
 (commit 87058b4) unless a row names another run. Rows L1 to A5 give figures from ``signoff sim`` of
 the named bench on the cells of commit 93456a9, with the core extracted, which the whole CI run of
-commit 2135a89 repeats (see the README), and L6 gives those of ``make powerup``.
+commit 2399c00 repeats (see the README), and L6 gives those of ``make powerup``.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ commit 2135a89 repeats (see the README), and L6 gives those of ``make powerup``.
        the tails' self-kick that the 30 pF decoupling only halves (L4). At tt the load carries
        -65.2 dBc in track, so the 8 dB that sampling adds there is the follower's turn-off (R6)
        or another sampling effect not yet isolated. The model's fit of the clocked staircase
-       (CI run of commit 2135a89) gives the hold step a cubic term of -0.0186 against the held
+       (CI run of commit 2399c00) gives the hold step a cubic term of -0.0186 against the held
        level, and the model, which carries no other sampling term, reads 56.0 dB at 19.53 MHz
        against 57.0 dB for the transistors. Not fixed; R6 stays open.
      - held-sample HD3 printed by the sample bench at each corner; static bench

@@ -36,7 +36,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 2135a89,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 2399c00,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
 the power at each corner, the model and its long records. Every row simulates the whole macro with `tha_core` drawn and extracted
 and every other block on its schematic, and the model rows come from the model fitted to those
@@ -192,29 +192,32 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit 2135a89,
-with `HOME` unset and `CI=true`, run on 2026-12-21 on a machine with 8 cores. Only the documents,
-their plots and the pending list's row for the datasheet changed after it. The whole CI run (drawing the core, 327 tests, both sign-offs
-and their three planted faults) took 7 minutes 24 seconds of wall time and 24.5 CPU minutes,
-against the 30-minute aim. `make times` printed the analysis time of each bench of the macro's
-sign-off:
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit 2399c00
+(`git clone . /tmp/clean`), run on 2026-12-21 on a machine with 8 cores. With no copy of the
+shared lock beside that clone, both sign-offs listed their lock check as not applicable. The lock
+was compared separately with `signoff lock` in the working tree, which ended with `LOCK PASS`.
+Only the documents and their plots changed after the run. The whole CI run (drawing the core,
+327 tests, both sign-offs and their three planted faults) took 8 minutes 22 seconds of wall time
+and 29.6 CPU minutes, against the 30-minute aim. An earlier run of commit 2135a89 gave the same
+figures, except that model_agreement read 0.378516 dB against 0.378467 dB now. `make times`
+printed the analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 3 | 0.3 | 0.10 |
-| feedthrough | 3 | 0.4 | 0.14 |
-| model | 6 | 1.5 | 0.66 |
+| acquisition | 3 | 0.4 | 0.13 |
+| feedthrough | 3 | 0.5 | 0.21 |
+| model | 6 | 1.7 | 0.70 |
 | noise | 1 | 0.0 | 0.01 |
-| sample | 3 | 1.1 | 0.43 |
-| sfdr | 19 | 14.1 | 0.86 |
-| stability | 3 | 0.0 | 0.00 |
+| sample | 3 | 1.4 | 0.47 |
+| sfdr | 19 | 17.2 | 1.09 |
+| stability | 3 | 0.0 | 0.01 |
 | startup | 3 | 0.2 | 0.07 |
-| static | 3 | 1.2 | 0.57 |
-| all | 44 | 18.8 | |
+| static | 3 | 1.4 | 0.71 |
+| all | 44 | 22.8 | |
 
 The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The model bench runs
 at tt only, where its rows are judged, and its six counted runs are the decks it simulates for
 the fit and the transistor SFDR. The two planted circuit faults rerun the benches of their rows at tt,
-the sample bench and the model bench, which took 150 s of the sign-off. The core's own sign-off
+the sample bench and the model bench, which took 149 s of the sign-off. The core's own sign-off
 (DRC, LVS, extraction, the feedthrough bench at three corners and its planted fault) took under
 half a minute.
