@@ -187,12 +187,60 @@ def static_case(buffer=(1.1, -0.01), follower=(0.97, -0.02), shifter_p=(0.92, -0
     return columns
 
 
+TRACK_FREQUENCY = 31 / 64 * 250e6
+TRACK_START = 0.5e-9
+TRACK_PERIODS = 1
+TRACK_STOP = 9.5e-9
+
+
+def tone_sum(phase, parts):
+    """Sum of sin(order phase + offset) * level over (order, level, offset) parts."""
+    return sum(level * np.sin(order * phase + offset) for order, level, offset in parts)
+
+
+def track_case(times=None, load=0.436, load_lag=0.3, load_hd2=10 ** (-62 / 20), load_hd3=10 ** (-49 / 20),
+               drain=0.12, drain_hd2=10 ** (-40 / 20), drain_hd3=10 ** (-25 / 20), held=0.425,
+               held_hd3=10 ** (-51 / 20), input_hd3=10 ** (-70 / 20), drop_p=0.31, drop_n=0.30,
+               share_p=1.0, supply=VDD, stop=TRACK_STOP, steps=(5e-12, 11e-12), seed=11):
+    """Track-mode run with known harmonics on the input, loads, drains and held nodes.
+
+    load, drain and held are the differential fundamental amplitudes in V, and each harmonic
+    is a ratio to its own fundamental. Side p of the load swings share_p of the differential
+    load and side n the rest, each about its own mean drop below the supply.
+    """
+    if times is None:
+        generator = np.random.default_rng(seed)
+        widths = generator.uniform(*steps, int(stop / steps[0]))
+        times = np.concatenate(([0.0], np.cumsum(widths)))
+        times = np.append(times[times < stop], stop)
+    phase = 2 * math.pi * TRACK_FREQUENCY * times + 0.2
+
+    # Differential signals
+    vin = AMPLITUDE * tone_sum(phase, [(1, 1.0, 0.0), (3, input_hd3, 0.4)])
+    load_wave = load * tone_sum(phase - load_lag, [(1, 1.0, 0.0), (2, load_hd2, 1.9), (3, load_hd3, 0.7)])
+    drain_wave = drain * tone_sum(phase - 0.5, [(1, 1.0, 0.0), (2, drain_hd2, 2.2), (3, drain_hd3, -1.1)])
+    held_wave = held * tone_sum(phase - 0.6, [(1, 1.0, 0.0), (3, held_hd3, 0.9)])
+
+    # Each side about its own level
+    return {
+        "time": times,
+        "vin": vin,
+        "loadp": supply - drop_p + share_p * load_wave / 2,
+        "loadn": supply - drop_n - (2 - share_p) * load_wave / 2,
+        "drainp": 1.0 + drain_wave / 2,
+        "drainn": 1.0 - drain_wave / 2,
+        "held": held_wave,
+        "supply": np.full_like(times, supply),
+    }
+
+
 CASES = {
     "sample.txt": sample_case,
     "sfdr.txt": sfdr_case,
     "feedthrough.txt": feedthrough_case,
     "acquisition.txt": acquisition_case,
     "static.txt": static_case,
+    "track.txt": track_case,
 }
 
 
