@@ -8,18 +8,18 @@ MODEL_RUNS := build/signoff/tha.sim.model/spec/model
 RECORDS := build/records
 PYTHON ?= python3
 
-# Crossing corners, run by hand and never in CI
+# Crossing map, run by hand and never in CI (make crossings POINTS="..." BENCHES="..." narrows it)
 CROSSING_CONFIG := benches/crossings.toml
-CROSSINGS := ss_1v62_cold ff_1v62_hot ss_1v98_cold ss_rc_low_1v98_hot ss_rc_low_1v62_hot ff_rc_high_1v98_hot
-CROSSING_BENCHES := startup stability clkgen sample acquisition static
+POINTS ?=
+BENCHES ?= startup stability clkgen sample acquisition sfdr
+JOBS ?= 2
 CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sample.gain sample.held_hd3_db
 CROSSING_RUNS := build/crossings
-CROSSING_NAME := $(basename $(notdir $(CROSSING_CONFIG)))
 
-.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings results
+.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings crossing-map results
 
-# Run the sample and SFDR benches at tt
-main:
+# Run the sample and SFDR benches at tt on the drawn core
+main: layout
 	signoff sim $(CONFIG) sample --corner tt
 	signoff sim $(CONFIG) sfdr --corner tt --samples 0
 
@@ -75,28 +75,15 @@ powerup:
 	  $(PYTHON) scripts/bench_times.py build/signoff/tha.sim.powerup/spec || exit 1; \
 	done
 
-# Run each block's shortest bench at every crossing, one at a time, then print the table
-# A run that misses a row exits 1, so each exit status is kept for the table and the loop goes on.
+# Run the map's benches at its points, JOBS at a time, then print its tables
+# A run that misses a row exits 1, so the runner keeps each exit status for the tables and goes on.
 crossings: layout
-	rm -rf $(CROSSING_RUNS)
-	mkdir -p $(CROSSING_RUNS)
-	git describe --always --abbrev=12 --dirty > $(CROSSING_RUNS)/commit
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    record=$(CROSSING_RUNS)/$$corner/$$bench; \
-	    simulation=build/signoff/$(CROSSING_NAME).sim.$$bench; \
-	    run=$$simulation/spec/$$bench/$$corner; \
-	    mkdir -p $$record; \
-	    rm -rf $$simulation; \
-	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner > $$record/output.txt 2>&1; \
-	    echo $$? > $$record/status; \
-	    for file in $$simulation/spec/values.csv $$run/run.log $$run/post.log; do \
-	      if [ -f $$file ]; then cp $$file $$record/; fi; \
-	    done; \
-	    if [ -d $$simulation/netlists ]; then ls $$simulation/netlists > $$record/netlists; fi; \
-	  done; \
-	done
+	$(PYTHON) scripts/crossing_runs.py $(CROSSING_CONFIG) $(CROSSING_RUNS) --jobs $(JOBS) \
+	  --benches $(BENCHES) $(if $(POINTS),--points $(POINTS))
 	$(PYTHON) scripts/crossings.py $(CROSSING_RUNS) --config $(CROSSING_CONFIG) \
-	  --corners $(CROSSINGS) --benches $(CROSSING_BENCHES) --printed $(CROSSING_FIGURES) \
-	  --rst $(CROSSING_RUNS)/table.rst
+	  --benches $(BENCHES) $(if $(POINTS),--corners $(POINTS)) \
+	  --printed $(filter $(addsuffix .%,$(BENCHES)),$(CROSSING_FIGURES)) --rst $(CROSSING_RUNS)/table.rst
+
+# Write the map's corners from their generator
+crossing-map:
+	$(PYTHON) scripts/map_corners.py $(CROSSING_CONFIG)

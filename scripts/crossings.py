@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-# Crossing-corner table
+# Crossing map tables
 
 import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 # Import the project's helpers from its root
@@ -40,6 +41,15 @@ def number(text, where):
 def load_config(path, root):
     """Corners, benches and rows of a configuration, those of its includes first, as signoff lists them."""
     return configuration.load(path, root, CrossingError)[1]
+
+
+def own_corners(path):
+    """Names of the corners that the configuration itself defines, in its order."""
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as message:
+        raise CrossingError(f"{path}: not TOML ({message})") from None
+    return [corner["name"] for corner in data.get("corner", [])]
 
 
 def describe_corner(corner):
@@ -142,103 +152,146 @@ def cell_text(entry, kind, verdict):
     return f"{text} {verdict}", True
 
 
-def collect(runs, config, benches, corners, printed):
-    """Table lines, run notes, extracted cells and the number of misses from every run folder."""
-    rows_by_bench = {bench: [] for bench in benches}
+def margin(row, value):
+    """Distance of a figure inside its nearest bound, negative outside."""
+    distances = []
+    if "min" in row:
+        distances.append(value - number(row["min"], f"row {row['name']}, min"))
+    if "max" in row:
+        distances.append(number(row["max"], f"row {row['name']}, max") - value)
+    return min(distances)
+
+
+def row_kind(row, point):
+    if row.get("stretch"):
+        return "printed"
+    if row.get("corners") and point not in row["corners"]:
+        return "typical"
+    return "judged"
+
+
+def collect(runs, config, benches, points, printed):
+    """Columns of each bench, every cell, the worst of each judged row, the misses and the failed runs."""
+    columns = {bench: [] for bench in benches}
     for row in config["spec"]:
         bench, _, _ = row["figure"].partition(".")
-        if bench in rows_by_bench and "samples" not in row:
-            rows_by_bench[bench].append(row)
+        if bench in columns and "samples" not in row:
+            columns[bench].append((row["name"], describe_limit(row), row))
+    for bench, name in printed:
+        columns[bench].append((name, "no row", None))
 
-    lines, notes, extracted, misses = [], [], set(), 0
-    cells = {}
-    for corner in corners:
+    cells, misses, extracted, failed = {}, [], set(), 0
+    worst = {}
+    for point in points:
         for bench in benches:
-            folder = runs / corner / bench
+            folder = runs / point / bench
             progress(f"reading {folder}")
             status = read_status(folder / "status")
-            verdicts = read_verdicts(folder / "output.txt", corner)
+            verdicts = read_verdicts(folder / "output.txt", point)
             values = {}
             if status == 0 or (folder / "values.csv").exists():
-                values = read_values(folder / "values.csv", corner)
+                values = read_values(folder / "values.csv", point)
             if status == 0 or (folder / "netlists").exists():
                 extracted |= read_netlists(folder / "netlists")
 
             # Check that a clean run judged every row it carries
-            expected = [row["name"] for row in rows_by_bench[bench]]
             if status == 0:
-                for name in expected:
-                    if name not in values or name not in verdicts:
+                for name, _, row in columns[bench]:
+                    if row and (name not in values or name not in verdicts):
                         raise CrossingError(f"{folder}: exit 0 but row {name} has no figure or verdict")
 
             # Read the figures shown without a row
-            wanted = [name for owner, name in printed if owner == bench]
             figures = {}
-            if wanted and (status == 0 or (folder / "run.log").exists()):
+            if any(row is None for _, _, row in columns[bench]) and (status == 0 or (folder / "run.log").exists()):
                 logs = [folder / "run.log"] + [folder / "post.log"] * (folder / "post.log").exists()
                 figures = read_printed(logs)
 
             # Fill the cells of this run
             run_missed = False
-            for row in rows_by_bench[bench]:
-                kind = "typical" if row.get("corners") and corner not in row["corners"] else "judged"
-                kind = "printed" if row.get("stretch") else kind
-                text, missed = cell_text(values.get(row["name"]), kind, verdicts.get(row["name"]))
-                cells[(bench, row["name"], corner)] = text
+            for name, limit, row in columns[bench]:
+                if row is None:
+                    entry = (figures[name], "", "") if name in figures else None
+                    kind, verdict = "printed", None
+                else:
+                    entry, kind, verdict = values.get(name), row_kind(row, point), verdicts.get(name)
+                text, missed = cell_text(entry, kind, verdict)
+                cells[(bench, name, point)] = text
                 run_missed |= missed
-                if missed:
-                    notes.append(f"{bench} at {corner}: {row['name']} {text}")
-            for name in wanted:
-                entry = (figures[name], "", "") if name in figures else None
-                text, missed = cell_text(entry, "printed", None)
-                cells[(bench, name, corner)] = text
-                run_missed |= missed
-                if missed:
-                    notes.append(f"{bench} at {corner}: {name} {text}")
-            misses += run_missed
+                if missed and row is None:
+                    misses.append(f"{point} {bench} {name}: no figure, printed without a row")
+                elif missed:
+                    figure = f"{fixed(entry[0])} {row.get('unit', '')}".strip() if entry else "no figure"
+                    misses.append(f"{point} {bench} {name}: {figure}, limit {limit}")
+
+                # Keep the worst figure and the misses of each judged row
+                if kind == "judged":
+                    summary = worst.setdefault((bench, name), {"margin": None, "text": "no figure",
+                                                               "point": "none", "missed": 0, "judged": 0})
+                    summary["judged"] += 1
+                    summary["missed"] += missed
+                    if entry is not None:
+                        distance = margin(row, entry[0])
+                        if summary["margin"] is None or distance < summary["margin"]:
+                            summary.update(margin=distance, text=text, point=point)
 
             # Give the reason of a failed run that no missed row explains
             explained = any(verdict.startswith("missed") for verdict in verdicts.values())
             if status != 0 and not explained:
-                misses += not run_missed
                 reason = next((line for line in read_text(folder / "output.txt").splitlines()
                                if line.strip() and not line.startswith("row ")), "no message")
-                notes.append(f"{bench} at {corner}: signoff exit {status}: {reason[:200]}")
-
-    for bench in benches:
-        for row in rows_by_bench[bench]:
-            lines.append((bench, row["name"], describe_limit(row),
-                          [cells[(bench, row["name"], corner)] for corner in corners]))
-        for owner, name in printed:
-            if owner == bench:
-                lines.append((bench, name, "no row", [cells[(bench, name, corner)] for corner in corners]))
-    return lines, notes, extracted, misses
+                misses.append(f"{point} {bench}: signoff exit {status}: {reason[:200]}")
+            failed += run_missed or (status != 0 and not explained)
+    return columns, cells, worst, misses, extracted, failed
 
 
-def plain_table(header, lines):
-    table = [header] + [[bench, row, limit, *cells] for bench, row, limit, cells in lines]
-    widths = [max(len(line[column]) for line in table) for column in range(len(header))]
+def judged_rows(columns, worst):
+    """Lines of the worst table: bench, row, limit, worst cell, its point and the misses."""
+    lines = []
+    for bench, entries in columns.items():
+        for name, limit, _ in entries:
+            if (bench, name) in worst:
+                summary = worst[(bench, name)]
+                lines.append([bench, name, limit, summary["text"], summary["point"],
+                              f"{summary['missed']} of {summary['judged']}"])
+    return lines
+
+
+def plain_table(table):
+    widths = [max(len(line[column]) for line in table) for column in range(len(table[0]))]
     return "\n".join("  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
                      for line in table)
 
 
-def rst_table(title, header, lines):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for line in [header] + [[bench, row, limit, *cells] for bench, row, limit, cells in lines]:
+def rst_table(title, table, header_rows=1):
+    text = [f".. list-table:: {title}", f"   :header-rows: {header_rows}", ""]
+    for line in table:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" for cell in line[1:]]
     return "\n".join(text) + "\n"
 
 
+def bench_table(bench, entries, cells, points):
+    """Header, limit line and one line a point."""
+    table = [["point", *[name for name, _, _ in entries]], ["limit", *[limit for _, limit, _ in entries]]]
+    table += [[point, *[cells[(bench, name, point)] for name, _, _ in entries]] for point in points]
+    return table
+
+
+def passives(corner):
+    if corner.get("res") or corner.get("cap"):
+        return f"res {corner.get('res', 'nominal')}, cap {corner.get('cap', 'nominal')}"
+    return "nominal"
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="scripts/crossings.py", description="Table of the crossing runs")
-    parser.add_argument("runs", type=Path, help="folder of CORNER/BENCH run records")
+    parser = argparse.ArgumentParser(prog="scripts/crossings.py", description="Tables of the crossing map")
+    parser.add_argument("runs", type=Path, help="folder of POINT/BENCH run records")
     parser.add_argument("--config", type=Path, required=True)
     parser.add_argument("--root", type=Path, default=Path("."), help="project root for includes")
-    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="*", default=[], help="these points only (default: every corner of the file)")
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--printed", nargs="*", default=[], help="BENCH.FIGURE shown without a row")
-    parser.add_argument("--rst", type=Path, help="also write the table as reStructuredText")
+    parser.add_argument("--rst", type=Path, help="also write the tables as reStructuredText")
     options = parser.parse_args(arguments)
 
     try:
@@ -247,7 +300,10 @@ def main(arguments=None):
             raise CrossingError(f"run folder {options.runs} does not exist")
         config = load_config(options.config, options.root)
         corners = {corner["name"]: corner for corner in config["corner"]}
-        for name in options.corners:
+        points = options.corners or own_corners(options.config)
+        if not points:
+            raise CrossingError(f"{options.config} defines no corner")
+        for name in points:
             if name not in corners:
                 raise CrossingError(f"corner {name} is not in {options.config}")
         bench_names = {bench["name"] for bench in config["bench"]}
@@ -265,35 +321,59 @@ def main(arguments=None):
             raise CrossingError(f"{options.runs / 'commit'}: '{commit}' is not a commit")
 
         # Gather every run
-        lines, notes, extracted, misses = collect(
-            options.runs, config, options.benches, options.corners, printed)
+        columns, cells, worst, misses, extracted, failed = collect(
+            options.runs, config, options.benches, points, printed)
+        worst_lines = judged_rows(columns, worst)
     except CrossingError as error:
         print(f"{PROGRAM}: error: {error}", file=sys.stderr, flush=True)
         return 1
 
-    # Print the table
-    header = ["bench", "row", "limit", *options.corners]
-    cells = "every cell on its schematic"
+    # Print the points
+    cells_text = "every cell on its schematic"
     if extracted:
-        cells = f"{', '.join(sorted(extracted))} extracted, every other cell on its schematic"
-    title = f"Crossing runs of commit {commit}, {cells}"
+        cells_text = f"{', '.join(sorted(extracted))} extracted, every other cell on its schematic"
+    title = f"Crossing map of commit {commit}, {cells_text}"
     print(title)
-    for name in options.corners:
+    for name in points:
         print(f"  {name}: {describe_corner(corners[name])}")
-    print()
-    print(plain_table(header, lines))
-    print()
-    for note in notes:
-        print(note)
-    print(f"{misses} of {len(options.corners) * len(options.benches)} runs missed a row or failed")
 
-    # Write the same table for the document
+    # Print one table a bench, points as lines
+    for bench in options.benches:
+        print()
+        print(bench)
+        print(plain_table(bench_table(bench, columns[bench], cells, points)))
+
+    # Print the worst of each judged row and every miss
+    worst_header = ["bench", "row", "limit", "worst", "at", "missed"]
+    print()
+    print("Worst of each judged row")
+    print(plain_table([worst_header] + worst_lines))
+    print()
+    print("Misses")
+    for miss in misses or ["none"]:
+        print(f"  {miss}")
+    runs = len(points) * len(options.benches)
+    print(f"{failed} of {runs} runs missed a row or failed")
+
+    # Write the same tables for the document
     if options.rst:
-        rst_header = ["Bench", "Row", "Limit"] + [
-            f"{name} ({describe_corner(corners[name])})" for name in options.corners]
-        options.rst.write_text(rst_table(title, rst_header, lines))
+        text = [f"{title}.", ""]
+        points_table = [["Point", "Process", "Supply (V)", "Temperature (C)", "Passives"]]
+        points_table += [[name, corners[name]["process"], f"{corners[name]['vdd']:.2f}",
+                          str(corners[name]["temp"]), passives(corners[name])] for name in points]
+        text.append(rst_table("Points of the map", points_table))
+        for bench in options.benches:
+            table = bench_table(bench, columns[bench], cells, points)
+            table[0][0], table[1][0] = "Point", "Limit"
+            text.append(rst_table(f"The {bench} bench at each point", table, header_rows=2))
+        titles = ["Bench", "Row", "Limit", "Worst", "At", "Points missed"]
+        text.append(rst_table("Worst of each judged row", [titles] + worst_lines))
+        text.append(f"{failed} of {runs} runs missed a row or failed.")
+        if misses:
+            text += [""] + [f"* {miss}" for miss in misses]
+        options.rst.write_text("\n".join(text) + "\n")
         progress(f"wrote {options.rst}")
-    return 1 if misses else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
