@@ -19,9 +19,12 @@ CROSSING_RUNS := build/crossings
 .PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings crossing-map results
 
 # Run the sample and SFDR benches at tt on the drawn core
+# Both run even when the first misses a row, and the target fails if either did.
 main: layout
-	signoff sim $(CONFIG) sample --corner tt
-	signoff sim $(CONFIG) sfdr --corner tt --samples 0
+	status=0; \
+	signoff sim $(CONFIG) sample --corner tt || status=1; \
+	signoff sim $(CONFIG) sfdr --corner tt --samples 0 || status=1; \
+	exit $$status
 
 # Test the measurements
 test:
