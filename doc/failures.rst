@@ -403,3 +403,154 @@ that step depends on the input frequency. Fitted against the held level alone, i
 staircase. Adding rate terms fitted at 57 MHz made the prediction at 121 MHz worse (1.9 mV rms
 against 1.0 mV). The model keeps the staircase pedestal. Its long records are given at tt only,
 and the datasheet states this limit.
+
+Five corners: the design missed at 125 C and at 1.62 V
+------------------------------------------------------
+Once the lock added ss_hot (ss, 1.62 V, 125 C, passives high) and ff_hot_1v62 (ff, 1.62 V, 125 C,
+passives low), the cells of commit 24fa79a missed at both. ``signoff sim`` of each bench, core
+extracted, gave sfdr 39.37 dB at ss_hot and 47.90 dB at ff_hot_1v62, acquisition 0.582 and
+0.382 %, and at ff_hot_1v62 a function error of 7.94 % with a gain of 0.851. At ff_hot_1v62 the
+static bench gave the switched follower an HD3 of -43.0 dBc and a gain of 0.930, because the held
+node fell below the sink's compliance (held_margin_v -0.020 V). In continuous track at 121 MHz the
+load node carried an HD3 of -50.05, -46.96, -53.38, -39.18 and -51.52 dBc at tt, ss_cold, ff_hot,
+ss_hot and ff_hot_1v62 (the new track bench, core on its schematic).
+
+Where the track-path distortion comes from
+------------------------------------------
+Trial copies of the cells of commit 24fa79a were run in track mode at 121 MHz with the core on its
+schematic and the currents of the pair, tails, bleeds and cascodes saved, and parts were replaced
+by ideal sources of the same current. At tt the differential pair current carries an HD3 of
+-47.4 dBc, which ideal tails take to -64.3 dBc, so the tails' output conductance near their
+compliance distorts the pair. With ideal tails and ideal bleeds the load still carries -51.3 dBc,
+from the pair drain, where the cascode's Vgs swings with its current against the pair's output
+conductance and the drain capacitance. Ideal bleeds moved to the load nodes, so that the cascode
+carries the whole tail current, gave -60.0 dBc at the load and -65.4 dBc at the held node. At
+ss_hot none of these reached -50 dBc. With ideal tails and bleeds the load carries -40.8 dBc, a
+cascode gate 0.1 to 0.2 V below vdd from an ideal source puts the pair into triode (-27 to -34 dBc),
+and a gate 0.1 to 0.3 V above vdd, which keeps the pair saturated, leaves -39 to -42 dBc. A linear
+capacitor added at the pair sources costs 0.6 dB for 50 fF and 2.3 dB for 200 fF. Zeroing the
+tails' drain junction areas moved tt by 8 dB, but it also moved the gain by 2 %, so that trial
+changed more than the capacitance and is not read as a lever.
+
+SFDR, attempt 4: the drop
+-------------------------
+The review pointed at the drop-to-swing ratio. The replica reference was set to 9, 11, 12 and 13
+RL units instead of 10, which moves the drop from about 0.31 V by 31 mV a unit. The table gives
+sfdr in dB (``signoff sim`` of the sfdr bench on copies of commit 24fa79a, core on its schematic,
+which reads 54.42, 58.20, 39.45, 59.01 and 47.75 dB at the five corners with 10 units). The
+corners after ff_hot_1v62 are points of the map at the temperature, supply and process named.
+
+.. list-table:: Sfdr against the replica reference
+   :header-rows: 1
+
+   * - Corner
+     - 9 units
+     - 10 units
+     - 11 units
+     - 12 units
+     - 13 units
+   * - tt
+     - 50.2
+     - 54.4
+     - 56.8
+     - 59.6
+     - 64.2
+   * - ss_cold
+     - 51.7
+     - 58.2
+     - 54.8
+     - 49.9
+     - 45.1
+   * - ss_hot
+     - 37.2
+     - 39.5
+     - 41.1
+     - 42.2
+     - 42.7
+   * - ff_hot
+     - 49.7
+     - 59.0
+     - 50.4
+     - 46.7
+     - 44.6
+   * - ff_hot_1v62
+     - 43.0
+     - 47.8
+     - 45.7
+     - 41.4
+     - 38.1
+   * - tt, 125 C
+     - 44.3
+     - 46.8
+     - 47.3
+     - 47.4
+     - 47.6
+   * - tt, -40 C
+     - 57.4
+     - 68.6
+     - 67.9
+     - 58.1
+     - 51.9
+   * - tt, 1.62 V
+     - 47.6
+     - 50.7
+     - 51.5
+     - 49.5
+     - 46.3
+   * - tt, 1.98 V
+     - 50.0
+     - 53.4
+     - 55.2
+     - 56.9
+     - 59.5
+   * - ss, 27 C, passives high
+     - 45.6
+     - 48.7
+     - 50.3
+     - 51.5
+     - 52.9
+   * - ff, 27 C, passives low
+     - 58.0
+     - 65.2
+     - 67.2
+     - 67.5
+     - 65.7
+
+A larger drop helps at 1.8 and 1.98 V and 27 C, where tt reaches 64.2 dB at about 0.40 V, but every
+corner at 1.62 V or -40 C peaks near 0.31 to 0.34 V, and ff_hot peaks sharply at 0.31 V, where the
+cascode already sits at the edge of saturation at the load trough. At 0.40 V the hold cutoff at
+ss_cold fell to 0.092 V. With 20 % more sink current it recovered (0.235 V at 0.37 V of drop) but
+sfdr at ss_cold still fell (55.9 dB at 12 units, 49.6 dB at 13), because the held node nears the
+sink's compliance at 1.62 V. The points at 125 C stay at 39 to 48 dB whatever the drop. A reference
+that also held the drop at hot (a larger share of the bias unit in the reference, 39 VBE units and a
+6.3 um reference sink) kept tt at 0.308 V and raised ss_hot from 0.282 to 0.295 V, but took ff_hot
+to 0.339 V, past the cascode's saturation. No single drop serves the five corners, so the reference
+stays at 10 units.
+
+SFDR, attempt 5: bleeds on the load nodes
+-----------------------------------------
+With ideal sources, bleeds on the load nodes took the load HD3 at tt from -51.3 to -60.0 dBc (see
+"Where the track-path distortion comes from"), because the cascode then carries the whole tail
+current. With the 160/0.5 bleeds moved to the load nodes, the replica bleed moved with them, a
+drop of 13 RL units (about 0.41 V) so that the bleed keeps some Vsd at the top of the load swing, and
+80/0.15 cascodes for the larger cascode current, sfdr was 37.4, 36.2, 36.4, 23.0 and 23.0 dB
+at tt, ss_cold, ss_hot, ff_hot and ff_hot_1v62 (copies of commit 24fa79a, core on its schematic).
+The load gain in track fell to 0.87, 0.68 and 0.50 at tt, ss_hot and ff_hot, because the bleed's
+output conductance at a few tenths of a volt of Vsd shunts RL. With 12 units and 40/0.15 cascodes
+the gain was 0.42 to 0.81. A drop large enough to keep the bleed saturated at the top of the swing
+puts the cascode into triode at the bottom unless its gate comes down, and at 1.62 V the pair has no
+room for a lower cascode gate. Not kept.
+
+SFDR, attempt 6: linear tails
+-----------------------------
+The tails distort the pair current at tt, and a resistor has no compliance edge, so each tail was
+replaced by six 2.2 k res_high_po units in parallel to vss, without R_deg, and the replica tail by
+the same resistance ten times over. The pair then runs near 1.1 mA with a gain of 1.06 to 1.11. Sfdr
+was 47.2, 46.7, 35.4, 43.3 and 38.9 dB at tt, ss_cold, ss_hot, ff_hot and ff_hot_1v62 (copies of
+commit 24fa79a, core on its schematic). The tails' noise would fall, but the resistor tails leave the
+pair's own Vgs nonlinearity less degenerated and tie the pair current to the input common mode and
+the threshold. A coordinate search over the bleed (12 to 24 fingers), R_deg (5.2 to 6.6 um units),
+pair (12 to 20 fingers), cascode (3 to 6 fingers) and drop (10 or 11 units), judged on the worst
+load HD3 in track at tt, ss_cold, ff_hot and ff_hot_1v62, found no point better than -47.5 dBc
+against -47.0 dBc for the cells. Regular-VT and 16/0.5 tails, 80/0.15 cascodes and smaller pairs
+were each worse at two corners or more. Not kept.
