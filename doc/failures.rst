@@ -547,10 +547,10 @@ The tails distort the pair current at tt, and a resistor has no compliance edge,
 replaced by six 2.2 k res_high_po units in parallel to vss, without R_deg, and the replica tail by
 the same resistance ten times over. The pair then runs near 1.1 mA with a gain of 1.06 to 1.11. Sfdr
 was 47.2, 46.7, 35.4, 43.3 and 38.9 dB at tt, ss_cold, ss_hot, ff_hot and ff_hot_1v62 (copies of
-commit 24fa79a, core on its schematic). The tails' noise would fall, but the resistor tails leave the
-pair's own Vgs nonlinearity less degenerated and tie the pair current to the input common mode and
-the threshold. A coordinate search over the bleed (12 to 24 fingers), R_deg (5.2 to 6.6 um units),
+commit 24fa79a, core on its schematic). The resistor tails leave the pair's own Vgs nonlinearity
+less degenerated and tie the pair current to the input common mode and the threshold. Their noise
+was not measured. A coordinate search over the bleed (12 to 24 fingers), R_deg (5.2 to 6.6 um units),
 pair (12 to 20 fingers), cascode (3 to 6 fingers) and drop (10 or 11 units), judged on the worst
 load HD3 in track at tt, ss_cold, ff_hot and ff_hot_1v62, found no point better than -47.5 dBc
-against -47.0 dBc for the cells. Regular-VT and 16/0.5 tails, 80/0.15 cascodes and smaller pairs
-were each worse at two corners or more. Not kept.
+against -47.0 dBc for the cells. Tails of 16/0.5, 24/1 and 32/1 units, 80/0.15 cascodes and a
+12-finger pair were each worse at two corners or more. Not kept.
