@@ -2,7 +2,7 @@
 
 CONFIG := signoff/tha.toml
 CORE_CONFIG := signoff/tha_core.toml
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ss_hot ff_hot ff_hot_1v62
 CORNER ?= tt
 MODEL_RUNS := build/signoff/tha.sim.model/spec/model
 RECORDS := build/records
