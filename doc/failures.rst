@@ -554,3 +554,11 @@ pair (12 to 20 fingers), cascode (3 to 6 fingers) and drop (10 or 11 units), jud
 load HD3 in track at tt, ss_cold, ff_hot and ff_hot_1v62, found no point better than -47.5 dBc
 against -47.0 dBc for the cells. Tails of 16/0.5, 24/1 and 32/1 units, 80/0.15 cascodes and a
 12-finger pair were each worse at two corners or more. Not kept.
+
+Track measurement hid an inverted load
+--------------------------------------
+The first tests of the track-mode measurement found that it gave an unsigned load gain, averaged
+the load drop over points instead of time, crashed on a zero frequency and accepted time steps too
+coarse for harmonics near -60 dBc. It now signs the gain from the phase of the load against the
+input, weights the mean drop by time, checks its window options and needs steps of at most 1/700
+of a period.
