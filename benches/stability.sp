@@ -11,8 +11,8 @@ vbleed_drain bleed_drain 0 {vdd-0.85}
 .subckt bias_loads bias_n bias_sink bias_p bias_bleed load_supply sink_drain follower_drain bleed_drain
 * tails, 140 units
 xtail sink_drain bias_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=140 mult=140 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* follower sinks, 166 units
-xsink sink_drain bias_sink 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=166 mult=166 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* follower sinks, 104 units a side
+xsink sink_drain bias_sink 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=208 mult=208 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * output follower sources, 32 units a side
 xfollower follower_drain bias_p load_supply load_supply sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=64 mult=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * drain bleeds, 20 a side

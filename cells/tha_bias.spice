@@ -30,9 +30,12 @@ xunit_n_feed bias_n beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=
 xunit_n_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; the unit that every tail mirrors
 * Give the switched sinks a line of their own. Their drains jump at every clock
 * edge, and on the shared line the kicks reached the tails as clock-rate ripple.
-xunit_sink_feed bias_sink beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 m=4 mult=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; four units, a quarter of the diode impedance
-xunit_sink_diode bias_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; four units, so each sink unit still carries one unit
-xunit_sink_hold bias_sink vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF beside the 15 pF of sink gates
+* The line mixes the unit with a base-emitter current (below). No gain depends on the
+* sinks, and a constant-gm sink pulled the load 1.2 to 1.6 V deep in hold at 125 C
+* against 0.83 V at ss_cold, which cost acquisition and sink headroom.
+xunit_sink_feed bias_sink beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=62 l=4 m=2 mult=2 ad=17.98 as=17.98 pd=124.6 ps=124.6 ; 1.55 units, the rising part of the sink current
+xunit_sink_diode bias_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=5 mult=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; five units, so each sink copies the line 20.8 times
+xunit_sink_hold bias_sink vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF beside the 19 pF of sink gates
 * Hold the tail line still. Near triode at the source trough, the tails' gate-drain
 * capacitance grows and kicks their own gates with the signal's even part.
 xunit_tail_hold vss bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 m=70 mult=70 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 30 pF of gate, inverted at the diode's own Vgs at every corner
@@ -102,6 +105,46 @@ xcommon_upper pnp_gate common vss sky130_fd_pr__res_high_po w=1.41 l=327.7 ; wit
 xcommon_lower common vss vss sky130_fd_pr__res_high_po w=1.41 l=757.3
 xcommon_unit common beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=4 ad=3.828 as=3.828 pd=26.98 ps=26.98 ; adds the rising part, 1.09 to 1.11 V in all
 xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against the replica pair kick-back
+
+* sink line, base-emitter part
+* The constant-gm part rises and the base-emitter part falls with temperature, so the
+* hold pull-down depth stays between 0.84 and 1.12 V at every corner. The copy has its
+* own string, so it leaves the reference drop alone.
+xsink_vbe_follow sink_vbe_mirror pnp_gate sink_vbe sink_vbe sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; body on source, narrow so that its source sits low and it keeps 0.17 V of Vds under the mirror at ss_cold (Vdsat 0.10 V)
+xsink_vbe_diode sink_vbe_mirror sink_vbe_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; wide, for headroom at 1.62 V and -40 C
+xsink_vbe_copy bias_sink sink_vbe_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 m=4 mult=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; four copies, the falling part of the sink current
+* 31 RL units, as the reference string
+xsink_vbe_res_1 sink_vbe sink_vbe_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_2 sink_vbe_res_1 sink_vbe_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_3 sink_vbe_res_2 sink_vbe_res_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_4 sink_vbe_res_3 sink_vbe_res_4 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_5 sink_vbe_res_4 sink_vbe_res_5 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_6 sink_vbe_res_5 sink_vbe_res_6 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_7 sink_vbe_res_6 sink_vbe_res_7 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_8 sink_vbe_res_7 sink_vbe_res_8 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_9 sink_vbe_res_8 sink_vbe_res_9 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_10 sink_vbe_res_9 sink_vbe_res_10 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_11 sink_vbe_res_10 sink_vbe_res_11 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_12 sink_vbe_res_11 sink_vbe_res_12 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_13 sink_vbe_res_12 sink_vbe_res_13 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_14 sink_vbe_res_13 sink_vbe_res_14 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_15 sink_vbe_res_14 sink_vbe_res_15 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_16 sink_vbe_res_15 sink_vbe_res_16 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_17 sink_vbe_res_16 sink_vbe_res_17 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_18 sink_vbe_res_17 sink_vbe_res_18 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_19 sink_vbe_res_18 sink_vbe_res_19 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_20 sink_vbe_res_19 sink_vbe_res_20 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_21 sink_vbe_res_20 sink_vbe_res_21 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_22 sink_vbe_res_21 sink_vbe_res_22 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_23 sink_vbe_res_22 sink_vbe_res_23 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_24 sink_vbe_res_23 sink_vbe_res_24 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_25 sink_vbe_res_24 sink_vbe_res_25 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_26 sink_vbe_res_25 sink_vbe_res_26 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_27 sink_vbe_res_26 sink_vbe_res_27 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_28 sink_vbe_res_27 sink_vbe_res_28 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_29 sink_vbe_res_28 sink_vbe_res_29 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_30 sink_vbe_res_29 sink_vbe_res_30 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xsink_vbe_res_31 sink_vbe_res_30 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 
 .ends tha_bias_reference
 

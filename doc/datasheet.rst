@@ -20,8 +20,10 @@ loads, so the input sees the same load in both phases. Each side then has a swit
 follower, an nfet_01v8_lvt in its own deep n-well with its body on its source, that charges a MIM
 hold capacitor of 0.89 pF. In hold, a clocked pull-down takes the follower's gate below cut-off. A
 pfet_01v8_lvt follower on each side (``tha_outbuf``) shifts the held level back up to drive the
-output. A constant-gm bias with its own start-up (``tha_bias``) feeds every block, and the clock
-generator (``tha_clkgen``) makes the internal track, hold, follow and pulldown phases from ``clk``.
+output. A constant-gm bias with its own start-up (``tha_bias``) feeds every block. The sinks' line
+adds a base-emitter current to the constant-gm unit, so that the pull-down depth changes little with
+temperature. The clock generator (``tha_clkgen``) makes the internal track, hold, follow and
+pulldown phases from ``clk``.
 
 The steering cascodes, the switched followers and the hold capacitors form the drawn core
 (``tha_core``), which ``make layout`` draws into ``build/gds/tha_core.gds``. The other blocks are

@@ -7,10 +7,11 @@ cascodes steer its current into the real loads while tracking and into matched d
 holding, so the input sees one load in both phases. Each side then has a switched source follower
 (nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM hold capacitor, and a
 pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias with start-up feeds
-every block. The tails and the switched sinks have separate, decoupled bias lines, and a replica
-loop sets the drain bleeds so that the load drop is about 0.31 V at every corner. The cascodes,
-switched followers and hold capacitors form the drawn core (`tha_core`), which every sign-off run
-simulates as extracted.
+every block. The tails and the switched sinks have separate, decoupled bias lines. The sink line
+adds a base-emitter current to the constant-gm unit, so that the hold pull-down depth changes little
+from -40 to 125 C. A replica loop sets the drain bleeds so that the load drop is about 0.31 V at
+every corner. The cascodes, switched followers and hold capacitors form the drawn core
+(`tha_core`), which every sign-off run simulates as extracted.
 
 ```
  in_p ─┐  tha_inbuf                tha_core (drawn)                            tha_outbuf
