@@ -48,14 +48,15 @@ xvbe_shift pnp_gate pnp_gate emitter emitter sky130_fd_pr__nfet_01v8_lvt w=20 l=
 xvbe_pnp vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 ; the kit substrate pnp, base and collector on vss
 
 * reference drop below vdd
-* The drop is R_ref (I_vbe + I_sink) with I_vbe about VBE/(31 RL units) and I_sink about a
-* tenth of a unit, so only current ratios count against RL. The falling VBE part and the
-* rising constant-gm part hold it at 0.310 to 0.317 V over tt, ss_cold and ff_hot. The
-* reference had a mismatch sigma of 2.3 mV at tt with the first sizes. The bleed
+* The drop is R_ref (I_vbe + I_sink) with I_vbe about VBE/(23 RL units) and I_sink about a
+* twentieth of a unit, so only current ratios count against RL. The VBE part dominates on
+* purpose, so the drop falls with temperature, 0.34 V at tt against 0.32 V at ff_hot and
+* 0.36 V at ss_cold. Sfdr at tt keeps rising with the drop up to 0.40 V, while ff_hot peaks
+* sharply near 0.32 V, where the cascode nears triode at the load trough. The bleed
 * amplifier adds a sigma of 2.3 mV, and -5 to 0 mV while its output stays between 0.7
 * and 1.1 V.
 xvbe_follow reference pnp_gate vbe_copy vbe_copy sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to xvbe_shift, puts VBE across the string below
-* 31 RL units
+* 23 RL units
 xvbe_res_1 vbe_copy vbe_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_2 vbe_res_1 vbe_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_3 vbe_res_2 vbe_res_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
@@ -78,15 +79,7 @@ xvbe_res_19 vbe_res_18 vbe_res_19 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_20 vbe_res_19 vbe_res_20 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_21 vbe_res_20 vbe_res_21 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xvbe_res_22 vbe_res_21 vbe_res_22 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_23 vbe_res_22 vbe_res_23 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_24 vbe_res_23 vbe_res_24 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_25 vbe_res_24 vbe_res_25 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_26 vbe_res_25 vbe_res_26 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_27 vbe_res_26 vbe_res_27 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_28 vbe_res_27 vbe_res_28 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_29 vbe_res_28 vbe_res_29 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_30 vbe_res_29 vbe_res_30 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xvbe_res_31 vbe_res_30 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
+xvbe_res_23 vbe_res_22 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 * 10 RL units to vdd
 xreference_res_1 vdd reference_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreference_res_2 reference_res_1 reference_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
@@ -98,7 +91,7 @@ xreference_res_7 reference_res_6 reference_res_7 vss sky130_fd_pr__res_high_po w
 xreference_res_8 reference_res_7 reference_res_8 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreference_res_9 reference_res_8 reference_res_9 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xreference_res_10 reference_res_9 reference vss sky130_fd_pr__res_high_po w=1.41 l=8.33
-xreference_sink reference bias_n vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; sized with the VBE string for a drop near 0.31 V, where the sfdr of ss_cold and ff_hot peaks
+xreference_sink reference bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sized with the VBE string, the rising part of the drop
 
 * replica input common mode
 xcommon_upper pnp_gate common vss sky130_fd_pr__res_high_po w=1.41 l=327.7 ; with xcommon_lower takes 0.70 of the falling gate level
@@ -113,7 +106,7 @@ xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against t
 xsink_vbe_follow sink_vbe_mirror pnp_gate sink_vbe sink_vbe sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; body on source, narrow so that its source sits low and it keeps 0.17 V of Vds under the mirror at ss_cold (Vdsat 0.10 V)
 xsink_vbe_diode sink_vbe_mirror sink_vbe_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; wide, for headroom at 1.62 V and -40 C
 xsink_vbe_copy bias_sink sink_vbe_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 m=4 mult=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 ; four copies, the falling part of the sink current
-* 31 RL units, as the reference string
+* 31 RL units
 xsink_vbe_res_1 sink_vbe sink_vbe_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xsink_vbe_res_2 sink_vbe_res_1 sink_vbe_res_2 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xsink_vbe_res_3 sink_vbe_res_2 sink_vbe_res_3 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
