@@ -562,3 +562,45 @@ the load drop over points instead of time, crashed on a zero frequency and accep
 coarse for harmonics near -60 dBc. It now signs the gain from the phase of the load against the
 input, weights the mean drop by time, checks its window options and needs steps of at most 1/700
 of a period.
+
+Constant-gm sinks at 125 C
+--------------------------
+With sinks on the constant-gm line, the pull-down depth in hold reached 1.24 to 1.59 V at ss_hot,
+ff_hot and ff_hot_1v62, the sinks fell into triode in hold there, and at ff_hot_1v62 the held node
+fell below the sink's compliance (held_margin_v -0.02 V, function 7.94 %). The sink line now mixes
+1.55 constant-gm units with four copies of a base-emitter current of its own, so the depth stays
+between 0.84 and 1.12 V at every corner. Trials on the way to it, each with ``signoff sim`` on
+copies of the cells of commit 24fa79a:
+
+- ss_cold is sensitive to the sink current. Depths of 0.83, 0.87 and 0.93 V gave acquisition of
+  0.015, 0.075 and 0.150 %, and 3.6 % more current cost 0.23 dB of sfdr, so the current at ss_cold
+  was kept.
+- The first copy of the base-emitter current, a 20/1 follower under an 80/4 pfet diode, had 0.02 V
+  of Vds at ss_cold. A 4/1 follower under an 80/2 mirror leaves 0.17 V against 0.10 V of Vdsat.
+- 40/0.15 switches hurt sampling. The pull switch moved the sampled gain at tt from 0.985 to 1.000
+  and acquisition at ss_hot from 0.33 to 0.47 %, and the follow switch cut nesting_fall to 22.3 ps
+  and gave 0.56 % at ss_hot. Both stay at 20/0.15.
+- 8/0.5 sink units dropped the follower gain at ff_hot_1v62 from 0.965 to 0.955 (function
+  5.43 %). L = 2 and 4 gave only 0.969 and 0.973. The sinks stay at L = 1.
+- Twice the sink width (166 units) gave 3.88 % at ff_hot_1v62 but overdamped the held node, with
+  acquisition of 0.89 % at ss_hot and 0.43 % at ss_cold. Acquisition at ss_hot was 0.33, 0.09,
+  0.075, 0.058, 0.33 and 0.83 % for 83, 98, 104, 110, 125 and 145 sink units, so the optimum is
+  narrow. The sinks are 104 units.
+- A sink switched off in hold reached 0.02 to 0.2 % at ss_hot, but needs about 3 mA of track
+  current there, about 4.7 mA at ff_hot_1v62 and over 20 mW at tt. Not kept.
+- An ideal 30 pF on ``bias_sink`` did not help acquisition (0.606 against 0.740 % with 83 units).
+
+SFDR, attempt 7: a drop that falls with temperature
+---------------------------------------------------
+With the mixed sink line (commit 2556d80) sfdr was 57.04, 61.32, 42.33, 59.52 and 52.19 dB at tt,
+ss_cold, ss_hot, ff_hot and ff_hot_1v62, and 53.85 dB worst over 16 mismatch samples at tt. The
+drop still behaved as in attempt 4: 11 and 12 reference units gave 60.2 and 65.2 dB at tt but 50.4
+and 47.2 dB at ff_hot. The reference now draws most of its current from the base-emitter string,
+23 RL units instead of 31, with a 2/3 reference sink instead of 4.2/3, so the replica drop is
+0.344 V at tt, 0.362 V at ss_cold, 0.293 V at ss_hot, 0.319 V at ff_hot and 0.317 V at
+ff_hot_1v62 (``signoff sim`` of the startup bench). Sfdr is 60.51, 60.38, 43.21, 58.74 and
+52.61 dB, 58.01 dB worst over the 16 mismatch samples at tt, and the model agrees within 1.18 dB
+at tt. 24 units with a 2.1/3 sink gave 59.40, 63.51, 42.59, 59.06 and 51.78 dB, and 110 sink units
+with 23 reference units 57.38, 63.45, 43.08, 57.54 and 51.63 dB, with more acquisition margin at
+ss_hot (0.076 against 0.091 %). Kept, with 104 sink units. Sfdr still misses at ss_hot and
+ff_hot_1v62, where the input buffer's load node carries -39 to -51 dBc in track.
