@@ -33,9 +33,9 @@ xcopy copy_drain copy_gate copy_source 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
 .control
 set num_threads=1
 save v(vdd) v(in_p) v(in_n) v(xdut.drain_p) v(xdut.drain_n) v(xdut.load_p) v(xdut.load_n)
-+ v(xdut.held_p) v(xdut.held_n) v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.xsink.sink_p)
++ v(xdut.held_p) v(xdut.held_n) v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.xsink.sink_p) v(xdut.track)
 + @m.xcopy.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xinput.xpair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xinput.xpair_n.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xinput.xpair_n.msky130_fd_pr__nfet_01v8_lvt[vth]
 + @m.xdut.xinput.xtail_p.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xinput.xbleed_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xsink.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
@@ -51,6 +51,9 @@ let bleed_room = v(vdd) - v(xdut.drain_p) - @m.xdut.xinput.xbleed_p.msky130_fd_p
 let sink_room = v(xdut.xsink.sink_p) - @m.xdut.xsink.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran cascode_margin_v min cascode_room from=33n to=67n
 meas tran cascode_vth_v avg @m.xcopy.msky130_fd_pr__nfet_01v8_lvt[vth] from=33n to=67n
+let cascode_vov = v(xdut.track) - v(xdut.drain_p) - @m.xcopy.msky130_fd_pr__nfet_01v8_lvt[vth]
+meas tran cascode_overdrive_v max cascode_vov from=33n to=67n
+meas tran pair_vth_v max @m.xdut.xinput.xpair_n.msky130_fd_pr__nfet_01v8_lvt[vth] from=33n to=67n
 meas tran pair_margin_v min pair_room from=33n to=67n
 meas tran tail_margin_v min tail_room from=33n to=67n
 meas tran bleed_margin_v min bleed_room from=33n to=67n

@@ -1,0 +1,129 @@
+Level budget over the five corners
+==================================
+
+In track, each side of the input buffer is a stack from vdd to vss. RL carries the cascode current
+and drops D on average, and the signal moves the load node by S either way. The cascode's gate is
+the track phase, at vdd, and its source is the pair drain. Below that sit the pair, whose gate is
+the input at 1.10 +- 0.20 V, and its tail. The switched follower hangs from the load node, and its
+sink needs room below the held node. This page gives the levels that bound the drop D at each
+locked corner, and what that leaves for sfdr.
+
+Every figure comes from ``signoff sim`` of the sample and track benches on the cells of commit
+08293c9, one bench at one corner, with ``tha_core`` extracted and every other block on its
+schematic. The track bench holds the clock high at 121.09 MHz and prints each device's margin
+above its saturation voltage. The sample bench gives the swing, the cascode trough and the hold
+cut-off at 23.4 MHz and 250 MS/s.
+
+Drop window
+-----------
+
+The cascode carries exactly the RL current in track, so its lowest current is 1 - S/D of its
+mean. A larger drop raises that trough, and three things cap it. The load node must stay high
+enough for the cascode to remain saturated at the trough of the load, the held node must stay
+high enough for the sink, and the pull-down in hold must take the follower's gate below cut-off
+from a lower load level.
+
+.. list-table:: Drop window at each corner, in V unless marked
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_1v62
+   * - swing S a side (mean less lowest drop)
+     - 0.226
+     - 0.225
+     - 0.233
+     - 0.221
+     - 0.220
+   * - drop D today (mean RL drop)
+     - 0.342
+     - 0.364
+     - 0.302
+     - 0.303
+     - 0.306
+   * - cascode trough today (% of mean)
+     - 33.9
+     - 38.3
+     - 23.0
+     - 27.0
+     - 28.1
+   * - lowest D for the trough of tt (33.9 %)
+     - 0.342
+     - 0.340
+     - 0.352
+     - 0.335
+     - 0.333
+   * - highest D, cascode saturated at the load trough
+     - 0.453
+     - 0.549
+     - 0.407
+     - 0.339
+     - 0.332
+   * - highest D, hold_cutoff at least 0.1 V
+     - 0.420
+     - 0.396
+     - 0.368
+     - 0.468
+     - 0.433
+   * - highest D, sink saturated at the held trough
+     - 0.670
+     - 0.527
+     - 0.461
+     - 0.748
+     - 0.423
+
+The highest drops are today's drop plus the margin that each row or device has left: the
+cascode's and sink's margins of the track bench, and hold_cutoff less 0.1 V of the sample bench.
+The lowest drop is S / (1 - 0.339).
+
+At 27 C and -40 C the window is wide. At 125 C it is not. ss_hot needs 0.352 V for the trough of
+tt and allows 0.368 V, where the hold cut-off binds. ff_hot allows 0.339 V before the cascode
+leaves saturation, 4 mV above the drop that the trough asks for, and ff_hot_1v62 allows 0.332 V,
+1 mV below it. The cascode's threshold sets this. It is 0.649 V at tt, 0.756 V at ss_cold and 0.601 V at
+ss_hot, but 0.500 and 0.480 V at ff_hot and ff_hot_1v62, and with its gate at vdd the cascode
+stays saturated only while D + S stays below about its threshold less its saturation voltage.
+
+The replica's reference is therefore built to fall with temperature. It gives 0.344 V at tt and
+0.362 V at ss_cold, and 0.293, 0.319 and 0.317 V at ss_hot, ff_hot and ff_hot_1v62. It cannot also
+tell ss_hot from ff_hot, because both are at 125 C and its falling part comes from a base-emitter
+voltage, which does not follow the MOS process. ss_hot therefore runs 0.05 V below the drop it
+wants.
+
+What the window leaves for sfdr
+-------------------------------
+
+The drop is only one of the levels that sfdr needs at 125 C and 1.62 V. At ss_hot the pair clears
+its saturation voltage by 0.060 V and the tail by 0.090 V at the peaks of the input, and these
+margins do not depend on D. The pair's drain sits at vdd less the cascode's Vgs, so the pair needs
+vdd - Vgs(cascode) >= Vin,max - VT(pair) with some room, while the cascode needs the load trough
+above vdd - VT(cascode). Together, with the gate at vdd or anywhere else,
+
+   vdd >= (Vin,max - VT(pair)) + Vov(cascode) + D + S + margins,
+
+and at ss_hot (threshold of the pair 0.565 V at the input peak, overdrive of the cascode 0.228 V,
+both printed by the track bench) that leaves D <= 0.885 - 0.228 - 0.233 - margins, about 0.32 V
+with 0.05 V of room for each device. A lower
+cascode gate only moves room from the pair to the cascode.
+
+The decomposition in the design failures record ("Where the track-path distortion comes from")
+shows that the trough alone does not set sfdr at ss_hot. With ideal tails and ideal bleeds the load
+still carries -40.8 dBc there, and with the pair given 0.1 to 0.3 V more room by an ideal cascode
+gate above vdd it carries -39 to -42 dBc. Only a cascode that carries the whole tail current, with
+the bleeds on the load nodes, reached -60 dBc, and that only at tt. At ss_hot it needs
+D >= S + Vdsat(bleed) + margin, about 0.39 V, on top of a cascode at the full tail current, which
+the stack above does not hold at 1.62 V, and the real pfet bleed then shunts RL (attempt 5). The
+sweep of attempt 4 shows the same from the other side: sfdr at ss_hot rises only from 37.2 to
+42.7 dB as the drop goes from 0.28 to 0.40 V.
+
+Result
+------
+
+The budget closes for every row but sfdr. With the drop that falls with temperature and the sinks
+on their mixed line, function, acquisition, hold_cutoff, the sink's room, the cascode's saturation
+and the tail's compliance hold at all five corners (see the results in the README). For sfdr the
+stack does not close at 125 C and 1.62 V. The architecture changes that were tried for it, the
+bleeds on the load nodes (attempt 5) and linear tails (attempt 6), close it no better, so sfdr at
+ss_hot and ff_hot_1v62 stays in the pending list with its best figures.
