@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Crossing map corners
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -68,10 +69,12 @@ def text():
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print(f"usage: {COMMAND}", file=sys.stderr)
-        return 2
-    path = Path(arguments[0])
+    parser = argparse.ArgumentParser(prog="python3 scripts/map_corners.py", description="Write the crossing map's corners.")
+    parser.add_argument("path", help="configuration to write, benches/crossings.toml")
+    options = parser.parse_args(arguments)
+    if options.path.startswith("-") or not options.path.endswith(".toml"):
+        parser.error(f"the output must be a .toml file, not {options.path!r}")
+    path = Path(options.path)
     path.write_text(text())
     print(f"{PROGRAM}: wrote {path} ({len(points())} points)", file=sys.stderr)
     return 0
