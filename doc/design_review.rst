@@ -235,3 +235,103 @@ commit 2399c00 repeats (see the README), and L6 gives those of ``make powerup``.
      - Misleads a reader
      - The README, the pending list and the power-up record name the run of each figure.
      - README run record; ``signoff/pending``
+
+Five corners
+------------
+
+The design signed off at tt, ss_cold and ff_hot was then rerun one bench at a time across the
+supply and temperature range, with the core extracted. That review found H1 to H8, and a review of
+its findings by reading found V1 to V3. The lock gained ss_hot (ss, 1.62 V, 125 C, passives high)
+and ff_hot_1v62 (ff, 1.62 V, 125 C, passives low). The figures in the fix column are from
+``signoff sim`` of the named bench on the cells of commit 08293c9 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - At ss_hot acquisition was 0.58 % and sfdr 39.4 dB, and at tt and 125 C 0.21 % and
+       46.7 dB. No locked corner held the slowest track path.
+     - Blocks sfdr and acquisition over the temperature range
+     - The sinks sit on a line that mixes 1.55 constant-gm units with a base-emitter current, so
+       the pull-down depth is 0.92 V at ss_hot instead of 1.24 V, and 104-unit sinks damp the held
+       node. Acquisition at ss_hot is 0.091 %. Sfdr at ss_hot is 43.2 dB, still unmet (H3).
+     - acquisition and sfdr rows at ss_hot; the map
+   * - H2
+     - At ff_hot_1v62 the function error was 7.94 %, with the held node below the sink's
+       compliance (-0.02 V) and a static follower HD3 of -43 dBc.
+     - Blocks function at the low supply
+     - The mixed line gives 2.2 mA a side at ff_hot_1v62 instead of 3.7 mA, and the sink is wider
+       (104 units). The sink clears its saturation voltage by 0.117 V at the held trough in track,
+       and the function error is 4.25 %.
+     - function row at ff_hot_1v62; sink_margin_v of the track bench; held_margin_v of the sample
+       bench
+   * - H3
+     - With the clock high at 121 MHz the load node carried -49.9, -45.4 and -39.1 dBc at tt, tt
+       125 C and ss_hot, as the cascode trough fell to 16 % at ss_hot.
+     - Blocks sfdr at every hot point
+     - The track bench prints the load, pair-drain and held HD3 and the margin of each device of
+       the stack. The drop now falls with temperature, which lifts the ss_hot trough to 23.0 % and
+       sfdr at tt to 60.5 dB. The level budget shows that the stack does not close for sfdr at
+       1.62 V and 125 C, where the load carries -40.3 dBc at ss_hot. Sfdr misses at ss_hot
+       (43.2 dB) and ff_hot_1v62 (52.6 dB), after attempts 4 to 7 of the failure record.
+     - track bench; sfdr row at five corners (pending); ``doc/budget.rst``
+   * - H4
+     - Power at tt rose from 14.3 to 24.0 mW between -40 and 125 C, and reached 36.6 mW at ff_hot,
+       because every constant-gm current rises at hot.
+     - Costs the headroom of H2 and H3
+     - The sinks no longer follow the constant-gm line, and the tails stay on it (V3). Power is
+       16.8 mW at tt, 30.9 mW at ff_hot and 23.9 mW at ff_hot_1v62.
+     - power row at tt; power printed by the sample bench at five corners
+   * - H5
+     - Drain bleeds moved to the load nodes made the load HD3 worse at a 0.31 V drop.
+     - Information
+     - Tried again with a 0.41 V drop and 80/0.15 cascodes (attempt 5). The bleed's output
+       conductance collapses the load gain to 0.50 to 0.87, and sfdr reads 23 to 37 dB. Not taken.
+     - none
+   * - H6
+     - The noise cost left out the noise bandwidth.
+     - Out of reach with power
+     - The three attempt records under ``doc/attempts/`` carry the cost with the bandwidth that
+       acquisition allows (1.08 GHz). RL and R_deg give 5.3 nV/sqrt(Hz) at the output, not the
+       6.5 nV/sqrt(Hz) of the review, so they and kT/C would leave 150 uV for the transistors,
+       which give about 660 uV. 250 uV needs about ten times the signal-path current.
+     - noise row (out_of_reach, pending)
+   * - H7
+     - Sfdr fell with temperature everywhere on a map of the range, and interior points missed too.
+     - Corners alone do not bound the range
+     - ``make crossings`` runs the sample, acquisition, sfdr, startup, stability and clkgen benches
+       at 50 points of process, temperature, supply and passives.
+     - the map, ``doc/crossings.rst``; its misses stand in the pending list
+   * - H8
+     - On a clean clone ``make main`` stopped at once, because it did not draw the core.
+     - Blocks the first command of a new user
+     - ``make main`` depends on the layout, and was run on a fresh clone with an empty HOME.
+     - ``make main`` on a clean clone
+   * - V1
+     - At 125 C acquisition follows the passives, because the pull-down depth I_sink RL grows to
+       about 1.4 V with high passives.
+     - Blocks acquisition
+     - The sink's base-emitter part makes I_sink RL follow the base-emitter voltage rather than
+       1/mu, so the depth is 0.84 to 1.12 V at every locked corner.
+     - acquisition row at ss_hot; the map runs every 125 C point with high, low and nominal
+       passives
+   * - V2
+     - The drop's levers conflict, and taken one at a time they break hold_cutoff, the sink's room
+       or the cascode's saturation.
+     - Blocks sfdr at ss_hot
+     - ``doc/budget.rst`` gives the drop window at each corner. The sink's room comes from width
+       and a flatter current, not from more current. The drop rows follow the new operating point
+       with a window of the old width at each temperature.
+     - the budget; replica_drop and load_drop rows and their cold and hot rows
+   * - V3
+     - Tails that rise less at hot cost gm, gain and the function row at ff, 1.62 V, 125 C.
+     - Blocks function at hot, low supply
+     - The tails stay on the constant-gm line. Only the sinks moved off it, and the bleeds follow
+       the tails through the replica loop.
+     - function row at ff_hot_1v62; the map point ff, 1.62 V, 125 C, nominal passives
