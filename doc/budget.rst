@@ -18,10 +18,19 @@ Drop window
 -----------
 
 The cascode carries exactly the RL current in track, so its lowest current is 1 - S/D of its
-mean. A larger drop raises that trough, and three things cap it. The load node must stay high
-enough for the cascode to remain saturated at the trough of the load, the held node must stay
-high enough for the sink, and the pull-down in hold must take the follower's gate below cut-off
-from a lower load level.
+mean. A larger drop raises that trough, and four things cap it. The load node must stay high
+enough for the cascode to remain saturated at the trough of the load, the cascode's larger peak
+current must not push the pair drain into the pair's triode region, the held node must stay high
+enough for the sink, and the pull-down in hold must take the follower's gate below cut-off from a
+lower load level. From below, a smaller drop lowers the cascode's Vgs at its trough current, which
+is the bleed's Vsd, because the bleed's gate tracks the replica and its source is at vdd.
+
+Each bound is today's drop moved by the margin that its device or row has left. A device counts as
+saturated while its Vds exceeds its saturation voltage (the model's vdsat), which is the margin
+that the track bench prints, and hold_cutoff counts down to its row's 0.1 V. The pair's margin
+shrinks by about 0.2 to 0.4 V a volt of drop, because the cascode's peak overdrive grows with its
+peak current (D + S)/RL, and the bleed's margin by about 1.3 V a volt (an estimate from the
+cascode's inversion level at its trough, not a measurement). The table uses 0.4 and 1.3.
 
 .. list-table:: Drop window at each corner, in V unless marked
    :header-rows: 1
@@ -32,13 +41,13 @@ from a lower load level.
      - ss_hot
      - ff_hot
      - ff_hot_1v62
-   * - swing S a side (mean less lowest drop)
+   * - swing S a side (sample bench, mean less lowest drop)
      - 0.226
      - 0.225
      - 0.233
      - 0.221
      - 0.220
-   * - drop D today (mean RL drop)
+   * - drop D today (sample bench, mean RL drop)
      - 0.342
      - 0.364
      - 0.302
@@ -56,12 +65,24 @@ from a lower load level.
      - 0.352
      - 0.335
      - 0.333
+   * - lowest D, bleed saturated
+     - below 0.1
+     - below 0.1
+     - 0.091
+     - 0.286
+     - 0.291
    * - highest D, cascode saturated at the load trough
      - 0.453
-     - 0.549
-     - 0.407
-     - 0.339
+     - 0.548
+     - 0.405
+     - 0.338
      - 0.332
+   * - highest D, pair saturated at the input peak
+     - 1.0
+     - 0.65
+     - 0.453
+     - 1.4
+     - 0.56
    * - highest D, hold_cutoff at least 0.1 V
      - 0.420
      - 0.396
@@ -70,41 +91,42 @@ from a lower load level.
      - 0.433
    * - highest D, sink saturated at the held trough
      - 0.670
-     - 0.527
-     - 0.461
+     - 0.526
+     - 0.459
      - 0.748
      - 0.423
 
-The highest drops are today's drop plus the margin that each row or device has left: the
-cascode's and sink's margins of the track bench, and hold_cutoff less 0.1 V of the sample bench.
-The lowest drop is S / (1 - 0.339).
+At 27 C and -40 C the window is wide. At 125 C it is not. At ss_hot the trough of tt asks for
+0.352 V, and the hold cut-off allows 0.368 V, so the window is 16 mV wide with every device exactly
+at saturation. Asking each device for 0.05 V more than its saturation voltage takes 0.05 V off the
+cascode's bound, 0.05 V off the sink's and 0.12 V off the pair's, and shuts it. ff_hot and
+ff_hot_1v62 sit between the bleed and the cascode, 0.286 to 0.338 V and 0.291 to 0.332 V, and
+today's drops are inside both, with 0.022 and 0.019 V on the bleed and 0.036 and 0.026 V on the
+cascode. No drop gives both devices 0.05 V there.
 
-At 27 C and -40 C the window is wide. At 125 C it is not. ss_hot needs 0.352 V for the trough of
-tt and allows 0.368 V, where the hold cut-off binds. ff_hot allows 0.339 V before the cascode
-leaves saturation, 4 mV above the drop that the trough asks for, and ff_hot_1v62 allows 0.332 V,
-1 mV below it. The cascode's threshold sets this. It is 0.649 V at tt, 0.756 V at ss_cold and 0.601 V at
-ss_hot, but 0.500 and 0.480 V at ff_hot and ff_hot_1v62, and with its gate at vdd the cascode
-stays saturated only while D + S stays below about its threshold less its saturation voltage.
-
-The replica's reference is therefore built to fall with temperature. It gives 0.344 V at tt and
-0.362 V at ss_cold, and 0.293, 0.319 and 0.317 V at ss_hot, ff_hot and ff_hot_1v62. It cannot also
-tell ss_hot from ff_hot, because both are at 125 C and its falling part comes from a base-emitter
-voltage, which does not follow the MOS process. ss_hot therefore runs 0.05 V below the drop it
-wants.
+With its gate at vdd, the cascode's Vds at the load trough is Vgs - D - S, so it stays saturated
+while D + S stays below Vgs - vdsat = VT + (Vov - vdsat). Its threshold is 0.649 V at tt, 0.756 V
+at ss_cold and 0.601 V at ss_hot, but 0.500 and 0.480 V at ff_hot and ff_hot_1v62, which is why the
+ff corners take the least drop. The replica's reference is therefore built to fall with
+temperature. It gives 0.344 V at tt and 0.362 V at ss_cold, and 0.293, 0.319 and 0.317 V at
+ss_hot, ff_hot and ff_hot_1v62. Its rising part follows 1/(mu R) and so tells ss_hot from ff_hot in
+the wrong direction, and the load drops at 125 C come out flat (0.302 to 0.306 V) only because the
+replica and the loads differ by +9 mV at ss_hot and -16 mV at ff_hot. ss_hot therefore runs 0.05 V
+below the drop its trough asks for.
 
 What the window leaves for sfdr
 -------------------------------
 
 The drop is only one of the levels that sfdr needs at 125 C and 1.62 V. At ss_hot the pair clears
-its saturation voltage by 0.060 V and the tail by 0.090 V at the peaks of the input, and these
-margins do not depend on D. The pair's drain sits at vdd less the cascode's Vgs, so the pair needs
+its saturation voltage by 0.060 V and the tail by 0.090 V at the peaks of the input. The tail's
+margin does not depend on D, and the pair's shrinks only slowly with it. The pair's drain sits at vdd less the cascode's Vgs, so the pair needs
 vdd - Vgs(cascode) >= Vin,max - VT(pair) with some room, while the cascode needs the load trough
 above vdd - VT(cascode). Together, with the gate at vdd or anywhere else,
 
    vdd >= (Vin,max - VT(pair)) + Vov(cascode) + D + S + margins,
 
 and at ss_hot (threshold of the pair 0.565 V at the input peak, overdrive of the cascode 0.228 V,
-both printed by the track bench) that leaves D <= 0.885 - 0.228 - 0.233 - margins, about 0.32 V
+both printed by the track bench of commit 6a5b4dc on the cells of 08293c9) that leaves D <= 0.885 - 0.228 - 0.233 - margins, about 0.32 V
 with 0.05 V of room for each device. A lower
 cascode gate only moves room from the pair to the cascode.
 
@@ -121,9 +143,14 @@ sweep of attempt 4 shows the same from the other side: sfdr at ss_hot rises only
 Result
 ------
 
-The budget closes for every row but sfdr. With the drop that falls with temperature and the sinks
-on their mixed line, function, acquisition, hold_cutoff, the sink's room, the cascode's saturation
-and the tail's compliance hold at all five corners (see the results in the README). For sfdr the
-stack does not close at 125 C and 1.62 V. The architecture changes that were tried for it, the
-bleeds on the load nodes (attempt 5) and linear tails (attempt 6), close it no better, so sfdr at
-ss_hot and ff_hot_1v62 stays in the pending list with its best figures.
+The budget closes for every row but sfdr, though at the ff corners only with about 0.02 V on the
+bleed and 0.03 V on the cascode. With the drop that falls with temperature and the sinks on their
+mixed line, function, acquisition, hold_cutoff, the sink's room, the cascode's and the bleed's
+saturation and the tail's compliance hold at all five corners (see the results in the README).
+
+For sfdr the stack does not close at 125 C and 1.62 V. The architecture changes that were tried
+for it, the bleeds on the load nodes (attempt 5) and linear tails (attempt 6), close it no better,
+and the design review found none that would. At ff_hot_1v62 the drop is not what limits sfdr. Its
+track path is within 1.4 dB of ff_hot's (load HD3 -51.4 against -52.8 dBc, held -52.4 against
+-53.3 dBc), but its sampled sfdr is 52.6 dB against 58.7 dB, so about 6 dB goes after the track
+path, in sampling. Sfdr at ss_hot and ff_hot_1v62 stays in the pending list with its best figures.
