@@ -3,7 +3,7 @@
 import numpy as np
 
 from analysis import command, held, spectrum
-from analysis.waveform import MeasurementError, column, read_table
+from analysis.waveform import MeasurementError, column, interpolate, read_table
 
 PROGRAM = "analysis.sample"
 MINIMUM_SAMPLES = 8
@@ -49,6 +49,16 @@ def measure(options):
             f"against a full scale of {options.fullscale:.3g} V")
     gain, offset = np.polyfit(vin, output, 1)
 
+    # Measure the droop over the end of each hold
+    if not options.window > 0:
+        raise MeasurementError(f"--window must be positive, not {options.window}")
+    early_times = samples.held_times[keep] - options.window
+    if np.any(early_times <= samples.edges[keep]):
+        raise MeasurementError(
+            f"a hold phase is shorter than the droop window of {options.window:.3g} s")
+    early = interpolate(time, signals["outp"] - signals["outn"], early_times)
+    droop = float(np.max(np.abs(output - early)))
+
     # Take the spectrum of the last coherent record
     if count < options.points:
         raise MeasurementError(
@@ -64,6 +74,7 @@ def measure(options):
         "samples": count,
         "pedestal_mv": float(np.mean(common_held - common_edge)) * 1e3,
         "held_hd3_db": held_spectrum.hd3_db,
+        "droop_mv": droop * 1e3,
     }
     command.report(figures)
 
@@ -73,6 +84,7 @@ def main(argv=None):
     arguments.add_argument("--fullscale", type=float, default=0.8, help="differential full scale in Vpp")
     arguments.add_argument("--margin", type=float, default=0.1e-9, help="read the held value this long before the track edge, in s")
     arguments.add_argument("--skip", type=int, default=2, help="falling edges to skip while settling")
+    arguments.add_argument("--window", type=float, default=0.6e-9, help="droop window that ends at each held time, in s")
     arguments.add_argument("--points", type=int, default=32, help="held samples in the coherent record")
     arguments.add_argument("--cycles", type=int, default=3, help="input cycles in the coherent record")
     options = arguments.parse_args(argv)

@@ -40,10 +40,12 @@ save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
 op
 let tail_vdsat_v = @m.xdut.xinput.xtail_p.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_vdsat_v = @m.xdut.xsink.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
+let bleed_vdsat_v = @m.xdut.xinput.xbleed_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let follower_vth_v = @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vth]
-print tail_vdsat_v sink_vdsat_v follower_vth_v
+print tail_vdsat_v sink_vdsat_v bleed_vdsat_v follower_vth_v
 set tail_vdsat = $&tail_vdsat_v
 set sink_vdsat = $&sink_vdsat_v
+set bleed_vdsat = $&bleed_vdsat_v
 set follower_vth = $&follower_vth_v
 
 tran 10p 138n
@@ -83,6 +85,8 @@ let vgs_p = v(xdut.load_p) - v(xdut.held_p)
 let vgs_n = v(xdut.load_n) - v(xdut.held_n)
 let drop_p = supply_v - v(xdut.load_p)
 let drop_n = supply_v - v(xdut.load_n)
+let drain_high = max(v(xdut.drain_p), v(xdut.drain_n))
+let drain_max_v = -10
 let hold_vgs_max_v = -1
 let drop_min_v = 10
 let drop_sum_v = 0
@@ -118,7 +122,9 @@ while index < 34
   meas tran low_n min drop_n from=$&track_start to=$&track_stop
   meas tran mean_p avg drop_p from=$&track_start to=$&track_stop
   meas tran mean_n avg drop_n from=$&track_start to=$&track_stop
-  if low_p > 5 | low_n > 5 | mean_p < -5 | mean_n < -5
+  let high = -10
+  meas tran high max drain_high from=$&track_start to=$&track_stop
+  if low_p > 5 | low_n > 5 | mean_p < -5 | mean_n < -5 | high < -5
     echo track window $&index not measured
     let unmeasured = 1
   end
@@ -127,6 +133,9 @@ while index < 34
   end
   if low_n < drop_min_v
     let drop_min_v = low_n
+  end
+  if high > drain_max_v
+    let drain_max_v = high
   end
   let drop_sum_v = drop_sum_v + mean_p + mean_n
   let windows = windows + 2
@@ -139,6 +148,7 @@ if unmeasured > 0
   let hold_vgs_max_v = 100
   let drop_min_v = 1
   let drop_mean_v = -1
+  let drain_max_v = 10
 end
 let cascode_min_pct = 100*drop_min_v/drop_mean_v
 let hold_margin_v = $follower_vth - hold_vgs_max_v
@@ -146,9 +156,10 @@ print drop_min_v drop_mean_v cascode_min_pct
 
 * margins against the levels each node must clear
 let source_margin_v = source_min_v - $tail_vdsat
+let bleed_margin_v = supply_v - drain_max_v - $bleed_vdsat
 let held_margin_v = held_min_v - $sink_vdsat
 let out_margin_v = supply_v - 0.1 - out_max_v
-print source_margin_v held_margin_v out_margin_v hold_vgs_max_v hold_margin_v
+print source_margin_v bleed_margin_v held_margin_v out_margin_v hold_vgs_max_v hold_margin_v
 
 * phase skews at the last clock edges
 meas tran clock_fall when v(clk)=$&half fall=33

@@ -54,7 +54,8 @@ xvbe_pnp vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 ; the kit substrate p
 * 0.36 V at ss_cold. Sfdr at tt keeps rising with the drop up to 0.40 V, while ff_hot peaks
 * sharply near 0.32 V, where the cascode nears triode at the load trough. The bleed
 * amplifier adds a sigma of 2.3 mV, and -5 to 0 mV while its output stays between 0.7
-* and 1.1 V.
+* and 1.1 V. At ff_hot its output reaches 1.20 V. The loads follow the replica to within
+* -16 to +9 mV over the five corners, which the load drop rows judge.
 xvbe_follow reference pnp_gate vbe_copy vbe_copy sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matched to xvbe_shift, puts VBE across the string below
 * 23 RL units
 xvbe_res_1 vbe_copy vbe_res_1 vss sky130_fd_pr__res_high_po w=1.41 l=8.33
@@ -96,7 +97,7 @@ xreference_sink reference bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58
 * replica input common mode
 xcommon_upper pnp_gate common vss sky130_fd_pr__res_high_po w=1.41 l=327.7 ; with xcommon_lower takes 0.70 of the falling gate level
 xcommon_lower common vss vss sky130_fd_pr__res_high_po w=1.41 l=757.3
-xcommon_unit common beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=4 ad=3.828 as=3.828 pd=26.98 ps=26.98 ; adds the rising part, 1.09 to 1.11 V in all
+xcommon_unit common beta_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.2 l=4 ad=3.828 as=3.828 pd=26.98 ps=26.98 ; adds the rising part, 1.09 to 1.11 V at 27 C and -40 C, but the sum falls to 1.00 V at ss_hot
 xcommon_hold common vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF against the replica pair kick-back
 
 * sink line, base-emitter part

@@ -34,8 +34,10 @@ def test_sample_case_by_subprocess(post):
     result = post("sample", "--dir", CASES, "--vdd", 1.8)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["error_pct", "gain", "offset_mv", "samples", "pedestal_mv", "held_hd3_db"]
+    assert list(figures) == ["error_pct", "gain", "offset_mv", "samples", "pedestal_mv", "held_hd3_db",
+                             "droop_mv"]
     assert figures["held_hd3_db"] < -100
+    assert figures["droop_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["gain"] == pytest.approx(0.97, abs=1e-4)
     assert figures["offset_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["samples"] == 32
@@ -128,6 +130,25 @@ def test_sample_pedestal_sign(measure, case_folder):
     status, figures, _ = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:])
     assert status == 0
     assert figures["pedestal_mv"] == pytest.approx(7.0, abs=0.01)
+
+
+@pytest.mark.parametrize("droop", [2e6, -3e6])
+def test_sample_droop_over_the_end_of_hold(measure, case_folder, droop):
+    folder = case_folder("sample.txt", droop=droop)
+    status, figures, _ = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:])
+    assert status == 0
+    assert figures["droop_mv"] == pytest.approx(abs(droop) * 0.6e-9 * 1e3, rel=1e-3)
+    status, figures, _ = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], "--window", 1.2e-9)
+    assert status == 0
+    assert figures["droop_mv"] == pytest.approx(abs(droop) * 1.2e-9 * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [0, 2.5e-9])
+def test_sample_droop_window_must_fit_the_hold(measure, case_folder, window):
+    folder = case_folder("sample.txt")
+    status, _, error = measure(SAMPLE[0], "--dir", folder, *SAMPLE[1:], "--window", window)
+    assert status == 1
+    assert "window" in error
 
 
 def test_sample_skip_and_fullscale(measure, case_folder):

@@ -46,11 +46,12 @@ def edge_points(rising, falling):
     return points
 
 
-def held_wave(times, rising, falling, track, pedestal=0.0):
+def held_wave(times, rising, falling, track, pedestal=0.0, droop=0.0):
     """Output that follows track(t) while the clock is high and keeps its value in hold.
 
-    The pedestal is added through each hold. After a rising edge the output returns to the
-    tracked value in a straight line over RECOVERY.
+    The pedestal is added through each hold, and the held value then moves at droop volts a
+    second. After a rising edge the output returns to the tracked value in a straight line over
+    RECOVERY.
     """
     output = track(times)
     for edge in falling:
@@ -58,12 +59,13 @@ def held_wave(times, rising, falling, track, pedestal=0.0):
         release = later[0] if len(later) else times[-1]
         value = track(np.array([edge]))[0]
         hold = (times > edge) & (times <= release)
-        output[hold] = value + pedestal
+        output[hold] = value + pedestal + droop * (times[hold] - edge)
         recover = (times > release) & (times < release + RECOVERY)
         if recover.any():
             target = track(np.array([release + RECOVERY]))[0]
             fraction = (times[recover] - release) / RECOVERY
-            output[recover] = value + pedestal + fraction * (target - value - pedestal)
+            start = value + pedestal + droop * (release - edge)
+            output[recover] = start + fraction * (target - start)
     return output
 
 
@@ -81,7 +83,8 @@ def running_clock(count):
     return rising, falling, PERIOD * count + PERIOD / 4
 
 
-def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 32 * 250e6, hd3=0.0):
+def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 32 * 250e6, hd3=0.0,
+                droop=0.0):
     rising, falling, stop = running_clock(edges)
     times = sampling_grid(edge_points(rising, falling), stop, 0.9e-9)
 
@@ -92,7 +95,7 @@ def sample_case(gain=0.97, offset=3e-3, pedestal=-5e-3, edges=34, frequency=3 / 
         third = AMPLITUDE * np.sin(3 * (2 * math.pi * frequency * t + 0.2))
         return gain * vin(t) + hd3 * gain * third + offset
 
-    output = held_wave(times, rising, falling, differential)
+    output = held_wave(times, rising, falling, differential, droop=droop)
     common = held_wave(times, rising, falling, lambda t: np.full_like(t, COMMON), pedestal)
     return {
         "time": times,
