@@ -335,3 +335,85 @@ and ff_hot_1v62 (ff, 1.62 V, 125 C, passives low). The figures in the fix column
      - The tails stay on the constant-gm line. Only the sinks moved off it, and the bleeds follow
        the tails through the replica loop.
      - function row at ff_hot_1v62; the map point ff, 1.62 V, 125 C, nominal passives
+
+The revised cells were then reviewed once more by reading, against the budget, the cells and the
+runs above, and that review found B1 to B8. The figures of B8 are from ``signoff sim`` with 16
+fixed-seed mismatch samples at ss_cold on the cells of commit 08293c9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The budget left out the pair, whose margin shrinks as the drop raises the cascode's peak
+       current, mixed two saturation criteria and stated the cascode's condition with the wrong
+       sign (at ff_hot_1v62 D + S is 0.529 V against a threshold of 0.480 V, yet the cascode is
+       saturated).
+     - Misled the budget's conclusion
+     - ``doc/budget.rst`` has a pair row and a bleed row, one criterion (Vds above the model's
+       vdsat) and the condition D + S <= VT + (Vov - vdsat). At ss_hot the window is 16 mV wide
+       with every device at its edge and shut with 0.05 V of room.
+     - the budget; margins printed by the track bench
+   * - B2
+     - At the ff corners the bleeds clear their saturation voltage by only 0.02 V in track, and a
+       drop about 0.015 V lower puts them in triode. No row read that margin.
+     - Costs margin at ff, unseen at other points
+     - The sample bench prints the bleeds' margin over the track phases, and the new
+       bleed_saturation row holds it at 0 V or more at every corner and map point (0.025 V at
+       ff_hot and 0.022 V at ff_hot_1v62). The hot load-drop window now starts at 0.29 V. In hold
+       the bleeds leave saturation at ff (-0.014 V over the whole record), which no row judges.
+     - bleed_saturation row; load_drop_hot row; the map
+   * - B3
+     - The loads differ from the replica by -16 to +9 mV over the five corners, the replica's
+       input common mode falls to 1.00 V at ss_hot against a cell comment of 1.09 to 1.11 V, and
+       the reference's rising part tells ss_hot from ff_hot in the wrong direction.
+     - Unbudgeted drop error
+     - Not fixed in the circuit, because the sfdr of ff_hot peaks sharply at today's drop. The
+       cell comments give the measured common mode and amplifier range, the budget names the
+       difference, and the load drop rows judge the real drop.
+     - load_drop, load_drop_cold and load_drop_hot rows
+   * - B4
+     - With slow transistors and low passives at 125 C the tails leave saturation, and the
+       cascode trough and function row miss at 1.62 and 1.98 V, because the constant-gm current
+       is 1.65 times that of ss_hot there. The revision did not touch the tails.
+     - Blocks function and tail compliance inside the range
+     - No fix that keeps the pair on its constant-gm line (V3) was found. The map records the
+       points, and they stand in the pending list under ``crossings``.
+     - the map; ``signoff/pending``
+   * - B5
+     - The drop rows with a window for each temperature carry corner lists, so no point of the
+       map judges any drop row, while the old single row was judged at all of them.
+     - Hides failures from the map
+     - The bleed_saturation row, which has no corner list, judges the drop's lower bound at
+       every point of the map. The drop windows themselves stay judged at the five locked corners
+       only, because their centres are set by process as well as temperature.
+     - bleed_saturation row at every map point
+   * - B6
+     - hold_cutoff is 0.132 V at ss_cold and 0.166 to 0.265 V at 125 C, below the plan's
+       allowance for leakage (0.15 V at -40 C and 0.35 V at 125 C).
+     - Costs margin
+     - The row stays at 0.1 V, and the sample bench now prints the held output's droop over the
+       last 0.6 ns of each hold. It is 3.2, 3.9, 1.9 and 2.3 mV differential at tt, ss_hot,
+       ff_hot and ff_hot_1v62, mostly the tail of the follower's turn-off, and the function and
+       sfdr rows read the samples at the end of the hold, so they carry it.
+     - droop_mv of the sample bench; function and sfdr rows
+   * - B7
+     - The budget put the ff_hot_1v62 sfdr miss on the drop window, but its track path is within
+       1.4 dB of ff_hot's while its sampled sfdr is 6 dB lower.
+     - Pointed the fix at the wrong place
+     - The budget now places the loss in sampling. Its cause is not found. The static buffer HD3
+       at ff_hot_1v62 is -57.9 dBc.
+     - sfdr row at ff_hot_1v62 (pending)
+   * - B8
+     - The mixed sink line's mismatch moves the pull-down depth, and acquisition at ss_cold has
+       little room.
+     - Costs margin
+     - Confirmed. Over 16 mismatch samples at ss_cold, acquisition spans 0.011 to 0.170 % and
+       misses 0.1 % in 3 samples, while hold_cutoff (0.117 to 0.154 V) and function (2.31 to
+       3.68 %) hold. The specification asks for mismatch at typical only, so no row judges it.
+     - recorded here; acquisition row at ss_cold without mismatch
