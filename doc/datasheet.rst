@@ -102,7 +102,7 @@ Operating conditions
 The benches model each output load as a kit MIM capacitor (``sky130_fd_pr__cap_mim_m3_1``, 12.1 by
 12.1 um) from the output to ground. The macro adds its own estimate of 10 fF of wire on each output.
 
-The sign-off judges every row at these three corners:
+The sign-off judges every row at these five corners:
 
 .. list-table::
    :header-rows: 1
@@ -123,14 +123,25 @@ The sign-off judges every row at these three corners:
      - 1.62 V
      - -40 C
      - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 125 C
+     - high
    * - ff_hot
      - ff
      - 1.98 V
      - 125 C
      - low
+   * - ff_hot_1v62
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
 
-Other combinations inside these ranges, such as slow transistors at 125 C, are run once outside the
-sign-off, and the Crossing corners record lists the rows that miss there.
+Other combinations inside these ranges, such as the skewed processes sf and fs, or fast
+transistors with high passives at 125 C, are run once outside the sign-off in a map of 50 points,
+and the Crossing corners record gives every figure there and each row that misses.
 
 Clock
 -----
@@ -165,7 +176,7 @@ the bias nears its operating point and then release them. The start-up bench ram
 0 V to the corner's supply in 1 us, with ``clk`` held high from 50 ohm and both inputs at 1.10 V
 from 50 ohm, and reads the bias current 2 us after the end of the ramp. The sign-off also times the
 slowest bias line into its final band after the ramp. Outside the sign-off, ``make powerup``
-ramps the supply in the same way with the clock running at 250 MS/s, at tt, ss_cold and ff_hot.
+ramps the supply in the same way with the clock running at 250 MS/s, at the five corners.
 
 Start a simulation of the macro with ``clk`` high. In hold, the held nodes have no DC path, and an
 operating point taken in hold does not converge.
@@ -183,13 +194,15 @@ the pending list gives for it.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The noise bench adds 2kT/C of the hold capacitors, 96 uV, to the track path's
-.noise output integrated from 10 kHz to 10 GHz. The tail and bleed noise currents reach the output
-through the load resistors, so the track noise falls only as the square root of the buffer
-current at a fixed load drop and swing. Meeting 250 uV would take about eight times the buffer
-current and the same factor on the sink current that pulls the load down in hold. At tt the tails
-and sinks draw 7.6 mA today, so the macro would draw about 65 mA, over 100 mW against the 20 mW of
-the power row. Degenerating the tails or the bleeds buys noise without current, but costs the
-compliance that the pair sources and the bleeds do not have at ff_hot.
+.noise output integrated from 10 kHz to 10 GHz. The resistors RL and R_deg give 173 to 176 uV
+over 1.08 GHz, the narrowest noise bandwidth that the acquisition row allows, and about 200 uV
+with kT/C. That leaves about 150 uV for every transistor and the 50 ohm sources, whose noise
+currents reach the output through the same resistors and give about 664 uV. Scaling every current of the signal path by k, with every resistance divided by k so that
+the swing, the drops and the gains stay, meets 250 uV only for k of at least 10.3, about 97 mA and
+175 mW against the 20 mW of the power row. Degenerating the tails or the bleeds buys noise without
+current, but costs the compliance that the pair sources and the bleeds do not have at ff_hot. The
+three recorded noise attempts, ``doc/attempts/noise_1.rst`` to ``noise_3.rst``, give the figures,
+and the third works out this cost.
 
 Model
 -----

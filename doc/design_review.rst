@@ -306,7 +306,10 @@ and ff_hot_1v62 (ff, 1.62 V, 125 C, passives low). The figures in the fix column
      - Sfdr fell with temperature everywhere on a map of the range, and interior points missed too.
      - Corners alone do not bound the range
      - ``make crossings`` runs the sample, acquisition, sfdr, startup, stability and clkgen benches
-       at 50 points of process, temperature, supply and passives.
+       at 50 points of process, temperature, supply and passives. Its run on commit ba56b2d
+       confirms the finding: sfdr misses at 43 of 50 points, 35.9 dB at worst, and falls with
+       temperature at every process and supply. A second pass of the feedthrough and static
+       benches met at every point.
      - the map, ``doc/crossings.rst``; its misses stand in the pending list
    * - H8
      - On a clean clone ``make main`` stopped at once, because it did not draw the core.

@@ -233,13 +233,17 @@ ff_hot, with the gain at 1.16. The change was not kept.
 Cost of the noise row
 ---------------------
 The tail and bleed noise currents reach the output differentially through RL, so the track noise
-scales as 1/sqrt(I) at a fixed RL drop and swing. The sampled kT/C part is 96 uV, so 250 uV in
-all leaves 231 uV for the track path, which gives 661 uV today. That factor of 2.9 takes about
-eight times the buffer current and, with RL scaled down to keep the drop, the same factor on the
-sink current that pulls the load down in hold. At tt the tails and sinks draw 7.6 mA today, so the
-macro would draw about 65 mA, over 100 mW against the 20 mW power row. Degeneration of the tails and bleeds, which buys noise without
-current, costs compliance that the pair sources at ff_hot and the bleeds at ff_hot do not have
-(attempts 2 and 3). The noise row therefore stays unmet at its best figure.
+scales as 1/sqrt(I) at a fixed RL drop and swing. An earlier estimate here took the 661 uV of the
+track path against the 231 uV that 250 uV in all leaves beside the 96 uV of kT/C, a factor of 2.9,
+and read it as about eight times the buffer and sink current, about 65 mA and over 100 mW. That
+estimate left out that the passives alone, RL and R_deg at about 6.5 nV/sqrt(Hz) over the noise
+bandwidth, already give about 236 uV (review finding H6). The cost analysis that closes the third
+recorded noise attempt (``doc/attempts/noise_3.rst``) replaces it: with every signal-path current
+scaled by k and every resistance divided by k, at the 1.08 GHz noise bandwidth that acquisition
+allows, the row needs k >= 10.3, about 97 mA and 175 mW against the 20 mW of the power row.
+Degeneration of the tails and bleeds, which buys noise without current, costs compliance that the
+pair sources at ff_hot and the bleeds at ff_hot do not have (attempts 2 and 3). The noise row
+therefore stays unmet at its best figure.
 
 Static sweep slow under the sign-off's compatibility mode
 ---------------------------------------------------------
@@ -604,3 +608,25 @@ at tt. 24 units with a 2.1/3 sink gave 59.40, 63.51, 42.59, 59.06 and 51.78 dB, 
 with 23 reference units 57.38, 63.45, 43.08, 57.54 and 51.63 dB, with more acquisition margin at
 ss_hot (0.076 against 0.091 %). Kept, with 104 sink units. Sfdr still misses at ss_hot and
 ff_hot_1v62, where the input buffer's load node carries -39 to -51 dBc in track.
+
+Acquisition over the map: a shorter switched follower
+-----------------------------------------------------
+The map of commit 10c89bf (``make crossings``) missed acquisition at 125 C with high passives away
+from the five locked corners, up to 0.49 % at sf, 1.62 V (the five corners read 0.0095 to 0.091 %).
+In hold the held node slews by up to 0.8 V, and the follower's gate charge couples that slew into
+the load node, which the pull-down must then settle through RL with high passives. The search
+ran the sample and acquisition benches at 19 points (the five corners and 14 points of the map, 12 at
+125 C and the two ss points at 27 C, with the core on its schematic) for 35 variants of the follower's length
+and width, the sinks, the pull switch, the output-follower sources and an R-C across the hold
+node. Only followers of L = 0.2 um or less brought every point under 0.1 %: at L = 0.3 the best
+variant read 0.234 % at sf, 1.62 V, 125 C, at L = 0.25 0.174 %, at L = 0.2 0.085 %. The best
+combination, 80/0.18 followers, sinks at 26 copies of the line, 40-unit output-follower sources and
+15/0.15 pull switches, read 0.0013 to 0.049 % at all 19 points, with function 2.00, 2.64, 2.50,
+2.75 and 4.23 % at tt, ss_cold, ss_hot, ff_hot and ff_hot_1v62. Its sfdr, on the same schematic
+core, fell to 53.47, 53.84, 41.61, 55.47 and 51.46 dB, so the sfdr row would also miss at tt,
+ss_cold and ff_hot, and the power at tt rose to 18.93 mW. The design reads 61.49 and 43.28 dB at
+tt and ss_hot with the core on its schematic, and the 80/0.18 followers alone gave 55.96 and
+42.79 dB there (``signoff sim`` of the sfdr bench with ``--schematic``, commit ba56b2d with that one
+edit), so the shorter follower costs 5.5 dB at tt by itself. Which of its terms does it was not
+separated. Not kept: the locked rows come first, and the acquisition misses of the map stand in the
+pending list under ``crossings``.

@@ -9,8 +9,9 @@ holding, so the input sees one load in both phases. Each side then has a switche
 pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias with start-up feeds
 every block. The tails and the switched sinks have separate, decoupled bias lines. The sink line
 adds a base-emitter current to the constant-gm unit, so that the hold pull-down depth changes little
-from -40 to 125 C. A replica loop sets the drain bleeds so that the load drop is about 0.31 V at
-every corner. The cascodes, switched followers and hold capacitors form the drawn core
+from -40 to 125 C. A replica loop sets the drain bleeds so that the load drop follows a reference
+that falls with temperature, about 0.36 V at -40 C, 0.34 V at 27 C and 0.29 to 0.32 V at 125 C,
+because the cascode's threshold, which bounds the drop, falls at hot. The cascodes, switched followers and hold capacitors form the drawn core
 (`tha_core`), which every sign-off run simulates as extracted.
 
 ```
@@ -159,9 +160,20 @@ and pytest, the SKY130 PDK under `PDK_ROOT`, and
 `signoff` judges every row of the specification from the benches in `benches/`, and only a run
 whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+On a fresh machine, from a clone of the project, two commands set it up and run it:
+
+```sh
+bash .ci/run   # installs what it uses, draws the core, runs the tests and both sign-offs
+make main      # the main job: the sample and SFDR benches at tt on the drawn core
+```
+
+The first is the test command of CI, `make check`, with its set-up. It ends with the last line
+of each sign-off, and it exits 0 when every row that fails stands in `signoff/pending`. The
+second prints the held-sample and SFDR figures at tt, and exits 2 if either bench misses a row.
+
 | command | what it does |
 |---|---|
-| `make main` | runs the sample and SFDR benches at the typical corner and prints their figures |
+| `make main` | draws the core, then runs the sample and SFDR benches at the typical corner with `signoff sim` and prints their figures; it fails if either bench misses a row |
 | `make check` | runs the measurement tests, then the whole sign-off (the test command of CI) |
 | `make times` | prints the analysis time of each bench from the last sign-off run |
 | `make layout` | draws the core into `build/gds/tha_core.gds` |
@@ -171,8 +183,9 @@ whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` m
 | `make records` | fits the model at tt (or `CORNER=...`) and runs its long records into `build/records/CORNER/`: SFDR against input frequency from 10.7 to 124 MHz and against amplitude from -20 dBFS to full scale, and a 4096-point spectrum, outside CI (about 7 minutes) |
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
-| `make powerup` | ramps the whole macro's supply with the clock running at tt, ss_cold and ff_hot, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs each block's shortest bench once at each crossing corner of the specification's ranges, outside CI, and prints a table of its rows, recorded in `doc/crossings.rst` |
+| `make powerup` | ramps the whole macro's supply with the clock running at the five sign-off corners, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
+| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition and sfdr benches at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (about 2 CPU hours) |
+| `make crossing-map` | regenerates `benches/crossings.toml` from `scripts/map_corners.py` |
 
 `bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
 off both `signoff/tha.toml` and `signoff/tha_core.toml`.
@@ -183,13 +196,13 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
 | `layout/` | the klayout.db script that draws the core |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench the whole-macro power-up bench and the static-transfer sweep, and `crossings.toml`, which adds the crossing corners for `make crossings` |
+| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench, the whole-macro power-up bench, the static-transfer sweep, the track-mode bench (clock held high at 121.09 MHz, load-node and pair-drain HD3 and each device's margin), and `crossings.toml`, generated by `scripts/map_corners.py`, which adds the map's points for `make crossings` |
 | `model/` | the real-number model and its testbench, the block decks that its fit simulates, and the fit, run and long-record code |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer and coupling measurements (numpy) |
 | `scripts/` | the bench-time, layout-picture, crossing-table, datasheet-plot and results-table scripts |
 | `tests/` | tests of the measurements, their generated cases and the planted faults |
 | `signoff/` | the locked limits, the configurations of the macro and of the drawn core, and the pending list |
-| `doc/` | the datasheet and its plots, the design review table, the record of design failures, the crossing-corner record and the picture of the drawn core |
+| `doc/` | the datasheet and its plots, the design review table, the record of design failures, the level budget over the five corners (`budget.rst`), the three recorded noise attempts (`attempts/`), the crossing map and the picture of the drawn core |
 
 ## Run record
 
