@@ -15,16 +15,18 @@ BENCHES ?= startup stability clkgen sample acquisition sfdr
 JOBS ?= 2
 CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sample.gain sample.held_hd3_db
 CROSSING_RUNS := build/crossings
+MAIN_RUNS := build/main
 
 .PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings crossing-map results
 
-# Run the sample and SFDR benches at tt on the drawn core
-# Both run even when the first misses a row, and the target fails if either did.
+# Run the sample and SFDR benches at tt on the drawn core, then print their rows.
+# signoff sim also judges, and fails on, rows that the configuration holds at other corners only
+# (the drop rows of -40 C and 125 C), so the map's scripts run both benches and print signoff's
+# own verdicts for the rows that hold at tt; the target fails if one of those misses or a run fails.
 main: layout
-	status=0; \
-	signoff sim $(CONFIG) sample --corner tt || status=1; \
-	signoff sim $(CONFIG) sfdr --corner tt --samples 0 || status=1; \
-	exit $$status
+	$(PYTHON) scripts/crossing_runs.py $(CONFIG) $(MAIN_RUNS) --jobs 2 --benches sample sfdr --points tt
+	$(PYTHON) scripts/crossings.py $(MAIN_RUNS) --config $(CONFIG) --benches sample sfdr --corners tt \
+	  --printed sample.gain sample.held_hd3_db --title "Main job"
 
 # Test the measurements
 test:

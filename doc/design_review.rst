@@ -314,8 +314,13 @@ and ff_hot_1v62 (ff, 1.62 V, 125 C, passives low). The figures in the fix column
    * - H8
      - On a clean clone ``make main`` stopped at once, because it did not draw the core.
      - Blocks the first command of a new user
-     - ``make main`` depends on the layout, and was run on a fresh clone with an empty HOME.
-     - ``make main`` on a clean clone
+     - ``make main`` depends on the layout. Run on a clean clone of commit 8fb9f50 with an empty
+       HOME after its CI run, it drew the core and ran both benches, then exited 2, because
+       ``signoff sim`` also failed the 125 C drop row at tt (design failures, "make main failed on
+       the drop rows of other temperatures"). It now reads signoff's verdicts of the rows that hold
+       at tt through the map's scripts, and the README's two commands were run again on a clean
+       clone of the final commit (README, run record).
+     - ``make main`` on a clean clone; ``main`` in the pending list
    * - V1
      - At 125 C acquisition follows the passives, because the pull-down depth I_sink RL grows to
        about 1.4 V with high passives.

@@ -630,3 +630,17 @@ tt and ss_hot with the core on its schematic, and the 80/0.18 followers alone ga
 edit), so the shorter follower costs 5.5 dB at tt by itself. Which of its terms does it was not
 separated. Not kept: the locked rows come first, and the acquisition misses of the map stand in the
 pending list under ``crossings``.
+
+make main failed on the drop rows of other temperatures
+-------------------------------------------------------
+On a clean clone of commit 8fb9f50, with an empty HOME, ``bash .ci/run`` passed and ``make main``
+then drew the core, ran the sample and sfdr benches at tt, and exited 2. Every row that holds at
+tt was met (sfdr 60.51 dB, function 1.68 %), but ``signoff sim`` judges each row of a bench at the
+corner it runs, also the rows whose corners list leaves that corner out, and load_drop_hot
+(0.29 to 0.33 V at 125 C) read 0.342 V at tt, missed. The split of the drop rows by temperature
+had made ``make main`` fail.
+``make main`` now runs both benches with ``scripts/crossing_runs.py`` and prints them with
+``scripts/crossings.py``, which takes signoff's own verdicts and judges a row only at the corners
+its configuration names, as the map does. The tool's behaviour stands in the pending list under
+``main``.
+

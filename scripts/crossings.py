@@ -141,8 +141,8 @@ def cell_text(entry, kind, verdict):
     text = fixed(entry[0])
     if kind == "printed":
         return f"{text} printed", False
-    if kind == "typical":
-        return f"{text} typical only", False
+    if kind == "elsewhere":
+        return f"{text} not judged here", False
     if verdict is None:
         return f"{text} no verdict", True
     if verdict.startswith("met"):
@@ -166,7 +166,7 @@ def row_kind(row, point):
     if row.get("stretch"):
         return "printed"
     if row.get("corners") and point not in row["corners"]:
-        return "typical"
+        return "elsewhere"
     return "judged"
 
 
@@ -292,6 +292,7 @@ def main(arguments=None):
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--printed", nargs="*", default=[], help="BENCH.FIGURE shown without a row")
     parser.add_argument("--rst", type=Path, help="also write the tables as reStructuredText")
+    parser.add_argument("--title", default="Crossing map", help="first words of the title")
     options = parser.parse_args(arguments)
 
     try:
@@ -332,7 +333,7 @@ def main(arguments=None):
     cells_text = "every cell on its schematic"
     if extracted:
         cells_text = f"{', '.join(sorted(extracted))} extracted, every other cell on its schematic"
-    title = f"Crossing map of commit {commit}, {cells_text}"
+    title = f"{options.title} of commit {commit}, {cells_text}"
     print(title)
     for name in points:
         print(f"  {name}: {describe_corner(corners[name])}")

@@ -191,14 +191,32 @@ def test_schematic_only_runs(project):
 
 
 def test_typical_only_row_is_printed_not_judged(project):
-    # Signoff judges power against its limit at any corner; the table shows it as typical only
+    # Signoff judges power against its limit at any corner; the table shows it as not judged there
     rewrite_loop(project, "hot", 1, loop_rows(65.25, power=25.0))
     result = run(project)
     assert result.returncode == 0, result.stderr
-    assert cell(result.stdout, "loop", "cold", "power") == "12.00 typical only"
-    assert cell(result.stdout, "loop", "hot", "power") == "25.00 typical only"
+    assert cell(result.stdout, "loop", "cold", "power") == "12.00 not judged here"
+    assert cell(result.stdout, "loop", "hot", "power") == "25.00 not judged here"
     with pytest.raises(AssertionError):
         worst_line(result.stdout, "loop", "power")
+
+
+def test_row_is_judged_at_a_corner_of_its_list(project):
+    # make main runs the benches at tt, where function_typical, which names tt, must count
+    rows = project / "rows.toml"
+    rows.write_text(rows.read_text().replace('corners = ["tt"]', 'corners = ["hot"]'))
+    rewrite_loop(project, "hot", 1, loop_rows(65.25, power=25.0))
+    result = run(project)
+    assert result.returncode == 1
+    assert cell(result.stdout, "loop", "cold", "power") == "12.00 not judged here"
+    assert cell(result.stdout, "loop", "hot", "power") == "25.00 missed"
+    assert "  hot loop power: 25.00 mW, limit at most 20 mW\n" in result.stdout
+
+
+def test_title_names_the_job(project):
+    result = run(project, "--title", "Main job")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("Main job of commit 0123456789ab, tha_core extracted")
 
 
 def test_tables_for_the_document(project):
@@ -210,7 +228,7 @@ def test_tables_for_the_document(project):
     assert "   * - hot\n     - ff\n     - 1.62\n     - 125\n     - res high, cap high" in text
     assert ".. list-table:: The loop bench at each point\n   :header-rows: 2" in text
     assert "   * - Limit\n     - at least 60 degrees\n     - 0.27 to 0.33 V" in text
-    assert "   * - cold\n     - 71.50 met\n     - 0.3000 met\n     - 12.00 typical only" in text
+    assert "   * - cold\n     - 71.50 met\n     - 0.3000 met\n     - 12.00 not judged here" in text
     assert "   * - loop\n     - margin\n     - at least 60 degrees\n     - 65.25 met\n     - hot\n     - 0 of 2" in text
     assert "0 of 4 runs missed a row or failed." in text
 

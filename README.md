@@ -169,11 +169,14 @@ make main      # the main job: the sample and SFDR benches at tt on the drawn co
 
 The first is the test command of CI, `make check`, with its set-up. It ends with the last line
 of each sign-off, and it exits 0 when every row that fails stands in `signoff/pending`. The
-second prints the held-sample and SFDR figures at tt, and exits 2 if either bench misses a row.
+second prints the held-sample and SFDR rows at tt, and exits 2 if a row that holds at tt misses.
+`signoff sim` itself also fails a bench on rows that hold at other corners only, such as the
+125 C drop row at tt, so `make main` reads its verdicts through the map's scripts (the `main`
+entry of the pending list).
 
 | command | what it does |
 |---|---|
-| `make main` | draws the core, then runs the sample and SFDR benches at the typical corner with `signoff sim` and prints their figures; it fails if either bench misses a row |
+| `make main` | draws the core, then runs the sample and SFDR benches at the typical corner with `signoff sim` and prints their rows with signoff's verdicts; it fails if a row that holds at tt misses or a run fails (see `main` in the pending list) |
 | `make check` | runs the measurement tests, then the whole sign-off (the test command of CI) |
 | `make times` | prints the analysis time of each bench from the last sign-off run |
 | `make layout` | draws the core into `build/gds/tha_core.gds` |
