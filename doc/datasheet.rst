@@ -251,18 +251,18 @@ at, from these block simulations of the macro with ``tha_core`` extracted:
      - sampled noise, output-referred, as a seeded Gaussian
      - the noise bench's .noise estimate
 
-The buffer's terms come from track-mode runs and not from its static transfer. At tt the static
-transfer gives an HD3 of about -65 dBc, while the load node carries -49.9 dBc in track at 121 MHz,
-so a static polynomial would read about 10 dB too good at the specification's tone. The bench
-then runs the model at 121.09 MHz with its noise off, because the transistors' devices are silent
-in transient, runs the transistor SFDR deck itself, and prints the difference.
+The buffer's terms come from track-mode runs and not from its static transfer, because the
+buffer's distortion at 121 MHz is dynamic (the design failures record, "Model buffer from its
+static transfer"). The bench then runs the model at 121.09 MHz with its noise off, because the
+transistors' devices are silent in transient, runs the transistor SFDR deck itself, and prints
+the difference.
 
 Model agreement
 ---------------
 
-In the CI run named in the results table, the model read an SFDR of 53.88 dB at 121.09 MHz and tt
-against 54.25 dB for the transistors, so ``model_agreement`` is 0.38 dB against its limit of 3 dB.
-Both spurs are the third harmonic. With its sampled noise on, the model read 53.86 dB. The fitted
+In the CI run named in the results table, the model read an SFDR of 59.33 dB at 121.09 MHz and tt
+against 60.51 dB for the transistors, so ``model_agreement`` is 1.18 dB against its limit of 3 dB.
+Both spurs are the third harmonic. With its sampled noise on, the model read 59.39 dB. The fitted
 parameters at tt from that run are:
 
 .. list-table::
@@ -273,55 +273,57 @@ parameters at tt from that run are:
      - Value
      - Unit
    * - ``BUFFER_A1``, ``A3``, ``A5``
-     - 1.09105, -0.0204972, 0.013531
+     - 1.09479, -0.0163726, 0.0652448
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``BUFFER_B0``, ``B2``, ``B4``
-     - 242.734, 11.1946, -327.779
+     - 245.236, 17.959, -46.8348
      - ps, ps/V\ :sup:`2`, ps/V\ :sup:`4`
    * - ``BUFFER_C0``, ``C2``
-     - -30712.3, -160026
+     - -34288.5, -149361
      - ps\ :sup:`2`, ps\ :sup:`2`/V\ :sup:`2`
    * - ``FOLLOWER_F1``, ``F3``, ``F5``
-     - 0.974074, -0.000847077, -0.000644753
+     - 0.975292, -0.000379271, -0.000316397
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``TRACK_POLE_HZ``
-     - 1408.66
+     - 1141.99
      - MHz
    * - ``PEDESTAL_P0``, ``P1``, ``P3``
-     - 0.0146775, 0.0224051, -0.0185871
+     - -0.119246, 0.011313, -0.0428929
      - mV, V/V, 1/V\ :sup:`2`
    * - ``FEEDTHROUGH``
-     - 60.5716
+     - 154.939
      - ppm of the input change
    * - ``SHIFTER_O1``, ``O3``, ``O5``
-     - 0.920539, -0.00239833, -0.00164924
+     - 0.920409, -0.00230889, -0.00134268
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``OUTPUT_POLE_HZ``
-     - 2434.91
+     - 2437.23
      - MHz
    * - ``OFFSET``, ``OUTPUT_COMMON``
-     - 0.0 (below 1 pV), 1.09415
+     - 0.0 (below 1 pV), 1.08899
      - mV, V
    * - ``NOISE_RMS``
-     - 698.704
+     - 660.681
      - uV
 
-The gain of the whole path, the product of the three linear terms, is 0.978. The pedestal's cubic
-term matters at the held node. It cancels about a quarter of the buffer's third harmonic at
-121.09 MHz, and a Python prototype of the model read 52.1 dB without it.
+The gain of the whole path, the product of the three linear terms, is 0.983.
 
-The model was also checked against plain ngspice runs of the sfdr deck at two other tones, at tt
-with ``tha_core`` extracted, on the cells of the CI run. At 19.53 MHz (5/64 of the sample rate)
-the transistors read 57.0 dB and the model 56.0 dB, both limited by the third harmonic. At
-82.03 MHz (21/64) the transistors read 66.3 dB, limited by the fifth harmonic with the third at
--74.8 dBc, and the model 61.2 dB. Near the frequency where the buffer's dynamic distortion cancels
-the static one, the model is therefore pessimistic by about 5 dB.
+The model was also checked against the sfdr deck at two other tones, at tt with ``tha_core``
+extracted, on the cells of the CI run (``signoff sim`` of the sfdr bench with its tone and the
+post-script's cycle count set to 5 and 21 of 64 in a copy of the project, and the model run by
+``model.records.tone`` with the parameters above). At 19.53 MHz (5/64 of the sample rate) the
+transistors read 53.44 dB and the model 53.42 dB, and at 82.03 MHz (21/64) the transistors read
+60.57 dB and the model 60.72 dB, all limited by the third harmonic. At 19.53 MHz the macro is
+therefore below the 56 dB that the specification sets at 121.09 MHz. The specification gives sfdr
+at 121.09 MHz only, so no row judges it there.
 
-The specification compares the model at tt only, and the model is not good at the other corners.
-``signoff sim`` of the model bench, on the cells of the CI run, read 49.36 dB against 58.06 dB for
-the transistors at ss_cold, and 56.58 dB against 58.93 dB at ff_hot. At ss_cold the hold step removes more of the track path's
-third harmonic than the staircase pedestal predicts, and that step depends on the input
-frequency. The long records below are given at tt for that reason.
+The specification compares the model at tt only. ``signoff sim`` of the model bench at the other
+corners, on commit f4aecb5 with ``tha_core`` extracted, fitted and ran the model there and read
+51.49 dB against 60.38 dB for the transistors at ss_cold (8.90 dB apart), 43.95 against 43.21 dB
+at ss_hot (0.74 dB), 55.82 against 58.74 dB at ff_hot (2.92 dB) and 55.46 against 52.61 dB at
+ff_hot_1v62 (2.84 dB). At ss_cold the model is 9 dB pessimistic. At ff_hot_1v62 it reads about what it
+reads at ff_hot, so it does not carry the 6 dB that the transistors lose there, which the level
+budget places in sampling and whose cause is not found. The long records below are given at tt for that reason.
 
 Long records
 ------------
@@ -332,7 +334,7 @@ table above. The frequency and amplitude sweeps run with the sampled noise off, 
 distortion alone, and the 4096-point spectrum runs with it on. Every point is at full scale unless
 its amplitude is given.
 
-.. list-table:: SFDR against input frequency, 256 samples at 250 MS/s
+.. list-table:: SFDR of the model against input frequency, 256 samples at 250 MS/s
    :header-rows: 1
    :widths: 25 25 50
 
@@ -340,55 +342,55 @@ its amplitude is given.
      - SFDR (dB)
      - Against the 56 dB of the sfdr row
    * - 10.74
-     - 55.72
+     - 53.19
      - below
    * - 18.55
-     - 55.96
+     - 53.38
      - below
    * - 26.37
-     - 56.35
-     -
+     - 53.69
+     - below
    * - 34.18
-     - 56.88
-     -
+     - 54.12
+     - below
    * - 41.99
-     - 57.57
-     -
+     - 54.69
+     - below
    * - 49.80
-     - 58.41
-     -
+     - 55.40
+     - below
    * - 57.62
-     - 59.38
-     -
+     - 56.31
+     - 
    * - 65.43
-     - 60.37
-     -
+     - 57.43
+     - 
    * - 73.24
-     - 61.13
-     -
+     - 58.81
+     - 
    * - 81.05
-     - 61.27
-     -
+     - 60.49
+     - 
    * - 88.87
-     - 60.51
-     -
+     - 62.37
+     - 
    * - 96.68
-     - 59.08
-     -
+     - 63.89
+     - 
    * - 104.49
-     - 57.37
-     -
+     - 63.83
+     - 
    * - 112.30
-     - 55.66
-     - below
+     - 61.99
+     - 
    * - 120.12
-     - 54.06
-     - below
+     - 59.60
+     - 
    * - 124.02
-     - 53.30
-     - below
+     - 58.44
+     - 
 
-.. list-table:: SFDR against amplitude at 121.09 MHz, 64 samples
+.. list-table:: SFDR of the model against amplitude at 121.09 MHz, 64 samples
    :header-rows: 1
    :widths: 25 25 50
 
@@ -396,32 +398,37 @@ its amplitude is given.
      - SFDR (dB)
      - Against the 56 dB of the sfdr row
    * - -20
-     - 95.95
-     -
+     - 102.73
+     - 
    * - -15
-     - 85.93
-     -
+     - 92.64
+     - 
    * - -10
-     - 75.86
-     -
+     - 82.36
+     - 
    * - -6
-     - 67.64
-     -
+     - 73.76
+     - 
    * - -3
-     - 61.15
-     -
+     - 66.86
+     - 
    * - -1
-     - 56.42
-     -
+     - 61.91
+     - 
    * - 0
-     - 53.87
-     - below
+     - 59.30
+     - 
 
 The spur is the third harmonic at every point. Below -6 dBFS it falls by 2 dB for each dB of
-amplitude, as a cubic term does, and faster than that near full scale. A 4096-point record at 121.03 MHz (bin 1983) with the sampled noise on gives an
-SFDR of 54.18 dB, a THD of -54.04 dB and an SNR of 52.52 dB. In all, 6 of the 23 sweep points fall
-below the 56 dB that the specification sets at 121.09 MHz: the two lowest tones, the three highest
-and full scale at 121.09 MHz.
+amplitude, as a cubic term does, and a little faster near full scale. A 4096-point record at
+121.03 MHz (bin 1983) with the sampled noise on gives an SFDR of 59.84 dB, a THD of -59.73 dB and an
+SNR of 52.92 dB. In all, 6 of the 23 sweep points fall below 56 dB, the six lowest tones, from
+10.74 to 49.80 MHz (53.19 to 55.40 dB). The transistors agree at 19.53 MHz (53.44 dB, see Model
+agreement), so at tt the macro's sfdr is lowest at low input frequencies. In the model, the
+largest third-order term at low frequency is the pedestal's cubic term: P3 x^3 with a full-scale
+held value of 0.4 V gives a third harmonic of 0.0429 x 0.4^3 / 4 = 0.69 mV, -55.3 dBc, while the
+buffer's static terms A3 and A5 nearly cancel (about -78 dBc). The buffer's rate and curvature
+terms grow with frequency and cancel part of the pedestal's term, most near 100 MHz.
 
 Plots
 -----

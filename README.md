@@ -38,57 +38,82 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 2399c00,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit f4aecb5,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
-the power at each corner, the model and its long records. Every row simulates the whole macro with `tha_core` drawn and extracted
-and every other block on its schematic, and the model rows come from the model fitted to those
-simulations. A row marked pending stands in `signoff/pending` with its
-reason.
+the power at each corner, the model and its long records. Every row simulates the whole macro with
+`tha_core` drawn and extracted and every other block on its schematic, and the model rows come
+from the model fitted to those simulations. A row marked pending stands in `signoff/pending` with
+its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot
+(ss, 1.62 V, 125 C, passives high), ff_hot (ff, 1.98 V, 125 C, passives low) and ff_hot_1v62 (ff,
+1.62 V, 125 C, passives low).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_typical: worst held sample error | at most 5 % of full scale | 1.85 | | | met |
-| function: the same at every corner | at most 5 % of full scale | 1.85 | 2.48 | 3.05 | met |
-| sfdr at 121.09 MHz | at least 56 dB | 54.25 | 58.06 | 58.93 | pending |
-| sfdr_mismatch, 16 samples at tt | at least 56 dB | 51.40 (worst), 55.49 (best) | | | pending |
-| sfdr_stretch at tt | at least 62 dB | 54.25 | | | missed (stretch, gates nothing) |
-| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -85.07 | -75.45 | -90.15 | met |
-| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.068 | 0.015 | 0.038 | met |
-| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 698.7 | | | pending |
-| power at 250 MS/s | at most 20 mW | 18.32 | | | met |
-| startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 45.7 | met |
-| stability of the replica loop, phase margin | at least 60 degrees | 64.8 | 69.8 | 62.4 | met |
-| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 0.38 (model 53.88, transistors 54.25) | | | met |
-| replica_drop (project row) | 0.27 to 0.33 V | 0.310 | 0.311 | 0.317 | met |
-| load_drop, mean RL drop of the real loads (project row) | 0.27 to 0.33 V | 0.309 | 0.313 | 0.301 | met |
-| tail_compliance (project row) | at least 0 V | 0.118 | 0.136 | 0.040 | met |
-| cascode_current, lowest against mean (project row) | at least 15 % | 27.6 | 28.9 | 26.7 | met |
-| hold_cutoff, follower threshold less its largest hold Vgs (project row) | at least 0.1 V | 0.338 | 0.152 | 0.544 | met |
-| output_headroom (project row) | at least 0 V | 0.400 | 0.216 | 0.660 | met |
-| output_flatness, output follower gain over the swing (project row) | at most 2 % | 0.65 | 0.44 | 0.66 | met |
-| bias_settling, slowest bias line after the ramp (project row) | at most 1500 ns | 752 | 1115 | 680 | met |
-| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.1 | 47.3 | 25.4 | met |
-| nesting_rise, follow after track (project row) | at least 15 ps | 36.9 | 44.7 | 33.5 | met |
-| shifter_gain, output follower gain in the model (project row) | at least 0.9 | 0.921 | | | met |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
+|---|---|---|---|---|---|---|---|
+| function_typical: worst held sample error | at most 5 % of full scale | 1.68 | | | | | met |
+| function: the same at every corner | at most 5 % of full scale | 1.68 | 2.30 | 2.21 | 2.69 | 4.25 | met |
+| sfdr at 121.09 MHz | at least 56 dB | 60.51 | 60.38 | 43.21 | 58.74 | 52.61 | pending (ss_hot, ff_hot_1v62) |
+| sfdr_mismatch, 16 samples at tt | at least 56 dB | 58.01 (worst), 65.23 (best) | | | | | met |
+| sfdr_stretch at tt | at least 62 dB | 60.51 | | | | | missed (stretch, gates nothing) |
+| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -76.92 | -66.21 | -65.52 | -82.08 | -80.44 | met |
+| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.0154 | 0.0389 | 0.0913 | 0.0279 | 0.0095 | met |
+| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 660.7 | | | | | pending, out of reach |
+| power at 250 MS/s | at most 20 mW | 16.80 | | | | | met |
+| startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 25.6 | 45.7 | 44.1 | met |
+| stability of the replica loop, phase margin | at least 60 degrees | 65.3 | 71.7 | 67.0 | 62.4 | 63.7 | met |
+| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.18 (model 59.33, transistors 60.51) | | | | | met |
+| replica_drop, at 27 C (project row) | 0.31 to 0.37 V | 0.344 | | | | | met |
+| replica_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.362 | | | | met |
+| replica_drop_hot, at 125 C (project row) | 0.27 to 0.33 V | | | 0.293 | 0.319 | 0.317 | met |
+| load_drop, mean RL drop of the real loads at 27 C (project row) | 0.31 to 0.37 V | 0.342 | | | | | met |
+| load_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.364 | | | | met |
+| load_drop_hot, at 125 C (project row) | 0.29 to 0.33 V | | | 0.302 | 0.303 | 0.306 | met |
+| tail_compliance (project row) | at least 0 V | 0.121 | 0.136 | 0.088 | 0.051 | 0.052 | met |
+| bleed_saturation, drain bleeds above their saturation voltage in track (project row) | at least 0 V | 0.412 | 0.645 | 0.285 | 0.025 | 0.022 | met |
+| cascode_current, lowest against mean (project row) | at least 15 % | 33.9 | 38.3 | 23.0 | 27.0 | 28.1 | met |
+| hold_cutoff, follower threshold less its largest hold Vgs (project row) | at least 0.1 V | 0.178 | 0.132 | 0.166 | 0.265 | 0.227 | met |
+| output_headroom (project row) | at least 0 V | 0.403 | 0.261 | 0.409 | 0.573 | 0.555 | met |
+| output_flatness, output follower gain over the swing (project row) | at most 2 % | 0.66 | 0.53 | 0.63 | 0.59 | 0.86 | met |
+| bias_settling, slowest bias line after the ramp (project row) | at most 1500 ns | 679 | 1108 | 904 | 465 | 619 | met |
+| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.5 | 46.7 | 41.0 | 27.4 | 31.6 | met |
+| nesting_rise, follow after track (project row) | at least 15 ps | 37.0 | 44.8 | 52.2 | 34.0 | 38.3 | met |
+| shifter_gain, output follower gain in the model (project row) | at least 0.9 | 0.920 | | | | | met |
 
-`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_mismatch and noise stand in
-the pending list. `signoff run signoff/tha_core.toml` ends in
-`SIGNOFF PASS`. The planted circuit faults are caught by their rows: uncrossed pair drains by function_typical
-(99.46 % of full scale), and the output followers' n-wells on vdd by shifter_gain, whose model
-fit reads 0.815. The planted layout fault (followers without their deep n-well) is caught by LVS.
+The sample bench prints the power at every corner: 16.80, 10.17, 14.31, 30.88 and 23.88 mW at tt,
+ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
-The sfdr row misses at tt after three recorded attempts, which `doc/failures.rst` gives with their
-figures. The limit there is the input buffer's distortion in track at 121 MHz. In track the
-cascode carries exactly the RL current, whose lowest value is bounded near 1 - swing/drop of its
-mean, and its Vgs swing against the pair-drain capacitance leaves a load-node HD3 near -49 dBc.
-Under mismatch the same term spreads from 51.4 to 55.5 dB.
+`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr and noise stand in the pending
+list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit faults are
+caught by their rows: uncrossed pair drains by function_typical, and the output followers'
+n-wells on vdd by shifter_gain. The planted layout fault (followers without their deep n-well) is
+caught by LVS, which finds held_p and held_n shorted to vss through the substrate.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
-transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
-output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The design
-minimises noise subject to every other row, and 250 uV would take about eight times the buffer and
-sink current (see `doc/failures.rst`). The crossings of the specification's ranges are recorded in
-`doc/crossings.rst`, and the misses there stand in `signoff/pending`.
+The sfdr row misses at ss_hot and ff_hot_1v62 after seven recorded attempts, which
+`doc/failures.rst` gives with their figures. At 125 C and 1.62 V the input buffer's load node
+carries -39 to -51 dBc of third harmonic in track. The level budget, `doc/budget.rst`, shows why:
+at 1.62 V and 125 C the stack from vdd through the load, the cascode, the pair and the tail does
+not hold the drop and the cascode current that a linear load node needs with every device
+saturated, and the architecture changes tried for it (bleeds on the load nodes, linear tails)
+close it no better. At ff_hot_1v62 a further 6 dB goes in sampling, whose cause is not found. The drop reference falls with temperature
+(0.36 V at -40 C, 0.34 V at 27 C, 0.29 to 0.32 V at 125 C) because the cascode's threshold bounds
+the drop from above at the ff corners. The map of `doc/crossings.rst` shows the same miss over
+the whole range: sfdr falls with temperature at every process and supply, and misses at 43 of 50
+points.
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
+in transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
+output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The row stands
+as out of reach after three recorded attempts (`doc/attempts/noise_1.rst` to `noise_3.rst`). The
+resistors RL and R_deg alone give about 175 uV over the 1.08 GHz noise bandwidth that acquisition
+allows, and meeting 250 uV would take every signal-path current scaled by at least 10.3, about
+175 mW against the 20 mW of the power row.
+
+The map of `doc/crossings.rst` runs the sample, acquisition, sfdr, startup, stability, clkgen,
+feedthrough and static benches at 50 points of process (ss, tt, ff, sf, fs), temperature (-40, 27,
+125 C), supply (1.62, 1.98 V) and passives. Besides sfdr, acquisition misses at 14 points, at
+125 C with high or nominal passives and for ss at 27 C, up to 0.488 % (sf, 1.62 V, 125 C, high
+passives), and with low passives at 125 C slow and fs transistors leave the tails at the edge of
+saturation (cascode_current down to 7.9 %, function 5.13 % at one point). Each miss stands in the
+pending list under `crossings`.
 
 ## Drawn core
 
@@ -124,11 +149,11 @@ signoff/tha_core.toml` ended with `SIGNOFF PASS`.
 |---|---|
 | area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 14 devices and 12 ports match |
+| LVS | 20 devices and 12 nets match uniquely |
 | extracted wiring capacitance (`tha_core.wiring_fF`) | 199.1 fF |
 | coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
-| feedthrough at tt, ss_cold, ff_hot, other blocks on their schematics | -85.07, -75.45, -90.15 dB (limit -50 dB) |
-| planted layout fault (followers without their deep n-well) | caught by LVS |
+| feedthrough at tt, ss_cold, ss_hot, ff_hot, ff_hot_1v62, other blocks on their schematics | -76.92, -66.21, -65.52, -82.08, -80.44 dB (limit -50 dB) |
+| planted layout fault (followers without their deep n-well) | caught by LVS: held_p and held_n shorted to vss through the substrate |
 
 The extraction holds no capacitor at all between a dummy node and a held node, so each coupling
 figure is 0. You can print the four figures with `make coupling`, which fails above 1 fF. The
@@ -209,32 +234,34 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit 2399c00
-(`git clone . /tmp/clean`), run on 2026-12-21 on a machine with 8 cores. With no copy of the
-shared lock beside that clone, both sign-offs listed their lock check as not applicable. The lock
-was compared separately with `signoff lock` in the working tree, which ended with `LOCK PASS`.
-Only the documents and their plots changed after the run. The whole CI run (drawing the core,
-327 tests, both sign-offs and their three planted faults) took 8 minutes 22 seconds of wall time
-and 29.6 CPU minutes, against the 30-minute aim. An earlier run of commit 2135a89 gave the same
-figures, except that model_agreement read 0.378516 dB against 0.378467 dB now. `make times`
-printed the analysis time of each bench of the macro's sign-off:
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit f4aecb5
+(`git clone . /tmp/clean2`), run on 2026-12-21 with an empty HOME on a machine with 8 cores. With
+no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
+applicable. The lock was compared separately with `signoff lock` in the working tree, which ended
+with `LOCK PASS`. Only the documents, the generated results table and the plots changed after the
+run. The whole CI run (drawing the core, 397 tests, both sign-offs and their three planted faults)
+took 10 minutes 25 seconds of wall time and 39.4 CPU minutes, against the 30-minute aim. A run of
+the same figures on commit 8fb9f50, before `make main` changed, took 7 minutes 41 seconds and 29.1
+CPU minutes on the same machine, and every figure of the results table was the same. After the
+run, `make main` in the same clone, with another empty HOME, passed in 51 s. `make times` printed
+the analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 3 | 0.4 | 0.13 |
-| feedthrough | 3 | 0.5 | 0.21 |
-| model | 6 | 1.7 | 0.70 |
+| acquisition | 5 | 0.7 | 0.16 |
+| feedthrough | 5 | 1.0 | 0.20 |
+| model | 6 | 1.8 | 0.90 |
 | noise | 1 | 0.0 | 0.01 |
-| sample | 3 | 1.4 | 0.47 |
-| sfdr | 19 | 17.2 | 1.09 |
-| stability | 3 | 0.0 | 0.01 |
-| startup | 3 | 0.2 | 0.07 |
-| static | 3 | 1.4 | 0.71 |
-| all | 44 | 22.8 | |
+| sample | 5 | 2.1 | 0.50 |
+| sfdr | 21 | 21.9 | 1.10 |
+| stability | 5 | 0.0 | 0.01 |
+| startup | 5 | 0.4 | 0.08 |
+| static | 5 | 1.8 | 0.56 |
+| all | 58 | 29.8 | |
 
-The sfdr bench runs 19 times: three corners and 16 mismatch samples at tt. The model bench runs
+The sfdr bench runs 21 times: five corners and 16 mismatch samples at tt. The model bench runs
 at tt only, where its rows are judged, and its six counted runs are the decks it simulates for
-the fit and the transistor SFDR. The two planted circuit faults rerun the benches of their rows at tt,
-the sample bench and the model bench, which took 149 s of the sign-off. The core's own sign-off
-(DRC, LVS, extraction, the feedthrough bench at three corners and its planted fault) took under
-half a minute.
+the fit and the transistor SFDR. The two planted circuit faults rerun the benches of their rows at
+tt, the sample bench and the model bench, which took 195 s of the sign-off. The core's own
+sign-off (DRC, LVS, extraction, the feedthrough bench at five corners and its planted fault) took
+under half a minute.
