@@ -88,8 +88,9 @@ n-wells on vdd by shifter_gain. The planted layout fault (followers without thei
 caught by LVS, which finds held_p and held_n shorted to vss through the substrate.
 
 The sfdr row misses at ss_hot and ff_hot_1v62 after seven recorded attempts, which
-`doc/failures.rst` gives with their figures. At 125 C and 1.62 V the input buffer's load node
-carries -39 to -51 dBc of third harmonic in track. The level budget, `doc/budget.rst`, shows why:
+`doc/failures.rst` gives with their figures. In track at 121 MHz the input buffer's load node
+carries -40.3 dBc of third harmonic at ss_hot and -51.4 dBc at ff_hot_1v62 (the track bench,
+`signoff sim` on commit f4aecb5). The level budget, `doc/budget.rst`, shows why:
 at 1.62 V and 125 C the stack from vdd through the load, the cascode, the pair and the tail does
 not hold the drop and the cascode current that a linear load node needs with every device
 saturated, and the architecture changes tried for it (bleeds on the load nodes, linear tails)
@@ -212,7 +213,7 @@ entry of the pending list).
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at the five sign-off corners, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition and sfdr benches at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (about 2 CPU hours) |
+| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition and sfdr benches at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (87 CPU minutes, 15 minutes of wall time with `JOBS=6` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
 | `make crossing-map` | regenerates `benches/crossings.toml` from `scripts/map_corners.py` |
 
 `bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
