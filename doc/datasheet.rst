@@ -322,8 +322,8 @@ corners, on commit f4aecb5 with ``tha_core`` extracted, fitted and ran the model
 51.49 dB against 60.38 dB for the transistors at ss_cold (8.90 dB apart), 43.95 against 43.21 dB
 at ss_hot (0.74 dB), 55.82 against 58.74 dB at ff_hot (2.92 dB) and 55.46 against 52.61 dB at
 ff_hot_1v62 (2.84 dB). At ss_cold the model is 9 dB pessimistic. At ff_hot_1v62 it reads about what it
-reads at ff_hot, so it does not carry the 6 dB that the transistors lose there, which the level
-budget places in sampling and whose cause is not found. The long records below are given at tt for that reason.
+reads at ff_hot, so it does not carry the 6.1 dB by which the transistors fall below ff_hot there, which
+the level budget places in sampling and whose cause is not found. The long records below are given at tt for that reason.
 
 Long records
 ------------
@@ -361,34 +361,34 @@ its amplitude is given.
      - below
    * - 57.62
      - 56.31
-     - 
+     -
    * - 65.43
      - 57.43
-     - 
+     -
    * - 73.24
      - 58.81
-     - 
+     -
    * - 81.05
      - 60.49
-     - 
+     -
    * - 88.87
      - 62.37
-     - 
+     -
    * - 96.68
      - 63.89
-     - 
+     -
    * - 104.49
      - 63.83
-     - 
+     -
    * - 112.30
      - 61.99
-     - 
+     -
    * - 120.12
      - 59.60
-     - 
+     -
    * - 124.02
      - 58.44
-     - 
+     -
 
 .. list-table:: SFDR of the model against amplitude at 121.09 MHz, 64 samples
    :header-rows: 1
@@ -399,25 +399,25 @@ its amplitude is given.
      - Against the 56 dB of the sfdr row
    * - -20
      - 102.73
-     - 
+     -
    * - -15
      - 92.64
-     - 
+     -
    * - -10
      - 82.36
-     - 
+     -
    * - -6
      - 73.76
-     - 
+     -
    * - -3
      - 66.86
-     - 
+     -
    * - -1
      - 61.91
-     - 
+     -
    * - 0
      - 59.30
-     - 
+     -
 
 The spur is the third harmonic at every point. Below -6 dBFS it falls by 2 dB for each dB of
 amplitude, as a cubic term does, and a little faster near full scale. A 4096-point record at

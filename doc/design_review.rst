@@ -319,7 +319,7 @@ and ff_hot_1v62 (ff, 1.62 V, 125 C, passives low). The figures in the fix column
        ``signoff sim`` also failed the 125 C drop row at tt (design failures, "make main failed on
        the drop rows of other temperatures"). It now reads signoff's verdicts of the rows that hold
        at tt through the map's scripts, and the README's two commands were run again on a clean
-       clone of the final commit (README, run record).
+       clone of commit f4aecb5 (README, run record).
      - ``make main`` on a clean clone; ``main`` in the pending list
    * - V1
      - At 125 C acquisition follows the passives, because the pull-down depth I_sink RL grows to

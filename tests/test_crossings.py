@@ -190,7 +190,7 @@ def test_schematic_only_runs(project):
     assert "commit 0123456789ab, every cell on its schematic" in result.stdout
 
 
-def test_typical_only_row_is_printed_not_judged(project):
+def test_row_of_other_corners_is_printed_not_judged(project):
     # Signoff judges power against its limit at any corner; the table shows it as not judged there
     rewrite_loop(project, "hot", 1, loop_rows(65.25, power=25.0))
     result = run(project)

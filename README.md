@@ -94,7 +94,8 @@ carries -40.3 dBc of third harmonic at ss_hot and -51.4 dBc at ff_hot_1v62 (the 
 at 1.62 V and 125 C the stack from vdd through the load, the cascode, the pair and the tail does
 not hold the drop and the cascode current that a linear load node needs with every device
 saturated, and the architecture changes tried for it (bleeds on the load nodes, linear tails)
-close it no better. At ff_hot_1v62 a further 6 dB goes in sampling, whose cause is not found. The drop reference falls with temperature
+close it no better. At ff_hot_1v62 the track path is within 1.4 dB of ff_hot's, yet the sampled sfdr is 6.1 dB
+lower, a loss in sampling whose cause is not found. The drop reference falls with temperature
 (0.36 V at -40 C, 0.34 V at 27 C, 0.29 to 0.32 V at 125 C) because the cascode's threshold bounds
 the drop from above at the ff corners. The map of `doc/crossings.rst` shows the same miss over
 the whole range: sfdr falls with temperature at every process and supply, and misses at 43 of 50
