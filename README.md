@@ -245,7 +245,10 @@ run. The whole CI run (drawing the core, 397 tests, both sign-offs and their thr
 took 10 minutes 25 seconds of wall time and 39.4 CPU minutes, against the 30-minute aim. A run of
 the same figures on commit 8fb9f50, before `make main` changed, took 7 minutes 41 seconds and 29.1
 CPU minutes on the same machine, and every figure of the results table was the same. After the
-run, `make main` in the same clone, with another empty HOME, passed in 51 s. `make times` printed
+run, `make main` in the same clone, with another empty HOME, passed in 51 s. The last run, of commit 0ea309f
+(`git clone . /tmp/clean`, empty HOME), after only documents, a test's name and the pending list's
+reasons had changed, gave every figure again (`doc/results.rst` is made from it) in 8 minutes
+27 seconds of wall time and 32.7 CPU minutes. `make times` printed
 the analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
