@@ -14,6 +14,30 @@ schematic. The track bench holds the clock high at 121.09 MHz and prints each de
 above its saturation voltage. The sample bench gives the swing, the cascode trough and the hold
 cut-off at 23.4 MHz and 250 MS/s.
 
+Junction estimates
+------------------
+
+Every MOS of a block that is not drawn carries junction areas and perimeters, because the kit's
+defaults are zero. The estimate follows one rule, the finger arrangement that
+``layout/tha_core.py`` draws and whose junctions Magic's extraction of the core reports. A device of
+nf fingers of width W lies in one row on one diffusion. Its diffusion strips are 0.29 um long, so a
+strip has an area of 0.29 W and a perimeter of 2 (W + 0.29), and the extraction gives each strip in
+equal parts to the fingers on either side of it. With an even nf the fingers pair about each drain
+strip and the two end strips are sources, so each finger of the device carries
+
+- drain: ad = 0.145 W, pd = W + 0.29 (half an inner strip)
+- source: as = 0.29 W (nf + 2) / (2 nf), ps = 2 (W + 0.29) (nf + 2) / (2 nf)
+
+A device with one finger keeps a whole strip on each side, ad = as = 0.29 W and pd = ps =
+2 (W + 0.29). That single-finger figure, written for every finger of a multi-finger device, is the
+unshared estimate that the cells of the five-corner design carry. It gives a drain about twice the
+junction of the shared rule. The extracted core reads exactly the shared rule (1.45 um2 and
+10.29 um for a 10 um finger beside an inner strip).
+
+The shared rule is written here before any trial that uses it. It lands only together with the
+fixes of the distortion terms, and the budget gives every term at the unshared estimate too, so
+that no figure rests on an estimate of an undrawn block alone.
+
 Drop window
 -----------
 
