@@ -17,7 +17,14 @@ CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sampl
 CROSSING_RUNS := build/crossings
 MAIN_RUNS := build/main
 
-.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings crossing-map results
+# Distortion budget, run by hand and never in CI
+# The sfdr bench runs both tones itself, through the row sfdr_low; the track bench needs --at.
+BUDGET_RUNS := build/budget
+BUDGET_TABLE ?= $(BUDGET_RUNS)/table.rst
+HIGH_TONE := 121.09375e6
+LOW_TONE := 19.53125e6
+
+.PHONY: main test signoff check times layout layout-png plots records extract coupling powerup crossings crossing-map results budget
 
 # Run the sample and SFDR benches at tt on the drawn core, then print their rows.
 # signoff sim also judges, and fails on, rows that the configuration holds at other corners only
@@ -92,3 +99,13 @@ crossings: layout
 # Write the map's corners from their generator
 crossing-map:
 	$(PYTHON) scripts/map_corners.py $(CROSSING_CONFIG)
+
+# Run the sfdr and track benches at both tones at the five corners, JOBS at a time, then print
+# the distortion budget and write it to BUDGET_TABLE; a failed run or a missing figure fails it.
+budget: layout
+	$(PYTHON) scripts/crossing_runs.py $(CONFIG) $(BUDGET_RUNS)/runs --jobs $(JOBS) --benches sfdr track \
+	  --points $(CORNERS)
+	$(PYTHON) scripts/crossing_runs.py $(CONFIG) $(BUDGET_RUNS)/runs_low --jobs $(JOBS) --benches track \
+	  --points $(CORNERS) --at fin=$(LOW_TONE)
+	$(PYTHON) scripts/budget.py $(BUDGET_RUNS)/runs $(BUDGET_RUNS)/runs_low --config $(CONFIG) \
+	  --corners $(CORNERS) --tones $(HIGH_TONE) $(LOW_TONE) --rst $(BUDGET_TABLE)

@@ -43,6 +43,21 @@ def supply(options):
     return vdd
 
 
+def run_parameter(name):
+    """Value of a deck parameter that the run sets, from $SIGNOFF_<NAME>, or None where it sets none."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{variable} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{variable} is not finite: {text!r}")
+    return value
+
+
 def progress(program, message):
     print(f"{program}: {message}", file=sys.stderr, flush=True)
 

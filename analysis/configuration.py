@@ -80,15 +80,26 @@ def describe_limit(row, where, error=MeasurementError):
 
 
 def bench_options(merged, name, module, error=MeasurementError):
-    """Options of a bench's post line, parsed by the measurement's own parser."""
+    """Options of a bench's post line, parsed by the measurement's own parser.
+
+    A post line may run several measurements joined by '&&'; the one of this module is parsed.
+    """
     benches = [bench for bench in merged["bench"] if bench.get("name") == name]
     if len(benches) != 1 or "post" not in benches[0]:
         raise error(f"the configuration has no single bench '{name}' with a post line")
     words = shlex.split(benches[0]["post"])
+    commands, current = [], []
+    for word in words + ["&&"]:
+        if word == "&&":
+            commands.append(current)
+            current = []
+        else:
+            current.append(word)
     expected = ["python3", "-m", module.PROGRAM]
-    if words[:3] != expected:
-        raise error(f"the {name} bench's post line does not start with '{' '.join(expected)}'")
+    found = [command for command in commands if command[:3] == expected]
+    if len(found) != 1:
+        raise error(f"the {name} bench's post line does not run '{' '.join(expected)}' exactly once")
     try:
-        return module.parser().parse_args(words[3:])
+        return module.parser().parse_args(found[0][3:])
     except SystemExit:
         raise error(f"the {name} bench's post line cannot be parsed: {benches[0]['post']}") from None

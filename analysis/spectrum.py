@@ -99,3 +99,26 @@ def analyze(samples, bin, harmonics=9):
         if not math.isfinite(getattr(result, name)):
             raise MeasurementError(f"{name} is undecided (a spur or harmonic bin holds no power)")
     return result
+
+
+def phasor(samples, bin, order=1):
+    """Complex amplitude of one harmonic of the tone in the given bin, as amplitude * exp(j phase).
+
+    The harmonic is read in the full-range bin order * bin modulo the count, where its phase is
+    that of the harmonic itself even when it folds from above Nyquist. So the angle of
+    phasor(order) less order times that of phasor(1) does not depend on where the record starts.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 8:
+        raise MeasurementError(f"{count} samples, at least 8 needed for a spectrum")
+    if not np.isfinite(samples).all():
+        raise MeasurementError("samples are not all finite")
+    if not 0 < bin < count / 2:
+        raise MeasurementError(f"fundamental bin {bin} is not between DC and Nyquist of {count} samples")
+    position = (order * bin) % count
+    if position == 0 or 2 * position == count:
+        raise MeasurementError(f"harmonic {order} of bin {bin} folds onto DC or Nyquist with {count} samples")
+    if order > 1 and folded_bin(order, bin, count) == bin:
+        raise MeasurementError(f"harmonic {order} of bin {bin} folds onto the fundamental with {count} samples")
+    return complex(np.fft.fft(samples)[position] * 2 / count)

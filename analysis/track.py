@@ -20,13 +20,31 @@ COARSEST_STEP = 1 / 700
 SIGN_MARGIN_DEG = 45
 
 
-def check_window(options):
-    if not (math.isfinite(options.frequency) and options.frequency > 0):
-        raise MeasurementError(f"--frequency must be a positive tone in Hz, not {options.frequency}")
-    if options.periods < 1:
-        raise MeasurementError(f"--periods must be at least 1, not {options.periods}")
+def tone(options):
+    """Input tone in Hz: --frequency, or the tone that the run set through the deck parameter."""
+    frequency = command.run_parameter(options.tone_parameter) if options.tone_parameter else None
+    source = f"SIGNOFF_{options.tone_parameter.upper()}" if frequency is not None else "--frequency"
+    frequency = options.frequency if frequency is None else frequency
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"{source} must be a positive tone in Hz, not {frequency}")
+    return frequency
+
+
+def check_window(options, frequency):
+    """Whole periods of the window: --periods, or as many as fit in --length."""
     if not math.isfinite(options.start):
         raise MeasurementError(f"--start must be a time in s, not {options.start}")
+    if options.length is not None:
+        if not (math.isfinite(options.length) and options.length > 0):
+            raise MeasurementError(f"--length must be a positive time in s, not {options.length}")
+        periods = math.floor(options.length * frequency * (1 + 1e-9))
+        if periods < 1:
+            raise MeasurementError(
+                f"--length of {options.length:.4g} s holds no whole period at {frequency:.6g} Hz")
+        return periods
+    if options.periods < 1:
+        raise MeasurementError(f"--periods must be at least 1, not {options.periods}")
+    return options.periods
 
 
 def check_steps(time, start, stop, period):
@@ -41,15 +59,17 @@ def check_steps(time, start, stop, period):
 
 
 def harmonic_db(time, values, frequency, start, periods, order):
-    """Amplitude in V and phase of the fundamental, and one harmonic in dB against it."""
+    """Amplitude in V and phase of the fundamental, one harmonic in dB against it, and that
+    harmonic's phase against order times the fundamental's, in degrees within +-180."""
     fundamental, phase = dft.tone(time, values, frequency, start, periods)
     if fundamental < SMALLEST_SWING:
         raise MeasurementError(
             f"fundamental of {fundamental * 1e3:.3g} mV is too small to judge its harmonics")
-    harmonic, _ = dft.tone(time, values, order * frequency, start, order * periods)
+    harmonic, harmonic_phase = dft.tone(time, values, order * frequency, start, order * periods)
     if not harmonic > 0:
         raise MeasurementError(f"harmonic {order} is exactly zero, undecided")
-    return fundamental, phase, 20 * math.log10(harmonic / fundamental)
+    relative = math.degrees(math.remainder(harmonic_phase - order * phase, 2 * math.pi))
+    return fundamental, phase, 20 * math.log10(harmonic / fundamental), relative
 
 
 def signed_gain(swing, phase, input_swing, input_phase):
@@ -75,13 +95,14 @@ def measure(options):
     path = folder / "track.txt"
     table = read_table(path)
     time = table["time"]
-    names = ("vin", "loadp", "loadn", "drainp", "drainn", "held", "supply")
+    names = ("vin", "loadp", "loadn", "drainp", "drainn", "held", "out", "supply")
     signals = {name: column(table, name, path) for name in names}
     command.progress(PROGRAM, f"read {len(time)} points from {path}")
-    check_window(options)
-    period = 1 / options.frequency
-    stop = options.start + options.periods * period
-    command.progress(PROGRAM, f"{options.periods} periods at {options.frequency:.6g} Hz from {options.start:.3g} s")
+    frequency = tone(options)
+    periods = check_window(options, frequency)
+    period = 1 / frequency
+    stop = options.start + periods * period
+    command.progress(PROGRAM, f"{periods} periods at {frequency:.6g} Hz from {options.start:.3g} s")
 
     # Check the window and its time steps
     if options.start < time[0] or stop > time[-1]:
@@ -89,15 +110,16 @@ def measure(options):
             f"window {options.start:.6g} to {stop:.6g} s is outside the data ({time[0]:.6g} to {time[-1]:.6g} s)")
     check_steps(time, options.start, stop, period)
 
-    # Harmonics of the input, the load nodes, the pair drains and the held nodes
-    window = (options.frequency, options.start, options.periods)
+    # Harmonics of the input, the load nodes, the pair drains, the held nodes and the output
+    window = (frequency, options.start, periods)
     load = signals["loadp"] - signals["loadn"]
     drain = signals["drainp"] - signals["drainn"]
-    input_swing, input_phase, input_hd3 = harmonic_db(time, signals["vin"], *window, 3)
-    load_swing, load_phase, load_hd3 = harmonic_db(time, load, *window, 3)
-    _, _, load_hd2 = harmonic_db(time, load, *window, 2)
-    drain_swing, _, drain_hd3 = harmonic_db(time, drain, *window, 3)
-    _, _, held_hd3 = harmonic_db(time, signals["held"], *window, 3)
+    input_swing, input_phase, input_hd3, _ = harmonic_db(time, signals["vin"], *window, 3)
+    load_swing, load_phase, load_hd3, load_hd3_phase = harmonic_db(time, load, *window, 3)
+    _, _, load_hd2, _ = harmonic_db(time, load, *window, 2)
+    drain_swing, _, drain_hd3, _ = harmonic_db(time, drain, *window, 3)
+    _, _, held_hd3, held_hd3_phase = harmonic_db(time, signals["held"], *window, 3)
+    _, _, output_hd3, output_hd3_phase = harmonic_db(time, signals["out"], *window, 3)
 
     # Load drop of each side, whose trough sets the lowest cascode current
     # The mean is weighted by time, because the simulator's steps crowd where the signal bends.
@@ -109,13 +131,18 @@ def measure(options):
         raise MeasurementError(f"mean load drop {drop_mean:.3g} V is not positive")
 
     figures = {
+        "tone_mhz": frequency / 1e6,
         "input_hd3_db": input_hd3,
         "load_swing_mv": load_swing * 1e3,
         "load_hd2_db": load_hd2,
         "load_hd3_db": load_hd3,
+        "load_hd3_deg": load_hd3_phase,
         "drain_swing_mv": drain_swing * 1e3,
         "drain_hd3_db": drain_hd3,
         "held_hd3_db": held_hd3,
+        "held_hd3_deg": held_hd3_phase,
+        "output_hd3_db": output_hd3,
+        "output_hd3_deg": output_hd3_phase,
         "load_gain": signed_gain(load_swing, load_phase, input_swing, input_phase),
         "drop_mean_v": drop_mean,
         "drop_min_v": drop_min,
@@ -127,7 +154,10 @@ def measure(options):
 def parser():
     arguments = command.parser(PROGRAM, "Track-mode harmonics of track.txt.")
     arguments.add_argument("--frequency", type=float, required=True, help="input tone in Hz")
-    arguments.add_argument("--periods", type=int, required=True, help="whole periods in the window")
+    arguments.add_argument("--tone-parameter", help="deck parameter of the tone; where a run sets it, its value replaces --frequency")
+    window = arguments.add_mutually_exclusive_group(required=True)
+    window.add_argument("--periods", type=int, help="whole periods in the window")
+    window.add_argument("--length", type=float, help="window length in s, of which the whole periods of the tone are used")
     arguments.add_argument("--start", type=float, required=True, help="window start in s")
     return arguments
 

@@ -48,13 +48,15 @@ def commit():
     return result.stdout.strip()
 
 
-def run_one(config, runs, point, bench):
+def run_one(config, runs, point, bench, at=()):
     """Run one bench at one point into its own folder and keep its records; return its seconds."""
     record = runs / point / bench
     out = record / "signoff"
     record.mkdir(parents=True)
     command = ["signoff", "sim", str(config), bench, "--corner", point, "--samples", "0", "-j", "1",
                "--out", str(out)]
+    for setting in at:
+        command += ["--at", setting]
 
     # Simulate, keeping the output and exit status
     start = time.monotonic()
@@ -69,7 +71,11 @@ def run_one(config, runs, point, bench):
     (record / "seconds").write_text(f"{seconds:.1f}\n")
 
     # Copy the figures and logs beside the status
+    # A run with conditions set has one folder of its own, named by signoff after them.
     folder = out / "spec" / bench / point
+    if at and (out / "spec" / bench).is_dir():
+        folders = [path for path in (out / "spec" / bench).iterdir() if path.is_dir()]
+        folder = folders[0] if len(folders) == 1 else folder
     for source in (out / "spec" / "values.csv", folder / "run.log", folder / "post.log"):
         if source.is_file():
             shutil.copy(source, record / source.name)
@@ -87,12 +93,18 @@ def main(arguments=None):
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--points", nargs="*", default=[], help="these points only (default: every corner of the file)")
     parser.add_argument("--jobs", type=int, required=True, help="simulations at once")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="set a deck parameter in every run, as signoff sim --at does")
     options = parser.parse_args(arguments)
 
     try:
         # Check the points, benches and worker count
         if options.jobs < 1:
             raise RunError(f"--jobs must be at least 1, not {options.jobs}")
+        for setting in options.at:
+            name, equals, value = setting.partition("=")
+            if not (equals and name and value):
+                raise RunError(f"--at takes NAME=VALUE, not {setting!r}")
         merged = configuration.load(options.config, options.root, RunError)[1]
         corners = {corner.get("name") for corner in merged["corner"]}
         points = options.points or own_corners(options.config)
@@ -111,18 +123,21 @@ def main(arguments=None):
             shutil.rmtree(options.runs)
         options.runs.mkdir(parents=True)
         (options.runs / "commit").write_text(commit() + "\n")
+        if options.at:
+            (options.runs / "conditions").write_text("".join(f"{setting}\n" for setting in options.at))
     except RunError as error:
         print(f"{PROGRAM}: error: {error}", file=sys.stderr, flush=True)
         return 1
 
     # Run every bench at every point, a fixed number at once
     jobs = [(point, bench) for point in points for bench in options.benches]
-    progress(f"{len(jobs)} runs of {len(options.benches)} benches at {len(points)} points, {options.jobs} at once")
+    conditions = f" with {', '.join(options.at)}" if options.at else ""
+    progress(f"{len(jobs)} runs of {len(options.benches)} benches at {len(points)} points{conditions}, {options.jobs} at once")
     start = time.monotonic()
 
     def task(index, point, bench):
         progress(f"start {bench} at {point} ({index} of {len(jobs)})")
-        status, seconds = run_one(options.config, options.runs, point, bench)
+        status, seconds = run_one(options.config, options.runs, point, bench, options.at)
         progress(f"done {bench} at {point}, exit {status}, {seconds:.0f} s")
         return seconds
 

@@ -16,7 +16,9 @@ if str(ROOT) not in sys.path:
 from analysis import command, configuration  # noqa: E402
 
 PROGRAM = "crossings"
-VERDICT = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): .* at (?P<corner>\S+)$")
+# A row that sets conditions names them after its corner (at tt fin=19531250.0)
+VERDICT = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): .* at (?P<corner>\S+)(?: \w+=\S+)*$")
+WHERE = re.compile(r"^(?P<corner>\S+)(?: \w+=\S+)*$")
 FIGURE = re.compile(r"^\s*(?P<name>\w+)\s*=\s*(?P<value>\S+)\s*$")
 COMMIT = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -103,7 +105,8 @@ def read_values(path, corner):
         if len(fields) != len(VALUES_HEADER):
             raise CrossingError(f"{path}:{line_number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, netlist = fields
-        if where != corner:
+        match = WHERE.match(where)
+        if not match or match["corner"] != corner:
             raise CrossingError(f"{path}:{line_number}: figure at {where}, not {corner}")
         values[row] = (number(value, f"{path}:{line_number}"), unit, netlist)
     return values

@@ -22,6 +22,8 @@ from analysis import command, configuration  # noqa: E402
 PROGRAM = "results"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_WHERE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>[1-9][0-9]*)$")
+# A row that sets conditions names them after its corner (tt fin=19531250.0)
+CONDITION_WHERE = re.compile(r"^(?P<corner>\S+)(?P<conditions>(?: \w+=\S+)*)$")
 POWER_LINE = re.compile(r"^\s*power_mw\s*=\s*(?P<value>\S+)\s*$")
 POWER_FIGURE = "sample.power_mw"
 STRETCH_NOTE = re.compile(r"^stretch row (?P<row>\S+), (?P<status>met|missed)\b")
@@ -142,7 +144,14 @@ def read_values(path, config):
 
         # Sort the figure by corner and sample
         sample = SAMPLE_WHERE.match(place)
-        corner = sample["corner"] if sample else place
+        conditions = CONDITION_WHERE.match(place)
+        if not (sample or conditions):
+            raise ResultError(f"{where}: {place!r} is neither a corner nor a corner with conditions")
+        corner = sample["corner"] if sample else conditions["corner"]
+        named = set() if sample else {part.split("=")[0] for part in conditions["conditions"].split()}
+        if named != {key.lower() for key in row.get("at", {})}:
+            raise ResultError(f"{where}: {place!r} does not set the conditions of row {name} "
+                              f"({', '.join(sorted(row.get('at', {}))) or 'none'})")
         if corner not in row["judged"]:
             raise ResultError(f"{where}: {place!r} is not a corner at which row {name} is judged")
         if bool(sample) != ("samples" in row):

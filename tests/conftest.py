@@ -46,7 +46,7 @@ def parse_figures(text):
 @pytest.fixture
 def post(monkeypatch):
     """Run a post script as signoff does, from the project root, and return its result."""
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST", "SIGNOFF_FIN"):
         monkeypatch.delenv(name, raising=False)
 
     def run(module, *arguments, environment=None):
@@ -76,7 +76,7 @@ def case_folder(tmp_path):
 @pytest.fixture
 def measure(capsys, monkeypatch):
     """Run a post script's main in this process and return its exit status, figures and errors."""
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_NETLIST", "SIGNOFF_FIN"):
         monkeypatch.delenv(name, raising=False)
 
     def run(module, *arguments):

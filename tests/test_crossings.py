@@ -252,6 +252,29 @@ def test_worst_of_a_range_is_nearest_its_bound(project, cold, hot, at):
     assert worst_line(result.stdout, "loop", "drop") == ["0.3200 met", at, "0 of 2"]
 
 
+# Rows that set conditions
+
+def test_row_with_conditions_is_read_at_its_corner(project):
+    # A row of the sfdr_low kind: its figure and verdict name the corner, then the parameter
+    rows = project / "rows.toml"
+    rows.write_text(rows.read_text() + '\n[[spec]]\nname = "slow_margin"\nfigure = "loop.margin_deg"\nmin = 60\n'
+                    'unit = "degrees"\nat = {rate = 50e6}\n')
+    for corner, margin in (("cold", 62.5), ("hot", 58.0)):
+        record = project / "runs" / corner / "loop"
+        verdict = "met" if margin >= 60 else "missed"
+        with open(record / "values.csv", "a") as values:
+            values.write(f"slow_margin,{corner} rate=50000000.0,{margin},degrees,schematic\n")
+        with open(record / "output.txt", "a") as output:
+            output.write(f"row slow_margin, {verdict} on the schematic: {margin} degrees (at least 60) "
+                         f"at {corner} rate=50000000.0\n")
+    (project / "runs" / "hot" / "loop" / "status").write_text("1\n")
+    result = run(project)
+    assert result.returncode == 1
+    assert cell(result.stdout, "loop", "cold", "slow_margin") == "62.50 met"
+    assert cell(result.stdout, "loop", "hot", "slow_margin") == "58.00 missed"
+    assert "  hot loop slow_margin: 58.00 degrees, limit at least 60 degrees\n" in result.stdout
+
+
 # Misses
 
 @pytest.mark.parametrize("cold, hot", [(71.5, 55.0), (55.0, 71.5)])
@@ -368,6 +391,9 @@ def substitute(path, old, new):
     (substitute("runs/hot/loop/values.csv", "65.25", "65.x"), "'65.x' is not a number"),
     (substitute("runs/hot/loop/values.csv", "65.25", "nan"), "not finite"),
     (substitute("runs/hot/loop/values.csv", "margin,hot", "margin,cold"), "figure at cold, not hot"),
+    (substitute("runs/hot/loop/values.csv", "margin,hot", "margin,cold rate=1"), "figure at cold rate=1, not hot"),
+    (substitute("runs/hot/loop/values.csv", "margin,hot", "margin,hot rate"), "figure at hot rate, not hot"),
+    (substitute("runs/hot/loop/output.txt", "at hot\n", "at cold rate=1\n"), "verdict at cold, not hot"),
     (substitute("runs/hot/loop/values.csv", ",schematic\n", "\n"), "4 fields"),
     (substitute("runs/hot/loop/output.txt", "row margin, met", "row margin met"), "unparsed verdict line"),
     (substitute("runs/hot/loop/output.txt", "row margin,", "margin,"), "row margin has no figure or verdict"),
@@ -460,14 +486,16 @@ words = sys.argv[1:]
 bench, point = words[2], words[words.index("--corner") + 1]
 out = Path(words[words.index("--out") + 1])
 assert words[words.index("--samples") + 1] == "0" and words[words.index("-j") + 1] == "1"
-(out / "spec" / bench / point).mkdir(parents=True)
+settings = [words[index + 1] for index, word in enumerate(words) if word == "--at"]
+folder = "_".join([point, *(setting.replace("=", "_") for setting in settings)])
+(out / "spec" / bench / folder).mkdir(parents=True)
 (out / "netlists").mkdir()
 (out / "netlists" / "tha_core.spice").write_text("")
 margin = 55.0 if (bench, point) == ("loop", "hot") else 71.5
 rows = [("margin", margin, "degrees"), ("drop", 0.3, "V"), ("power", 12.0, "mW")] if bench == "loop" else []
 (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\\n" + "".join(
     f"{{name}},{{point}},{{value}},{{unit}},extracted\\n" for name, value, unit in rows))
-(out / "spec" / bench / point / "run.log").write_text("skew_ps = 30\\n")
+(out / "spec" / bench / folder / "run.log").write_text(f"skew_ps = {{30 + len(settings)}}\\n")
 for name, value, unit in rows:
     verdict = "missed" if value == 55.0 else "met"
     print(f"row {{name}}, {{verdict}} on the layout: {{value}} {{unit}} at {{point}}")
@@ -532,9 +560,21 @@ def test_map_run_without_signoff_is_a_failed_run(project, fake_path):
     assert "cold loop: signoff exit 127: crossing_runs: cannot start signoff" in result.stdout
 
 
+def test_map_runs_with_a_parameter_set(project, fake_path):
+    result = run_map(project, fake_path, "--points", "cold", "--at", "fin=19.53125e6")
+    assert result.returncode == 0, result.stderr
+    assert "2 runs of 2 benches at 1 points with fin=19.53125e6, 2 at once" in result.stdout
+    records = project / "runs"
+    assert (records / "conditions").read_text() == "fin=19.53125e6\n"
+    assert (records / "cold" / "clock" / "signoff" / "spec" / "clock" / "cold_fin_19.53125e6").is_dir()
+    assert (records / "cold" / "clock" / "run.log").read_text() == "skew_ps = 31\n"
+
+
 @pytest.mark.parametrize("extra, message", [
     (["--points", "nowhere"], "point nowhere is not a corner of"),
     (["--jobs", "0"], "--jobs must be at least 1"),
+    (["--at", "fin"], "--at takes NAME=VALUE"),
+    (["--at", "=19.5e6"], "--at takes NAME=VALUE"),
 ])
 def test_map_runs_refuse_bad_options(project, fake_path, extra, message):
     result = run_map(project, fake_path, *extra)

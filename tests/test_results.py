@@ -297,6 +297,54 @@ def test_power_printed_twice_fails(project):
     assert "2 lines 'power_mw = X', one needed" in failed(*run(project))
 
 
+LOW_ROW = """
+[[spec]]
+name = "sfdr_low"
+figure = "sfdr.sfdr_db"
+min = 56
+unit = "dB"
+about = "as sfdr, at a low tone"
+at = {fin = 19.53125e6}
+"""
+
+
+def add_low_row(project, places=("tt fin=19531250.0", "ss_cold fin=19531250.0", "ff_hot fin=19531250.0")):
+    config = project / "signoff" / "tha.toml"
+    config.write_text(config.read_text() + LOW_ROW)
+    values = project / "build/signoff/tha/spec/values.csv"
+    values.write_text(values.read_text() + "".join(f"sfdr_low,{place},{value},dB,schematic\n"
+                                                   for place, value in zip(places, (53.0625, 49.4375, 50.1875))))
+    report = project / "build/signoff/tha/report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"].append({"name": "sfdr_low", "status": "fail"})
+    report.write_text(json.dumps(data))
+
+
+def test_row_with_conditions_at_each_corner(project):
+    add_low_row(project)
+    result, text = run(project)
+    assert result.returncode == 0, result.stderr
+    cells = table_row(text, "sfdr_low")
+    assert [cell[0] for cell in cells[2:5]] == ["53.06", "49.44", "50.19"]
+    assert cells[-1] == ["missed"]
+
+
+@pytest.mark.parametrize("places", [
+    ("tt", "ss_cold fin=19531250.0", "ff_hot fin=19531250.0"),
+    ("tt fin=19531250.0", "ss_cold rate=19531250.0", "ff_hot fin=19531250.0"),
+    ("tt fin=19531250.0", "ss_cold fin", "ff_hot fin=19531250.0"),
+], ids=["without", "other", "garbled"])
+def test_row_with_conditions_needs_them(project, places):
+    add_low_row(project, places)
+    failed(*run(project))
+
+
+def test_conditions_on_a_row_without_them_fail(project):
+    values = project / "build/signoff/tha/spec/values.csv"
+    values.write_text(values.read_text().replace("gain,tt,", "gain,tt fin=1,"))
+    assert "does not set the conditions of row gain (none)" in failed(*run(project))
+
+
 def test_missing_power_log_fails(project):
     (project / "build/signoff/tha/spec/sample/ff_hot/run.log").unlink()
     assert "no such file" in failed(*run(project))

@@ -50,7 +50,8 @@ def test_sfdr_case_by_subprocess(post):
     result = post(*SFDR[:1], "--dir", CASES, *SFDR[1:])
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["sfdr_db", "thd_db", "hd2_db", "hd3_db", "fund_dbv"]
+    assert list(figures) == ["tone_mhz", "sfdr_db", "thd_db", "hd2_db", "hd3_db", "fund_dbv"]
+    assert figures["tone_mhz"] == pytest.approx(121.09375, abs=1e-3)
     assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.1)
     assert figures["hd2_db"] == pytest.approx(-60.0, abs=0.1)
     assert figures["hd3_db"] == pytest.approx(-70.0, abs=0.1)
@@ -272,6 +273,50 @@ def test_sfdr_non_coherent_tone_fails(measure, case_folder):
     status, _, error = measure(SFDR[0], "--dir", folder, *SFDR[1:])
     assert status == 1
     assert "not coherent" in error
+
+
+# Tone set by the run
+
+LOW_TONE = 5 / 64 * 250e6
+
+
+def test_sfdr_tone_set_by_the_run(measure, case_folder, monkeypatch):
+    folder = case_folder("sfdr.txt", cycles=5, hd2_db=-75, hd3_db=-55)
+    monkeypatch.setenv("SIGNOFF_FIN", str(LOW_TONE))
+    status, figures, error = measure(SFDR[0], "--dir", folder, *SFDR[1:], "--tone-parameter", "fin")
+    assert status == 0, error
+    assert figures["tone_mhz"] == pytest.approx(19.53125, abs=1e-3)
+    assert figures["sfdr_db"] == pytest.approx(55, abs=0.1)
+    assert figures["hd3_db"] == pytest.approx(-55, abs=0.1)
+    assert "bin 5 of 64" in error
+
+
+def test_sfdr_tone_of_the_deck_without_the_run(measure, case_folder):
+    # The record holds 5 cycles, and without SIGNOFF_FIN the figure looks for 31
+    folder = case_folder("sfdr.txt", cycles=5)
+    status, _, error = measure(SFDR[0], "--dir", folder, *SFDR[1:], "--tone-parameter", "fin")
+    assert status == 1
+    assert "not in the fundamental bin 31" in error
+
+
+def test_sfdr_parameter_ignored_unless_named(measure, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(LOW_TONE))
+    status, figures, error = measure(SFDR[0], "--dir", CASES, *SFDR[1:])
+    assert status == 0, error
+    assert figures["tone_mhz"] == pytest.approx(121.09375, abs=1e-3)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("19.6e6", "not coherent"),
+    ("fast", "not a number"),
+    ("nan", "not finite"),
+])
+def test_sfdr_garbled_tone_of_the_run_fails(measure, monkeypatch, text, message):
+    monkeypatch.setenv("SIGNOFF_FIN", text)
+    status, _, error = measure(SFDR[0], "--dir", CASES, *SFDR[1:], "--tone-parameter", "fin")
+    assert status == 1
+    assert message in error
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -100,3 +100,47 @@ def test_wrong_bin_fails():
 def test_bad_records_fail(samples, bin, message):
     with pytest.raises(MeasurementError, match=message):
         spectrum.analyze(samples, bin)
+
+
+# Phasors of the harmonics
+
+@pytest.mark.parametrize("bin", [31, 5])
+def test_phasor_gives_amplitude_and_phase(bin):
+    # At bin 31 the third harmonic folds from bin 93 to bin 29, at bin 5 it stays in bin 15
+    samples = tone(bin=bin, harmonics={3: -50})
+    fundamental = spectrum.phasor(samples, bin)
+    third = spectrum.phasor(samples, bin, 3)
+    assert abs(fundamental) == pytest.approx(0.4, rel=1e-9)
+    assert np.angle(fundamental) == pytest.approx(0.5, abs=1e-9)
+    assert abs(third) == pytest.approx(0.4 * 10 ** (-50 / 20), rel=1e-9)
+    relative = math.remainder(np.angle(third) - 3 * np.angle(fundamental), 2 * math.pi)
+    assert relative == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0, 7, 40])
+def test_phasor_relative_phase_does_not_depend_on_the_start(shift):
+    samples = np.roll(tone(harmonics={3: -50}), shift)
+    relative = np.angle(spectrum.phasor(samples, 31, 3)) - 3 * np.angle(spectrum.phasor(samples, 31))
+    assert math.remainder(relative, 2 * math.pi) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_phasor_of_an_opposed_harmonic_turns_by_half_a_turn():
+    # Inverting the whole tone leaves phi3 - 3 phi1 alone; inverting the harmonic alone does not
+    base = tone(offset=0.0)
+    harmonic = tone(harmonics={3: -50}, offset=0.0) - base
+    for samples, wanted in ((-(base + harmonic), 0.9), (base - harmonic, 0.9 + math.pi)):
+        relative = np.angle(spectrum.phasor(samples, 31, 3)) - 3 * np.angle(spectrum.phasor(samples, 31))
+        assert math.remainder(relative, 2 * math.pi) == pytest.approx(math.remainder(wanted, 2 * math.pi), abs=1e-9)
+
+
+@pytest.mark.parametrize("samples, bin, order, message", [
+    (tone(), 16, 2, "folds onto DC or Nyquist"),
+    (tone(), 16, 4, "folds onto DC or Nyquist"),
+    (tone(), 8, 8, "folds onto DC or Nyquist"),
+    (tone(count=6), 1, 3, "at least 8"),
+    (tone(), 40, 3, "between DC and Nyquist"),
+    (np.append(tone(count=63), np.nan), 31, 3, "not all finite"),
+])
+def test_phasor_refuses_what_it_cannot_tell(samples, bin, order, message):
+    with pytest.raises(MeasurementError, match=message):
+        spectrum.phasor(samples, bin, order)

@@ -11,9 +11,11 @@ from conftest import CASES, parse_figures, with_nan, without
 TRACK = "track"
 WINDOW = ("--frequency", make_cases.TRACK_FREQUENCY, "--periods", make_cases.TRACK_PERIODS,
           "--start", make_cases.TRACK_START)
-NAMES = ["input_hd3_db", "load_swing_mv", "load_hd2_db", "load_hd3_db", "drain_swing_mv",
-         "drain_hd3_db", "held_hd3_db", "load_gain", "drop_mean_v", "drop_min_v", "drop_trough_pct"]
-COLUMNS = ["vin", "loadp", "loadn", "drainp", "drainn", "held", "supply"]
+NAMES = ["tone_mhz", "input_hd3_db", "load_swing_mv", "load_hd2_db", "load_hd3_db", "load_hd3_deg",
+         "drain_swing_mv", "drain_hd3_db", "held_hd3_db", "held_hd3_deg", "output_hd3_db", "output_hd3_deg",
+         "load_gain", "drop_mean_v", "drop_min_v", "drop_trough_pct"]
+COLUMNS = ["vin", "loadp", "loadn", "drainp", "drainn", "held", "out", "supply"]
+LOW_TONE = 5 / 64 * 250e6
 
 
 def ratio(db):
@@ -27,23 +29,34 @@ def track_case(case_folder, **decibels):
     return case_folder("track.txt", **parameters)
 
 
+def third_phase(offset):
+    """Phase phi3 - 3 phi1 in degrees of sin(x) + r sin(3 x + offset), within +-180."""
+    return math.degrees(math.remainder(offset + math.pi, 2 * math.pi))
+
+
 def expected(load=0.436, load_hd2=-62, load_hd3=-49, drain=0.12, drain_hd3=-25, held_hd3=-51,
-             input_hd3=-70, drop_p=0.31, drop_n=0.30, share_p=1.0):
+             input_hd3=-70, drop_p=0.31, drop_n=0.30, share_p=1.0, out_hd3=-50, load_hd3_offset=0.7,
+             held_hd3_offset=0.9, out_hd3_offset=-0.5, frequency=make_cases.TRACK_FREQUENCY):
     """Figures of make_cases.track_case, with the trough from a fine grid of one period."""
     phase = np.linspace(0, 2 * math.pi, 200001)
     shape = load * (np.sin(phase) + ratio(load_hd2) * np.sin(2 * phase + 1.9)
-                    + ratio(load_hd3) * np.sin(3 * phase + 0.7))
+                    + ratio(load_hd3) * np.sin(3 * phase + load_hd3_offset))
     trough_p = drop_p - share_p * shape.max() / 2
     trough_n = drop_n + (2 - share_p) * shape.min() / 2
     mean = (drop_p + drop_n) / 2
     return {
+        "tone_mhz": frequency / 1e6,
         "input_hd3_db": input_hd3,
         "load_swing_mv": load * 1e3,
         "load_hd2_db": load_hd2,
         "load_hd3_db": load_hd3,
+        "load_hd3_deg": third_phase(load_hd3_offset),
         "drain_swing_mv": drain * 1e3,
         "drain_hd3_db": drain_hd3,
         "held_hd3_db": held_hd3,
+        "held_hd3_deg": third_phase(held_hd3_offset),
+        "output_hd3_db": out_hd3,
+        "output_hd3_deg": third_phase(out_hd3_offset),
         "load_gain": load / make_cases.AMPLITUDE,
         "drop_mean_v": mean,
         "drop_min_v": min(trough_p, trough_n),
@@ -56,6 +69,8 @@ def check(figures, wanted):
     for name, value in wanted.items():
         if name.endswith("_db"):
             assert figures[name] == pytest.approx(value, abs=0.1), name
+        elif name.endswith("_deg"):
+            assert figures[name] == pytest.approx(value, abs=0.5), name
         elif name.endswith("_v"):
             assert figures[name] == pytest.approx(value, abs=1e-4), name
         else:
@@ -112,6 +127,33 @@ def test_drain_second_harmonic_leaves_its_third_alone(measure, case_folder):
     status, figures, errors = run(measure, track_case(case_folder, drain_hd2=-20, drain_hd3=-40))
     assert status == 0, errors
     assert figures["drain_hd3_db"] == pytest.approx(-40, abs=0.1)
+
+
+# Phases of the third harmonics
+
+@pytest.mark.parametrize("offsets", [
+    {"load_hd3_offset": 2.5, "held_hd3_offset": -2.0, "out_hd3_offset": 0.1},
+    {"load_hd3_offset": -2.0, "held_hd3_offset": 0.1, "out_hd3_offset": 2.5},
+])
+def test_known_phases_in_either_order(measure, case_folder, offsets):
+    # Offsets away from 0 and 180 degrees, so a phase taken as 3 phi1 - phi3 changes sign and fails
+    status, figures, errors = run(measure, case_folder("track.txt", **offsets))
+    assert status == 0, errors
+    check(figures, expected(**offsets))
+
+
+def test_phase_does_not_depend_on_the_window_start(measure, case_folder):
+    folder = case_folder("track.txt", stop=20e-9)
+    later = ("--frequency", make_cases.TRACK_FREQUENCY, "--periods", 1, "--start", 7.3e-9)
+    status, figures, errors = run(measure, folder, *later)
+    assert status == 0, errors
+    check(figures, expected())
+
+
+def test_output_harmonic_is_its_own(measure, case_folder):
+    status, figures, errors = run(measure, track_case(case_folder, out_hd3=-66, held_hd3=-44))
+    assert status == 0, errors
+    check(figures, expected(out_hd3=-66, held_hd3=-44))
 
 
 @pytest.mark.parametrize("load, drain", [(0.218, 0.06), (0.872, 0.24)])
@@ -242,6 +284,76 @@ def test_bad_window_options_fail(measure, frequency, periods, message):
     assert message in errors
 
 
+# Window of a given length, and a tone set by the run
+
+@pytest.mark.parametrize("length, periods", [(8.3e-9, 1), (16.6e-9, 2)])
+def test_length_takes_whole_periods(measure, case_folder, length, periods):
+    folder = case_folder("track.txt", stop=20e-9)
+    window = ("--frequency", make_cases.TRACK_FREQUENCY, "--length", length, "--start", make_cases.TRACK_START)
+    status, figures, errors = run(measure, folder, *window)
+    assert status == 0, errors
+    check(figures, expected())
+    assert f"{periods} periods" in errors
+
+
+@pytest.mark.parametrize("length", [8e-9, 0, -1e-9, math.nan])
+def test_length_without_a_whole_period_fails(measure, length):
+    window = ("--frequency", make_cases.TRACK_FREQUENCY, f"--length={length}", "--start", make_cases.TRACK_START)
+    status, _, errors = run(measure, CASES, *window)
+    assert status == 1
+    assert "--length" in errors
+
+
+def test_periods_and_length_together_fail(measure):
+    window = ("--frequency", make_cases.TRACK_FREQUENCY, "--periods", 1, "--length", 9e-9,
+              "--start", make_cases.TRACK_START)
+    status, _, errors = run(measure, CASES, *window)
+    assert status == 2
+    assert "not allowed with" in errors
+
+
+def low_tone_case(case_folder):
+    return case_folder("track.txt", frequency=LOW_TONE, stop=53e-9, steps=(20e-12, 40e-12))
+
+
+LOW_WINDOW = ("--frequency", make_cases.TRACK_FREQUENCY, "--tone-parameter", "fin", "--length", 51.2e-9,
+              "--start", make_cases.TRACK_START)
+
+
+def test_tone_set_by_the_run_replaces_the_frequency(measure, case_folder, monkeypatch):
+    folder = low_tone_case(case_folder)
+    monkeypatch.setenv("SIGNOFF_FIN", str(LOW_TONE))
+    status, figures, errors = run(measure, folder, *LOW_WINDOW)
+    assert status == 0, errors
+    check(figures, expected(frequency=LOW_TONE))
+    assert "1 periods at 1.95312e+07 Hz" in errors
+
+
+def test_tone_of_the_deck_without_the_parameter(measure, case_folder, monkeypatch):
+    # Without SIGNOFF_FIN the window is six periods of 121.09 MHz, too short a period for these steps
+    folder = low_tone_case(case_folder)
+    status, figures, errors = run(measure, folder, *LOW_WINDOW)
+    assert status == 1
+    assert "6 periods at 1.21094e+08 Hz" in errors
+
+
+def test_parameter_ignored_unless_named(measure, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FIN", str(LOW_TONE))
+    status, figures, errors = run(measure, CASES)
+    assert status == 0, errors
+    check(figures, expected())
+
+
+@pytest.mark.parametrize("text, message", [("fast", "not a number"), ("-1e6", "positive tone"), ("inf", "not finite")])
+def test_garbled_tone_of_the_run_fails(measure, monkeypatch, text, message):
+    monkeypatch.setenv("SIGNOFF_FIN", text)
+    window = ("--frequency", make_cases.TRACK_FREQUENCY, "--tone-parameter", "fin", "--periods", 1,
+              "--start", make_cases.TRACK_START)
+    status, _, errors = run(measure, CASES, *window)
+    assert status == 1
+    assert message in errors
+
+
 # Too small a fundamental
 
 def still_input(columns):
@@ -257,6 +369,7 @@ def still_held(columns):
     (None, {"drain": 0.5e-3}),
     (still_input, {}),
     (still_held, {}),
+    (None, {"out": 0.5e-3}),
 ])
 def test_too_small_fundamental_fails(measure, case_folder, edit, parameters):
     status, _, errors = run(measure, case_folder("track.txt", edit=edit, **parameters))
@@ -273,7 +386,7 @@ def test_missing_column_fails(measure, case_folder, name):
     assert f"no column '{name}'" in errors
 
 
-@pytest.mark.parametrize("name", ["loadn", "supply", "held"])
+@pytest.mark.parametrize("name", ["loadn", "supply", "held", "out"])
 def test_nan_fails(measure, case_folder, name):
     status, _, errors = run(measure, case_folder("track.txt", edit=with_nan(name)))
     assert status == 1

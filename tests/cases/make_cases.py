@@ -127,6 +127,86 @@ def sfdr_case(hd2_db=-60.0, hd3_db=-70.0, samples=64, cycles=31, start=20e-9):
     }
 
 
+SPLIT_STEP_RAMP = 0.3e-9
+SPLIT_FOLLOW_LAG = 40e-12
+
+
+def decibels(level):
+    return 10 ** (level / 20)
+
+
+def phase_wave(times, rising, falling, high, ramp, lag, delay):
+    """Follow phase from high to 0 V, falling delay after each clock fall and rising lag after each rise."""
+    corners = [(0.0, high)]
+    edges = sorted([(edge + delay, False) for edge in falling] + [(edge + lag, True) for edge in rising])
+    for edge, up in edges:
+        corners.append((edge - ramp / 2, 0.0 if up else high))
+        corners.append((edge + ramp / 2, high if up else 0.0))
+    corners.append((max(times[-1], corners[-1][0]), corners[-1][1]))
+    points, levels = zip(*corners)
+    return np.interp(times, points, levels)
+
+
+def split_case(edge_hd3=-50.0, edge_phase=0.4, step_gain=-0.02, step_hd3=-56.0, step_phase=2.8,
+               pedestal=-0.04, follower_gain=0.92, follower_hd3=-70.0, follower_phase=-1.0,
+               follow_high=1.2, follow_ramp=0.4e-9, follow_delay=150e-12, samples=64, cycles=31,
+               start=20e-9):
+    """Sampled run whose held samples are the sum of known terms.
+
+    The held node tracks a tone with a third harmonic of edge_hd3 dBc at edge_phase until the
+    follow phase falls, halfway down its ramp. Over the next SPLIT_STEP_RAMP the hold step adds
+    step_gain of the tone at that instant, a third harmonic of step_hd3 dBc at step_phase against
+    it, and the pedestal. The output is follower_gain times the held node plus a third harmonic of
+    follower_hd3 dBc at follower_phase, held from the follow edge. Phases are in radians.
+    """
+    skipped = math.ceil(start / PERIOD) + 1
+    rising, falling, stop = running_clock(samples + skipped)
+    frequency = cycles / samples / PERIOD
+    follow_falls = falling + follow_delay
+    points = edge_points(rising, falling)
+    for edge in np.concatenate((follow_falls, rising + SPLIT_FOLLOW_LAG)):
+        points += [edge - follow_ramp / 2, edge, edge + follow_ramp / 2]
+    points += list(follow_falls + SPLIT_STEP_RAMP)
+    times = sampling_grid(points, stop, 0.1e-9)
+
+    def phase(t):
+        return 2 * math.pi * frequency * t + 0.5
+
+    def tracked(t):
+        return AMPLITUDE * (np.cos(phase(t)) + decibels(edge_hd3) * np.cos(3 * phase(t) + edge_phase))
+
+    def follower_third(t):
+        return AMPLITUDE * decibels(follower_hd3) * np.cos(3 * phase(t) + follower_phase)
+
+    # Hold each follow edge's value, step it, and recover after the track edge
+    held = tracked(times)
+    third = follower_third(times)
+    for fall in follow_falls:
+        later = rising[rising > fall]
+        release = later[0] if len(later) else times[-1]
+        at = phase(np.array([fall]))[0]
+        step = AMPLITUDE * (step_gain * math.cos(at) + decibels(step_hd3) * math.cos(3 * at + step_phase)) + pedestal
+        start_value, start_third = tracked(np.array([fall]))[0], follower_third(np.array([fall]))[0]
+        hold = (times > fall) & (times <= release)
+        held[hold] = start_value + step * np.clip((times[hold] - fall) / SPLIT_STEP_RAMP, 0, 1)
+        third[hold] = start_third
+        recover = (times > release) & (times < release + RECOVERY)
+        fraction = (times[recover] - release) / RECOVERY
+        target = np.array([release + RECOVERY])
+        held[recover] = start_value + step + fraction * (tracked(target)[0] - start_value - step)
+        third[recover] = start_third + fraction * (follower_third(target)[0] - start_third)
+    output = follower_gain * held + third
+    return {
+        "time": times,
+        "outp": OUT_COMMON + output / 2,
+        "outn": OUT_COMMON - output / 2,
+        "clk": clock_wave(times, rising, falling, True, stop),
+        "heldp": HELD_COMMON + held / 2,
+        "heldn": HELD_COMMON - held / 2,
+        "follow": phase_wave(times, rising, falling, follow_high, follow_ramp, SPLIT_FOLLOW_LAG, follow_delay),
+    }
+
+
 def feedthrough_case(ratio=1 / 316, frequency=120e6, stop=125e-9, seed=7):
     generator = np.random.default_rng(seed)
     steps = generator.uniform(0.05e-9, 0.25e-9, int(stop / 0.05e-9))
@@ -202,27 +282,31 @@ def tone_sum(phase, parts):
 
 
 def track_case(times=None, load=0.436, load_lag=0.3, load_hd2=10 ** (-62 / 20), load_hd3=10 ** (-49 / 20),
-               drain=0.12, drain_hd2=10 ** (-40 / 20), drain_hd3=10 ** (-25 / 20), held=0.425,
-               held_hd3=10 ** (-51 / 20), input_hd3=10 ** (-70 / 20), drop_p=0.31, drop_n=0.30,
-               share_p=1.0, supply=VDD, stop=TRACK_STOP, steps=(5e-12, 11e-12), seed=11):
-    """Track-mode run with known harmonics on the input, loads, drains and held nodes.
+               load_hd3_offset=0.7, drain=0.12, drain_hd2=10 ** (-40 / 20), drain_hd3=10 ** (-25 / 20),
+               held=0.425, held_hd3=10 ** (-51 / 20), held_hd3_offset=0.9, out=0.39,
+               out_hd3=10 ** (-50 / 20), out_hd3_offset=-0.5, input_hd3=10 ** (-70 / 20), drop_p=0.31,
+               drop_n=0.30, share_p=1.0, supply=VDD, stop=TRACK_STOP, steps=(5e-12, 11e-12), seed=11,
+               frequency=TRACK_FREQUENCY):
+    """Track-mode run with known harmonics on the input, loads, drains, held nodes and output.
 
-    load, drain and held are the differential fundamental amplitudes in V, and each harmonic
-    is a ratio to its own fundamental. Side p of the load swings share_p of the differential
-    load and side n the rest, each about its own mean drop below the supply.
+    load, drain, held and out are the differential fundamental amplitudes in V, and each harmonic
+    is a ratio to its own fundamental, sin(3 x + offset) against sin(x). Side p of the load swings
+    share_p of the differential load and side n the rest, each about its own mean drop below the
+    supply.
     """
     if times is None:
         generator = np.random.default_rng(seed)
         widths = generator.uniform(*steps, int(stop / steps[0]))
         times = np.concatenate(([0.0], np.cumsum(widths)))
         times = np.append(times[times < stop], stop)
-    phase = 2 * math.pi * TRACK_FREQUENCY * times + 0.2
+    phase = 2 * math.pi * frequency * times + 0.2
 
     # Differential signals
     vin = AMPLITUDE * tone_sum(phase, [(1, 1.0, 0.0), (3, input_hd3, 0.4)])
-    load_wave = load * tone_sum(phase - load_lag, [(1, 1.0, 0.0), (2, load_hd2, 1.9), (3, load_hd3, 0.7)])
+    load_wave = load * tone_sum(phase - load_lag, [(1, 1.0, 0.0), (2, load_hd2, 1.9), (3, load_hd3, load_hd3_offset)])
     drain_wave = drain * tone_sum(phase - 0.5, [(1, 1.0, 0.0), (2, drain_hd2, 2.2), (3, drain_hd3, -1.1)])
-    held_wave = held * tone_sum(phase - 0.6, [(1, 1.0, 0.0), (3, held_hd3, 0.9)])
+    held_wave = held * tone_sum(phase - 0.6, [(1, 1.0, 0.0), (3, held_hd3, held_hd3_offset)])
+    out_wave = out * tone_sum(phase - 0.7, [(1, 1.0, 0.0), (3, out_hd3, out_hd3_offset)])
 
     # Each side about its own level
     return {
@@ -233,6 +317,7 @@ def track_case(times=None, load=0.436, load_lag=0.3, load_hd2=10 ** (-62 / 20), 
         "drainp": 1.0 + drain_wave / 2,
         "drainn": 1.0 - drain_wave / 2,
         "held": held_wave,
+        "out": out_wave,
         "supply": np.full_like(times, supply),
     }
 
@@ -244,6 +329,7 @@ CASES = {
     "acquisition.txt": acquisition_case,
     "static.txt": static_case,
     "track.txt": track_case,
+    "split/sfdr.txt": split_case,
 }
 
 
@@ -251,6 +337,7 @@ def main(folder=None):
     folder = Path(folder) if folder else Path(__file__).parent
     for name, build in CASES.items():
         columns = build()
+        (folder / name).parent.mkdir(exist_ok=True)
         write_table(folder / name, columns)
         print(f"wrote {folder / name} ({len(next(iter(columns.values())))} points)", file=sys.stderr)
 
