@@ -178,3 +178,156 @@ and the design review found none that would. At ff_hot_1v62 the drop is not what
 track path is within 1.4 dB of ff_hot's (load HD3 -51.4 against -52.8 dBc, held -52.4 against
 -53.3 dBc), but its sampled sfdr is 52.6 dB against 58.7 dB, so about 6 dB goes after the track
 path, in sampling. Sfdr at ss_hot and ff_hot_1v62 stays in the pending list with its best figures.
+
+Distortion budget
+-----------------
+
+The sfdr figure at the output is the sum of several third-harmonic terms of different origin, and
+today some of them cancel. The distortion budget measures each term alone, with its phase, at the
+five corners and at two tones, 121.09 MHz (31/64 of the rate) and 19.53 MHz (5/64). You run it
+with ``make budget`` (two jobs at once unless you give ``JOBS``). It runs the sfdr bench at both
+tones, the second through the row sfdr_low, and the track bench at both tones, with ``tha_core``
+extracted and no mismatch, then prints the table and writes it to ``build/budget/table.rst``. A
+run that fails or a figure that is missing makes the target fail and shows as "no figure". The run
+below took 7.8 minutes of wall time with two jobs, and one sfdr run took about 52 s of analysis
+time at tt at either tone.
+
+The sampled rows split the 64 coherent held samples of the sfdr bench at each sampling edge. The
+follow edge is the instant at which the follow phase falls through half of its own swing. Term (a)
+is the differential held node at the follow edge, (b) the hold step from there to the end of the
+hold, and (e) the output's held sample less the held node at the same instant, so the output's held
+samples are exactly a + b + e. The HD3 of (a) and (b) is given against the fundamental of the held
+node at the follow edge, and that of (e) and of the output against the output's fundamental. The
+phase is phi3 - 3 phi1, wrapped to +-180 degrees. The track rows hold the clock high and give the
+HD3 at the held node and at the output over six periods at 121.09 MHz and one at 19.53 MHz.
+
+The table comes from the run records of ``make budget`` on commit 41e7d82, whose cells are those of
+commit dbd961f, run on 2026-12-21 with ``tha_core`` extracted and every other block on its
+schematic.
+
+.. list-table:: Distortion terms at each corner, HD3 in dBc at its phase in degrees
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_1v62
+   * - track, HD3 at the held node, 121.09 MHz
+     - -50.1 at -10°
+     - -52.4 at -53°
+     - -42.5 at -86°
+     - -53.3 at -18°
+     - -52.4 at -98°
+   * - track, HD3 at the output, 121.09 MHz
+     - -50.2 at -11°
+     - -50.8 at -50°
+     - -42.7 at -84°
+     - -53.4 at -19°
+     - -52.4 at -97°
+   * - sampled, held node at the follow edge (a), 121.09 MHz
+     - -53.3 at -8°
+     - -56.9 at -70°
+     - -42.9 at -82°
+     - -57.2 at -20°
+     - -52.5 at -116°
+   * - sampled, hold step (b), 121.09 MHz
+     - -57.4 at 160°
+     - -54.6 at 142°
+     - -65.5 at 140°
+     - -69.8 at 146°
+     - -78.0 at 77°
+   * - sampled, held node at the end of hold (a + b), 121.09 MHz
+     - -60.7 at 5°
+     - -59.7 at -175°
+     - -43.2 at -91°
+     - -58.9 at -21°
+     - -52.4 at -122°
+   * - sampled, output-follower term (e), 121.09 MHz
+     - -83.8 at 172°
+     - -75.8 at -4°
+     - -63.3 at 87°
+     - -81.0 at 154°
+     - -69.9 at 56°
+   * - sampled, output (a + b + e), 121.09 MHz
+     - -60.5 at 6°
+     - -60.4 at -173°
+     - -43.2 at -91°
+     - -58.7 at -20°
+     - -52.6 at -121°
+   * - worst-case sum of the magnitudes of a, b and e, dBc, 121.09 MHz
+     - -47.84
+     - -48.29
+     - -40.62
+     - -53.64
+     - -49.69
+   * - sampled sfdr, dB, 121.09 MHz
+     - 60.51
+     - 60.38
+     - 43.21
+     - 58.74
+     - 52.61
+   * - track, HD3 at the held node, 19.53 MHz
+     - -72.9 at 99°
+     - -59.6 at 179°
+     - -54.3 at -167°
+     - -53.0 at -170°
+     - -49.5 at -171°
+   * - track, HD3 at the output, 19.53 MHz
+     - -72.1 at 121°
+     - -58.2 at -178°
+     - -53.8 at -167°
+     - -52.9 at -170°
+     - -49.5 at -171°
+   * - sampled, held node at the follow edge (a), 19.53 MHz
+     - -60.4 at 166°
+     - -53.6 at 179°
+     - -56.4 at -166°
+     - -50.6 at -174°
+     - -48.0 at -174°
+   * - sampled, hold step (b), 19.53 MHz
+     - -59.2 at 177°
+     - -59.1 at 176°
+     - -60.4 at 177°
+     - -82.0 at 115°
+     - -75.2 at 31°
+   * - sampled, held node at the end of hold (a + b), 19.53 MHz
+     - -53.4 at 171°
+     - -49.5 at 177°
+     - -52.0 at -174°
+     - -50.0 at -176°
+     - -47.8 at -176°
+   * - sampled, output-follower term (e), 19.53 MHz
+     - -73.9 at -5°
+     - -69.8 at -1°
+     - -71.6 at 8°
+     - -68.9 at 7°
+     - -65.6 at 8°
+   * - sampled, output (a + b + e), 19.53 MHz
+     - -53.4 at 171°
+     - -49.7 at 177°
+     - -52.0 at -174°
+     - -50.1 at -177°
+     - -47.9 at -176°
+   * - worst-case sum of the magnitudes of a, b and e, dBc, 19.53 MHz
+     - -51.90
+     - -48.12
+     - -50.31
+     - -48.18
+     - -45.25
+   * - sampled sfdr, dB, 19.53 MHz
+     - 53.44
+     - 49.69
+     - 52.04
+     - 50.12
+     - 47.90
+
+Read each row as one term alone. Two terms whose phases are about 180 degrees apart cancel in the
+output, as (a) and (b) do at 121.09 MHz at tt (-53.3 dBc at -8 degrees and -57.4 dBc at 160
+degrees, -60.7 dBc at the end of hold), and a figure that rests on such a cancellation moves with
+process, supply and temperature. The worst-case sum adds the magnitudes of (a), (b) and (e), each
+against the output's fundamental, so it bounds the output's HD3 at any phase. The design aims at a
+worst-case sum of at most -58 dBc at every corner and tone, so that the sfdr rows hold at any
+phase, and at most -62 dBc at tt for the stretch row. Today the sum lies between -40.6 and
+-53.6 dBc, above -58 dBc at every corner and at both tones.

@@ -29,7 +29,7 @@ ROWS = [
     ("sampled, held node at the end of hold (a + b)", "sfdr", "hold_end_hd3_db", "hold_end_hd3_deg"),
     ("sampled, output-follower term (e)", "sfdr", "follower_hd3_db", "follower_hd3_deg"),
     ("sampled, output (a + b + e)", "sfdr", "output_hd3_db", "output_hd3_deg"),
-    ("worst-case sum |a| + |b| + |e|, dBc", "sfdr", "worst_sum_db", None),
+    ("worst-case sum of the magnitudes of a, b and e, dBc", "sfdr", "worst_sum_db", None),
     ("sampled sfdr, dB", "sfdr", "sfdr_db", None),
 ]
 

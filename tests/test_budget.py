@@ -121,7 +121,7 @@ def test_every_term_at_its_corner(project):
     assert cell(result.stdout, "sampled, output-follower term (e), 121.09 MHz", "hot") == "-73.5 at 172°"
     assert cell(result.stdout, "track, HD3 at the held node, 121.09 MHz", "cold") == "-52.5 at -10°"
     assert cell(result.stdout, "track, HD3 at the output, 19.53 MHz", "hot") == "-63.1 at -11°"
-    assert cell(result.stdout, "worst-case sum |a| + |b| + |e|, dBc, 19.53 MHz", "cold") == "-54.00"
+    assert cell(result.stdout, "worst-case sum of the magnitudes of a, b and e, dBc, 19.53 MHz", "cold") == "-54.00"
     assert cell(result.stdout, "sampled sfdr, dB, 121.09 MHz", "hot") == "41.75"
     assert "Missing figures and failed runs\n  none" in result.stdout
     assert "sfdr at cold, 19.53 MHz: 46.5" in result.stdout
@@ -141,7 +141,7 @@ def test_corners_keep_their_own_figures_in_either_order(tmp_path, cold, hot):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     for corner, base in (("cold", cold), ("hot", hot)):
-        assert cell(result.stdout, "worst-case sum |a| + |b| + |e|, dBc, 121.09 MHz", corner) == f"{base + 5.5:.2f}"
+        assert cell(result.stdout, "worst-case sum of the magnitudes of a, b and e, dBc, 121.09 MHz", corner) == f"{base + 5.5:.2f}"
 
 
 def test_table_for_the_document(project):
@@ -290,3 +290,12 @@ def test_missing_run_folder_fails(project):
     result = run(project)
     assert result.returncode == 1
     assert "does not exist" in result.stderr
+
+
+
+def test_document_table_holds_no_inline_markup(project):
+    # A label with |x| would read as a substitution reference, and *x* as emphasis
+    result = run(project, "--rst", str(project / "budget.rst"))
+    assert result.returncode == 0, result.stderr
+    cells = [line for line in (project / "budget.rst").read_text().splitlines() if line.startswith(("   * - ", "     - "))]
+    assert cells and not any(mark in line[7:] for line in cells for mark in ("|", "*", "`", "_"))
