@@ -35,7 +35,6 @@ save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
 + v(xdut.track) v(xdut.hold) v(xdut.follow) v(xdut.pulldown)
 + v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.drain_p) v(xdut.drain_n)
 + v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n)
-+ v(xdut.xsink.sink_p) v(xdut.xsink.sink_n) v(xdut.xclock.switch_rail)
 + v(xdut.bias_n) v(xdut.bias_sink) v(xdut.bias_bleed)
 * saturation voltages at the start, in track at the common mode
 op
@@ -43,15 +42,11 @@ let tail_vdsat_v = @m.xdut.xinput.xtail_p.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_vdsat_v = @m.xdut.xsink.xsink_p.msky130_fd_pr__nfet_01v8[vdsat]
 let bleed_vdsat_v = @m.xdut.xinput.xbleed_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let follower_vth_v = @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vth]
-let switch_vth_v = @m.xdut.xsink.xfollow_sw_p.msky130_fd_pr__nfet_01v8_lvt[vth]
-let switch_vdsat_v = @m.xdut.xsink.xfollow_sw_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-print tail_vdsat_v sink_vdsat_v bleed_vdsat_v follower_vth_v switch_vth_v switch_vdsat_v
+print tail_vdsat_v sink_vdsat_v bleed_vdsat_v follower_vth_v
 set tail_vdsat = $&tail_vdsat_v
 set sink_vdsat = $&sink_vdsat_v
 set bleed_vdsat = $&bleed_vdsat_v
 set follower_vth = $&follower_vth_v
-set switch_vth = $&switch_vth_v
-set switch_vdsat = $&switch_vdsat_v
 
 tran 10p 138n
 let supply_v = mean(v(vdd))
@@ -94,9 +89,6 @@ let drain_high = max(v(xdut.drain_p), v(xdut.drain_n))
 let drain_max_v = -10
 let hold_vgs_max_v = -1
 let drop_min_v = 10
-let held_track_min_v = 10
-let sink_track_sum_v = 0
-let sink_level = (v(xdut.xsink.sink_p) + v(xdut.xsink.sink_n))/2
 let drop_sum_v = 0
 let windows = 0
 let unmeasured = 0
@@ -132,15 +124,7 @@ while index < 34
   meas tran mean_n avg drop_n from=$&track_start to=$&track_stop
   let high = -10
   meas tran high max drain_high from=$&track_start to=$&track_stop
-  let held_trough = 10
-  let sink_mean = -10
-  meas tran held_trough min held_low from=$&track_start to=$&track_stop
-  meas tran sink_mean avg sink_level from=$&track_start to=$&track_stop
-  if held_trough < held_track_min_v
-    let held_track_min_v = held_trough
-  end
-  let sink_track_sum_v = sink_track_sum_v + sink_mean
-  if low_p > 5 | low_n > 5 | mean_p < -5 | mean_n < -5 | high < -5 | held_trough > 5 | sink_mean < -5
+  if low_p > 5 | low_n > 5 | mean_p < -5 | mean_n < -5 | high < -5
     echo track window $&index not measured
     let unmeasured = 1
   end
@@ -158,7 +142,6 @@ while index < 34
   let index = index + 1
 end
 let drop_mean_v = drop_sum_v / windows
-let sink_track_v = 2*sink_track_sum_v / windows
 
 * make every row on these figures fail when a window went unmeasured
 if unmeasured > 0
@@ -166,7 +149,6 @@ if unmeasured > 0
   let drop_min_v = 1
   let drop_mean_v = -1
   let drain_max_v = 10
-  let held_track_min_v = -1
 end
 let cascode_min_pct = 100*drop_min_v/drop_mean_v
 let hold_margin_v = $follower_vth - hold_vgs_max_v
@@ -179,45 +161,17 @@ let held_margin_v = held_min_v - $sink_vdsat
 let out_margin_v = supply_v - 0.1 - out_max_v
 print source_margin_v bleed_margin_v held_margin_v out_margin_v hold_vgs_max_v hold_margin_v
 
-* room of the follow switch at the held trough in track, for the saturation window
-let switch_margin_v = held_track_min_v - sink_track_v - $switch_vdsat
-print held_track_min_v sink_track_v switch_margin_v
-
-* levels of each phase late in the track and hold phases around the last edges
-* Follow and pulldown swing to the switch rail, not to the supply, so every phase is
-* timed at the middle of its own swing.
-meas tran track_top avg v(xdut.track) from=129n to=130n
-meas tran track_bottom avg v(xdut.track) from=131n to=132n
-meas tran follow_top avg v(xdut.follow) from=129n to=130n
-meas tran follow_bottom avg v(xdut.follow) from=131n to=132n
-meas tran pulldown_top avg v(xdut.pulldown) from=131n to=132n
-meas tran pulldown_bottom avg v(xdut.pulldown) from=129n to=130n
-meas tran sink_edge_v avg sink_level from=129n to=130n
-meas tran sink_dip_v min sink_level from=130n to=131n
-meas tran rail_v avg v(xdut.xclock.switch_rail) from=8n to=136n
-let track_mid = (track_top + track_bottom)/2
-let follow_mid = (follow_top + follow_bottom)/2
-
 * phase skews at the last clock edges
 meas tran clock_fall when v(clk)=$&half fall=33
-meas tran track_fall when v(xdut.track)=$&track_mid fall=33
-meas tran follow_fall when v(xdut.follow)=$&follow_mid fall=33
+meas tran track_fall when v(xdut.track)=$&half fall=33
+meas tran follow_fall when v(xdut.follow)=$&half fall=33
 meas tran clock_rise when v(clk)=$&half rise=33
-meas tran track_rise when v(xdut.track)=$&track_mid rise=33
-meas tran follow_rise when v(xdut.follow)=$&follow_mid rise=33
+meas tran track_rise when v(xdut.track)=$&half rise=33
+meas tran follow_rise when v(xdut.follow)=$&half rise=33
 let skew_fall_ps = (track_fall - follow_fall) * 1e12
 let skew_rise_ps = (follow_rise - track_rise) * 1e12
 let delay_sample_ps = (follow_fall - clock_fall) * 1e12
 print skew_fall_ps skew_rise_ps delay_sample_ps
-
-* make before break at the sampling edge
-* The pull switch must start to conduct before the follow switch stops, each at its
-* threshold above the sink node, so that the sink's drain always has a path.
-let steer_level = sink_edge_v + $switch_vth
-meas tran pulldown_on when v(xdut.pulldown)=$&steer_level rise=1 td=129.5n
-meas tran follow_off when v(xdut.follow)=$&steer_level fall=1 td=129.5n
-let pulldown_lead_ps = (follow_off - pulldown_on) * 1e12
-print follow_top pulldown_top rail_v sink_edge_v sink_dip_v steer_level pulldown_lead_ps
 
 * waveforms for the held-sample measurement
 let vin = v(in_p) - v(in_n)

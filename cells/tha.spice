@@ -3,10 +3,10 @@
 .subckt tha vdd vss clk in_p in_n out_p out_n
 
 xbias vdd vss bias_n bias_sink bias_p bias_bleed tha_bias
-xclock vdd vss clk bias_sink track hold follow pulldown tha_clkgen
+xclock vdd vss clk track hold follow pulldown tha_clkgen
 xinput vdd vss in_p in_n bias_n bias_bleed drain_p drain_n load_p load_n dummy_p dummy_n tha_inbuf
 xcore vdd vss track hold drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n tha_core
-xsink vss hold follow pulldown bias_sink load_p load_n held_p held_n tha_sink
+xsink vss follow pulldown bias_sink load_p load_n held_p held_n tha_sink
 xoutput vdd vss bias_p held_p held_n out_p out_n tha_outbuf
 
 * wire loads of the blocks not drawn yet
