@@ -34,6 +34,9 @@ unshared estimate that the cells of the five-corner design carry. It gives a dra
 junction of the shared rule. The extracted core reads exactly the shared rule (1.45 um2 and
 10.29 um for a 10 um finger beside an inner strip).
 
+With an odd nf one end strip is a drain, so drain and source each carry 0.29 W (nf + 1) / (2 nf)
+and 2 (W + 0.29) (nf + 1) / (2 nf), as in the replica tail of seven fingers.
+
 The shared rule is written here before any trial that uses it. It lands only together with the
 fixes of the distortion terms, and the budget gives every term at the unshared estimate too, so
 that no figure rests on an estimate of an undrawn block alone.
