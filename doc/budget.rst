@@ -167,6 +167,172 @@ the stack above does not hold at 1.62 V, and the real pfet bleed then shunts RL 
 sweep of attempt 4 shows the same from the other side: sfdr at ss_hot rises only from 37.2 to
 42.7 dB as the drop goes from 0.28 to 0.40 V.
 
+Track term by branch
+--------------------
+
+The track term was taken apart on trial copies of the cells of commit d98e7dd, which carry the
+shared junction estimate. Each copy simulates the core on its schematic and holds the follow
+switches' gate to 1.0 V with an ideal limiter, which takes out the sampling term. The track bench
+saved the channel current of each pair device, tail, drain bleed and track cascode, and the table
+gives the third harmonic of each branch's differential current in dB against the fundamental of
+the cascode current, which the load carries. The cascode current is the pair current less what the
+pair drain loses to the bleed, to the drain capacitance and to the pair's output conductance (the
+drain loss), and the pair current is what the tail, R_deg and the source capacitance take. A term
+whose phase is near that of another subtracts from it, so the load can read lower than its parts.
+
+.. list-table:: Third harmonic of each branch against the load current, in dB, track bench
+   :header-rows: 1
+
+   * - Corner
+     - Tone (MHz)
+     - Pair
+     - Tail
+     - Bleed
+     - Drain loss
+     - Load
+     - Tail and bleed share of the signal (%)
+   * - tt
+     - 121.09
+     - -46.7
+     - -54.1
+     - -57.0
+     - -51.0
+     - -52.4
+     - 8.3 and 4.1
+   * - tt
+     - 19.53
+     - -57.8
+     - -54.0
+     - -58.3
+     - -58.0
+     - -72.8
+     - 8.5 and 4.1
+   * - ss_cold
+     - 121.09
+     - -53.4
+     - -59.7
+     - -65.5
+     - -51.6
+     - -55.1
+     - 6.7 and 2.3
+   * - ss_cold
+     - 19.53
+     - -63.2
+     - -59.6
+     - -67.2
+     - -64.8
+     - -59.8
+     - 6.9 and 2.3
+   * - ss_hot
+     - 121.09
+     - -42.7
+     - -48.6
+     - -48.3
+     - -40.8
+     - -46.4
+     - 9.9 and 5.9
+   * - ss_hot
+     - 19.53
+     - -55.7
+     - -48.3
+     - -50.2
+     - -49.6
+     - -55.0
+     - 10.3 and 5.8
+   * - ff_hot
+     - 121.09
+     - -36.9
+     - -40.5
+     - -39.0
+     - -38.5
+     - -52.4
+     - 14.7 and 13.3
+   * - ff_hot
+     - 19.53
+     - -41.6
+     - -40.4
+     - -39.7
+     - -39.6
+     - -53.5
+     - 15.0 and 13.3
+   * - ff_hot_1v62
+     - 121.09
+     - -38.3
+     - -41.0
+     - -39.9
+     - -38.8
+     - -62.5
+     - 14.3 and 13.1
+   * - ff_hot_1v62
+     - 19.53
+     - -43.7
+     - -40.9
+     - -40.5
+     - -40.5
+     - -50.6
+     - 14.6 and 13.1
+
+At the fast hot corners each tail and each bleed carries 13 to 15 % of the signal current through
+its output conductance, with a third harmonic of its own near -25 dBc, so both terms sit near -40 dB
+at both tones. They cancel in the cascode current, which leaves -50 to -54 dBc at 19.53 MHz. This is
+the static track term at ff_hot and ff_hot_1v62. It is mostly not a compliance edge. Against its own
+current, a tail's output conductance is 0.13 /V at tt and 0.15 /V at ff_hot_1v62, and a bleed's 0.27
+and 0.34 /V. The current differs more: with low passives the constant-gm bias puts 3.0 mA in each
+tail at ff_hot_1v62 against 1.71 mA at tt, and the bleed then takes 2.4 mA against 1.09 mA. With 50
+tail units instead of 70 (2.16 mA at ff_hot_1v62) each of the two terms fell to -49 dB at 19.53 MHz,
+and the load still read -51.7 dBc, because the cancellation went with them.
+
+At 121.09 MHz the pair term grows at every corner, from -57.8 to -46.7 dB at tt and from -55.7 to
+-42.7 dB at ss_hot, and so does the drain loss, most at ss_hot (-40.8 dB), where the cascode's
+trough current is lowest. These are the capacitances of the pair sources and of the pair drains.
+
+The shared estimate halves the tails' drain junction on the pair sources. The next table gives the
+held node at each fall of the follow phase in clocked operation, 64 coherent edges of the sfdr
+bench and of a copy at 5/64 of the rate (19.53 MHz), with the same stand-in, at both estimates.
+
+.. list-table:: Third harmonic of the held node at the follow edge, in dBc
+   :header-rows: 1
+
+   * - Corner
+     - 121.09 MHz, unshared
+     - 121.09 MHz, shared
+     - 19.53 MHz, unshared
+     - 19.53 MHz, shared
+   * - tt
+     - -49.9
+     - -52.3
+     - -73.8
+     - -72.3
+   * - ss_cold
+     - -49.0
+     - -55.8
+     - -64.6
+     - -65.7
+   * - ss_hot
+     - -40.4
+     - -46.5
+     - -56.6
+     - -58.2
+   * - ff_hot
+     - -51.2
+     - -52.2
+     - -55.0
+     - -55.1
+   * - ff_hot_1v62
+     - -48.9
+     - -61.7
+     - -50.3
+     - -50.4
+
+No corner but ff_hot_1v62 reaches -60 dBc at 121.09 MHz, and there only through the cancellation
+of the first table. The tail and bleed terms need more output impedance than the stack holds at
+1.62 V. A cascoded tail does not fit it: with tails four times wider on a line of their own and a
+160/0.15 lvt cascode, the pair sources' trough near 0.23 V left the tail 0.011 V above its
+saturation voltage and the cascode 0.022 V below its own at ss_hot, and the load fell to
+-32.5 dBc at ss_hot and -38.7 dBc at tt. The drop is a small lever at tt and ss_hot, where 15 %
+more drop gave 1.0 and 1.5 dB at the follow edge at 121.09 MHz, and at ff_hot a lower drop trades
+the cascode's room against the bleeds' saturation.
+
 Result
 ------
 
