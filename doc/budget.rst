@@ -289,6 +289,7 @@ trough current is lowest. These are the capacitances of the pair sources and of 
 The shared estimate halves the tails' drain junction on the pair sources. The next table gives the
 held node at each fall of the follow phase in clocked operation, 64 coherent edges of the sfdr
 bench and of a copy at 5/64 of the rate (19.53 MHz), with the same stand-in, at both estimates.
+The unshared figures come from copies of the cells of commit dbd961f.
 
 .. list-table:: Third harmonic of the held node at the follow edge, in dBc
    :header-rows: 1
