@@ -286,6 +286,47 @@ At 121.09 MHz the pair term grows at every corner, from -57.8 to -46.7 dB at tt 
 -42.7 dB at ss_hot, and so does the drain loss, most at ss_hot (-40.8 dB), where the cascode's
 trough current is lowest. These are the capacitances of the pair sources and of the pair drains.
 
+The shared estimate leaves every term within 0.7 dB of its size at the unshared estimate (copies
+of the cells of commit dbd961f, same stand-in), except the drain loss, which it lowers by 0.6 to
+2.0 dB. At 19.53 MHz every term is within 1 dB at both estimates. What the estimate moves at
+121.09 MHz is the angle between the pair term and the drain loss, which subtract in the cascode
+current. The gain at the load, 5.6 dB at ss_hot and 9.2 dB at ff_hot_1v62, is therefore a gain in
+cancellation and not in the size of a term.
+
+.. list-table:: Pair term and drain loss at 121.09 MHz at both estimates, in dB, and the angle between them
+   :header-rows: 1
+
+   * - Corner
+     - Pair, shared and unshared
+     - Drain loss, shared and unshared
+     - Angle, shared and unshared (degrees)
+     - Load, shared and unshared
+   * - tt
+     - -46.7 and -46.9
+     - -51.0 and -49.0
+     - 25 and 42
+     - -52.4 and -50.4
+   * - ss_cold
+     - -53.4 and -53.1
+     - -51.6 and -49.9
+     - 41 and 78
+     - -55.1 and -49.1
+   * - ss_hot
+     - -42.7 and -43.2
+     - -40.8 and -38.8
+     - 32 and 53
+     - -46.4 and -40.8
+   * - ff_hot
+     - -36.9 and -37.0
+     - -38.5 and -37.9
+     - 2 and 8
+     - -52.4 and -53.3
+   * - ff_hot_1v62
+     - -38.3 and -38.5
+     - -38.8 and -38.2
+     - 0 and 10
+     - -62.5 and -53.3
+
 The shared estimate halves the tails' drain junction on the pair sources. The next table gives the
 held node at each fall of the follow phase in clocked operation, 64 coherent edges of the sfdr
 bench and of a copy at 5/64 of the rate (19.53 MHz), with the same stand-in, at both estimates.
