@@ -284,7 +284,11 @@ and the load still read -51.7 dBc, because the cancellation went with them.
 
 At 121.09 MHz the pair term grows at every corner, from -57.8 to -46.7 dB at tt and from -55.7 to
 -42.7 dB at ss_hot, and so does the drain loss, most at ss_hot (-40.8 dB), where the cascode's
-trough current is lowest. These are the capacitances of the pair sources and of the pair drains.
+trough current is lowest. The pair term does not come from the drain swing. With the pair drains
+held at their mean level by ideal sources and the pair current copied into the drain nodes, it read
+-45.9 dB at tt and -40.0 dB at ss_hot. Nor does it come from the tails' junctions, which the two
+estimates below differ by a factor of two without moving it. It stays with the pair and its source
+node at 121.09 MHz, and it was not taken apart further.
 
 The shared estimate leaves every term within 0.7 dB of its size at the unshared estimate (copies
 of the cells of commit dbd961f, same stand-in), except the drain loss, which it lowers by 0.6 to
