@@ -286,8 +286,8 @@ At 121.09 MHz the pair term grows at every corner, from -57.8 to -46.7 dB at tt 
 -42.7 dB at ss_hot, and so does the drain loss, most at ss_hot (-40.8 dB), where the cascode's
 trough current is lowest. The pair term does not come from the drain swing. With the pair drains
 held at their mean level by ideal sources and the pair current copied into the drain nodes, it read
--45.9 dB at tt and -40.0 dB at ss_hot. Nor does it come from the tails' junctions, which the two
-estimates below differ by a factor of two without moving it. It stays with the pair and its source
+-45.9 dB at tt and -40.0 dB at ss_hot. Nor does it come from the tails' junctions, which differ by a
+factor of two between the two estimates below without moving it. It stays with the pair and its source
 node at 121.09 MHz, and it was not taken apart further.
 
 The shared estimate leaves every term within 0.7 dB of its size at the unshared estimate (copies
