@@ -275,12 +275,16 @@ whose phase is near that of another subtracts from it, so the load can read lowe
 At the fast hot corners each tail and each bleed carries 13 to 15 % of the signal current through
 its output conductance, with a third harmonic of its own near -25 dBc, so both terms sit near -40 dB
 at both tones. They cancel in the cascode current, which leaves -50 to -54 dBc at 19.53 MHz. This is
-the static track term at ff_hot and ff_hot_1v62. It is mostly not a compliance edge. Against its own
-current, a tail's output conductance is 0.13 /V at tt and 0.15 /V at ff_hot_1v62, and a bleed's 0.27
-and 0.34 /V. The current differs more: with low passives the constant-gm bias puts 3.0 mA in each
-tail at ff_hot_1v62 against 1.71 mA at tt, and the bleed then takes 2.4 mA against 1.09 mA. With 50
-tail units instead of 70 (2.16 mA at ff_hot_1v62) each of the two terms fell to -49 dB at 19.53 MHz,
-and the load still read -51.7 dBc, because the cancellation went with them.
+the static track term at ff_hot and ff_hot_1v62. Against its own current, a tail's output
+conductance is 0.13 /V at tt and 0.15 /V at ff_hot_1v62, and a bleed's 0.27 and 0.34 /V, so the
+corners differ mostly in current: with low passives the constant-gm bias puts 3.0 mA in each tail at
+ff_hot_1v62 against 1.71 mA at tt, and the bleed then takes 2.4 mA against 1.09 mA. With 50 tail
+units instead of 70 (2.16 mA at ff_hot_1v62) each of the two terms fell to -49 dB at 19.53 MHz, and
+the load still read -51.7 dBc, because the cancellation went with them. The conductance is that of a
+device a few tenths of a volt or less above its saturation voltage, not channel-length modulation.
+Tails of 32/2 units on a line of their own, at the same current density and with 320/1 bleeds,
+took the tail's share at ff_hot only from 15.0 to 13.6 %, and their doubled capacitance took the pair term at 121.09 MHz from
+-46.7 to -33.3 dB at tt.
 
 At 121.09 MHz the pair term grows at every corner, from -57.8 to -46.7 dB at tt and from -55.7 to
 -42.7 dB at ss_hot, and so does the drain loss, most at ss_hot (-40.8 dB), where the cascode's
