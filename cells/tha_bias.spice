@@ -145,7 +145,7 @@ xsink_vbe_res_31 sink_vbe_res_30 vss vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 .subckt tha_bias_replica vdd vss bias_n reference common amplifier_out bleed_gate
 
 * replica of one input side
-xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 mult=7 ad=2.65143 as=2.65143 pd=18.6171 ps=18.6171 ; a tenth of the 70-unit tail
+xreplica_tail replica_source bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=7 mult=7 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 70-unit tail
 xreplica_pair replica_drain common replica_source vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.35 ad=6.496 as=6.496 pd=45.38 ps=45.38 ; a tenth of the 224/0.35 pair
 xreplica_cascode replica_load vdd replica_drain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a tenth of the 40/0.15 track cascode, gate at vdd as in track
 xreplica_bleed replica_drain bleed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; a tenth of the 160/0.5 bleed of a side

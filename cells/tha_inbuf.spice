@@ -2,24 +2,21 @@
 
 .subckt tha_inbuf vdd vss in_p in_n bias_n bias_bleed drain_p drain_n load_p load_n dummy_p dummy_n
 
-* Junction areas follow the shared-strip estimate of the level budget, as the drawn core
-* extracts, because this block is not drawn.
-
 * input pair, drains crossed so that out_p follows in_p
-xpair_p drain_n in_p source_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 m=16 mult=16 ad=2.03 as=2.28375 pd=14.29 ps=16.0762 ; 224/0.35 lvt, wide for tail compliance, long so its gds does not shunt the cascode
-xpair_n drain_p in_n source_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 m=16 mult=16 ad=2.03 as=2.28375 pd=14.29 ps=16.0762 ; matched to xpair_p, own instance for mismatch
+xpair_p drain_n in_p source_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 m=16 mult=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 224/0.35 lvt, wide for tail compliance, long so its gds does not shunt the cascode
+xpair_n drain_p in_n source_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 m=16 mult=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; matched to xpair_p, own instance for mismatch
 
 * degeneration
 xdeg_a source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=5.9 ; two 1.63k units in parallel give 815 ohm, gain near 1.1 to make up the followers
 xdeg_b source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=5.9
 
 * tails
-xtail_p source_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=70 mult=70 ad=2.32 as=2.38629 pd=16.29 ps=16.7554 ; 70 bias units, 1.74 mA at tt, L=1 for compliance near 0.14 V
-xtail_n source_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=70 mult=70 ad=2.32 as=2.38629 pd=16.29 ps=16.7554
+xtail_p source_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=70 mult=70 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 70 bias units, 1.74 mA at tt, L=1 for compliance near 0.14 V
+xtail_n source_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=70 mult=70 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * drain bleeds
-xbleed_p drain_p bias_bleed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=20 mult=20 ad=1.16 as=1.276 pd=8.29 ps=9.119 ; lvt because a standard pfet needs over 1.2 V of Vsg at ss_cold, 160/0.5 so the 2.5 mA at ff_hot leaves it saturated, ten replica bleeds
-xbleed_n drain_n bias_bleed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=20 mult=20 ad=1.16 as=1.276 pd=8.29 ps=9.119
+xbleed_p drain_p bias_bleed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt because a standard pfet needs over 1.2 V of Vsg at ss_cold, 160/0.5 so the 2.5 mA at ff_hot leaves it saturated, ten replica bleeds
+xbleed_n drain_n bias_bleed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * real loads
 xload_p_a load_p vdd vss sky130_fd_pr__res_high_po w=1.41 l=8.33 ; four 2.2k units in parallel give RL = 550 ohm, the replica has five in series
