@@ -644,3 +644,150 @@ had made ``make main`` fail.
 its configuration names, as the map does. The tool's behaviour stands in the pending list under
 ``main``.
 
+
+Distortion budget of the five-corner cells
+------------------------------------------
+The row sfdr_low (sfdr at 19.53 MHz, 5/64 of the rate, at least 56 dB) misses at every corner:
+53.44, 49.69, 52.04, 50.12 and 47.90 dB at tt, ss_cold, ss_hot, ff_hot and ff_hot_1v62. The
+worst-case sum of the held node at the follow edge, the hold step and the output-follower term is
+-47.8, -48.3, -40.6, -53.6 and -49.7 dBc at 121.09 MHz and -51.9, -48.1, -50.3, -48.2 and
+-45.3 dBc at 19.53 MHz, against -58 dBc. At 121.09 MHz at tt the held node at the follow edge
+(-53.3 dBc at -8 degrees) and the hold step (-57.4 dBc at 160 degrees) cancel to -60.7 dBc, and at
+ss_cold (-56.9 at -70 and -54.6 at 142 degrees) to -59.7 dBc, so the met sfdr figures there rest on
+a cancellation. At 19.53 MHz the two add within 11 degrees of each other at tt, ss_cold and ss_hot.
+The figures come from ``make budget`` on commit 41e7d82 (the cells of dbd961f), ``tha_core``
+extracted, and stand in the section "Distortion budget" of ``doc/budget.rst``. Once sfdr_low held
+at tt, ``make main`` exited 2 on it (53.44 dB), a real miss that stands in the pending list.
+
+SFDR, attempt 8: sink switches steered in saturation
+----------------------------------------------------
+The follow and pull switches (60/0.15 lvt) were driven from a switch rail made by a native
+follower over a replica of the switch, so that the on switch steered the sink current in
+saturation with its source at a fixed level. Load buckets on hold kicked the load node down at
+the cut, and cross-coupled capacitors from each load to the opposite held node restored the
+sampled gain. On the extracted core, with fin at 5/64 of the rate, the hold-step HD3 fell from
+-58.0, -58.3 and -59.8 dBc to -78.9, -89.4 and -63.2 dBc at tt, ss_cold and ss_hot, and sfdr at
+19.53 MHz rose from 53.44, 49.69, 52.04, 50.12 and 47.90 dB to 76.84, 61.21, 59.04, 57.43 and
+55.43 dB at the five corners. Sfdr at 121.09 MHz fell to 51.64, 50.96, 41.98, 51.55 and 51.81 dB,
+because the sampling term no longer cancelled the track term.
+
+Three effects made it fail, and it was not kept. The old cut, whose timing followed the held
+level, added about +4.6 mV/V of gain that hid the follower's gate coupling after the cut.
+Without it the sampled gain fell to 0.909 to 0.937 at tt. With the gain capacitors, function
+read 5.12 % at ff_hot_1v62. Acquisition lost the damping that the sink node gave the held node
+through the triode switch. A 145 ohm, 0.5 pF damping network gave 0.013 % at tt but 0.435 % at
+ss_hot, and the kept trial read 0.481 % at ss_cold and 0.237 % at ss_hot. The window is narrow:
+in track the held trough (0.288 V at ss_cold, 0.340 V at ss_hot) leaves the switch 0.059 V and
+-0.007 V of margin over its vdsat. At ss_cold the pull-down reached the switch threshold 180 ps
+after the follow phase left it. Thirteen other variants of the rail, the damping and the timing
+were run at tt first, and none held acquisition under 0.1 % at tt, ss_cold and ss_hot together.
+
+The figures come from ``signoff sim`` of the sample and acquisition benches on commit c920194 and
+from a copy of the sfdr bench with fin = 5*rate/64, core extracted. The trial was reverted in
+26f3c2a. The gain that the old cut supplied and the damping it gave are the two things a
+steering switch must bring with it.
+
+Shared junction estimate alone broke two met rows
+-------------------------------------------------
+As part of attempt 9, the shared-strip junction estimate of ``doc/budget.rst`` was put on every
+multi-finger device of ``tha_inbuf`` and on the replica tail (commit d98e7dd). On its own it moves
+the cancellation between the track term and the sampling term. ``signoff sim`` of each bench on
+d98e7dd, core extracted, ``--samples 0``, gave sfdr 54.11, 54.38, 51.91, 52.00 and 56.69 dB at tt,
+ss_cold, ss_hot, ff_hot and ff_hot_1v62, against 60.51, 60.38, 43.21, 58.74 and 52.61 dB with the
+unshared estimate. The model bench at tt read 64.22 dB against 54.11 dB for the transistors, so
+model_agreement missed by 10.11 dB. Every row of the sample, acquisition, startup and stability
+benches held at the five corners, acquisition at ss_hot went from 0.091 to 0.041 %, and
+feedthrough at ss_hot and ss_cold from -65.5 and -66.2 dB to -73.5 and -73.1 dB. The branch
+currents show that the estimate changes no distortion term by more than 2 dB and moves only the
+angle between the pair term and the drain loss. The cells returned to the unshared estimate in
+1f6102e, because the rule lands only together with the fixes of the terms.
+
+SFDR, attempt 9: the track path's levers
+----------------------------------------
+The levers of the track path were tried on copies of d98e7dd with the core on its schematic and
+the sampling term taken out by an ideal limiter that held the follow switches' gate to 1.0 V (a
+stand-in of the trial copies only). The held node at the follow edge in clocked operation at
+121.09 MHz read -52.3, -55.8, -46.5, -52.2 and -61.7 dBc at tt, ss_cold, ss_hot, ff_hot and
+ff_hot_1v62 for those cells, against -49.9, -49.0, -40.4, -51.2 and -48.9 dBc with the unshared
+estimate. Only ff_hot_1v62 reached -60 dBc, and there through a cancellation.
+
+- 320/0.5 bleeds: -53.1, -55.3, -45.6, -46.7 and -51.9 dBc, and at 19.53 MHz -76.1, -64.3,
+  -57.1, -61.4 and -62.1 dBc against -72.3, -65.7, -58.2, -55.1 and -50.4 dBc. The bleeds kept
+  0.16 V at the ff corners, but the static cancellation moved and the one at 121 MHz at ff_hot was
+  lost.
+- Tails of 8/0.5 units with those bleeds, track load: -48.8, -39.5 and -46.2 dBc at tt, ss_hot
+  and ff_hot.
+- Tails of 24/1.5 and 32/2 units on the 16/1 line: the tail current rose and the bleeds left
+  saturation, track load -35.6, -31.0 and -35.2 dBc, and -27.9, -23.9 and -28.8 dBc.
+- 15 % more drop: -53.3 dBc at tt (0.387 V), -48.0 at ss_hot (0.342 V), -52.2 at ss_cold
+  (0.412 V, past the hold cut-off's room). 10 % less at ff_hot: -59.6 dBc (0.277 V), but the
+  bleeds kept 0.002 V and the track load at 19.53 MHz fell to -45.7 dBc. With 320/0.5 bleeds, 10
+  and 15 % less gave -52.7 and -57.6 dBc at ff_hot and -52.9 and -51.3 dBc at ff_hot_1v62.
+- The 70-unit tails under a 100/0.15 lvt cascode with its gate at an ideal 0.85 V gave
+  -51.1 dBc at tt with the tail 0.007 V into triode, and -21.0 dBc at ss_hot. Tails of 280 units
+  on a line of their own under a 160/0.15 lvt cascode, whose gate sat above the tail line by the
+  line current through one res_high_po resistor, with a replica tail and cascode to match: with
+  1.1 kohm the tail sat 0.024 V in triode at tt (-48.9 dBc), with 2.2 kohm tt read -38.7 dBc with
+  the cascode 0.017 V above saturation, ss_hot -32.5 dBc with the cascode 0.022 V below, and
+  ff_hot_1v62 -32.6 dBc with the cascode 0.139 V below. The pair sources' trough sits near 0.23 V
+  at every corner, which leaves no room for two saturated devices at 125 C.
+
+No drop reference was built, because the drop gave at most 1.5 dB at tt and ss_hot, and at ff_hot
+a lower drop trades the cascode's room against the bleeds' saturation. Nothing was kept.
+
+Static track term at the fast hot corners
+-----------------------------------------
+In continuous track at 19.53 MHz the load carries -53.4 and -50.6 dBc of HD3 at ff_hot and
+ff_hot_1v62 against -73.9 dBc at tt (track bench copies of d98e7dd, core on its schematic, follow
+gate limited to 1.0 V by an ideal limiter). Saving the channel current of every branch showed the
+cause. There each tail and each drain bleed carries 13 to 15 % of the signal current through its
+output conductance, with an HD3 of its own near -25 dBc, so each term sits near -40 dB against the
+load current, and the two cancel in the cascode current. The corners differ mostly in current,
+3.0 mA a tail and 2.4 mA a bleed at ff_hot_1v62 against 1.71 and 1.09 mA at tt, because the
+constant-gm bias rises with low passives. Substitutions at ff_hot_1v62, load HD3 at 19.53 MHz
+against -50.6 dBc:
+
+- bleeds from a supply 0.3 V higher with their gate moved with it: -39.9 dBc
+- pair body on its source: -40.9 dBc
+- cascode gates 0.15 V above the track phase: -54.4 dBc
+- 50 tail units instead of 70: -51.7 dBc, with the tail and bleed terms each down to -49 dB
+- 320/0.5 bleeds: -61.8 dBc, with the terms at -41.1 and -43.2 dB, a new balance of the same
+  cancellation
+- 32/2 tails on a line of their own with 320/1 bleeds: -45.7 dBc, the tail's share only from
+  15.0 to 13.6 %
+
+Nothing was changed in the cells. Removing the term needs output impedance in the tails and
+bleeds that the stack does not hold at 1.62 V.
+
+Pair term at 121 MHz from the tails' gate area
+----------------------------------------------
+The pair current's HD3 at 121.09 MHz (-46.9 dB against the load current at tt, against -57.9 dB at
+19.53 MHz) was taken apart on copies of the cells of commit a7e54ee, core on its schematic, track
+bench at tt, one part replaced at a time. A tail gate line held still by an ideal low-pass, tails
+without drain junctions, an ideal 815 ohm R_deg, a pair without junctions and a 0.001 ohm input
+source each left it between -46.5 and -47.0 dB. Ideal tails of the same current took it to
+-64.2 dB. Tails of 8/0.5 units instead of 16/1, at the same W/L on a local diode of the same
+geometry, took it to -57.1 dB, against -47.7 dB for 16/1 tails on the same kind of local diode.
+So the term is the tails' intrinsic charge, which follows the pair sources' swing through
+1120 um2 of gate a side at L = 1 um, not their channel current or their junctions.
+
+With the pair term down, the drain loss is left (the cascode current's HD3 against the pair's).
+It read -46.0 dB with the 8/0.5 tails at a drop of 0.293 V, and bleed or pair-drain junctions at
+zero, ideal bleeds or an 80/0.15 cascode moved it by 1.6 dB at most. It follows the drop and the
+pair drain's own HD3: -50.7 and -51.3 dB at 0.361 and 0.396 V of drop, with the pair drain at
+-31.4 and -32.2 dBc against -27.1 dBc.
+
+SFDR, attempt 10: short tails on their own line
+-----------------------------------------------
+Tails of 70 units of 8/0.5, with the bias_n diode and the replica tail made 8/0.5 to match, were
+run on copies of a7e54ee, core on its schematic. In track at 121.09 MHz at tt the held node read
+-53.4 dBc against -50.2 dBc (drop 0.358 V against 0.342 V). The other users of bias_n stayed 16/1,
+so their currents moved and the drop with them: 0.358, 0.379, 0.328, 0.317 and 0.321 V at tt,
+ss_cold, ss_hot, ff_hot and ff_hot_1v62, which left the cascode 0.009 and -0.001 V from saturation
+at the ff corners. Clocked, with the follow gate limited to 1.0 V in the copy, sfdr read 49.11,
+45.30, 38.79, 44.37 and 39.75 dB at 121.09 MHz and 64.70, 57.13, 51.35, 51.24 and 46.60 dB at
+19.53 MHz. On the real switches it read 50.24, 47.23, 40.88, 44.49 and 40.07 dB at 121.09 MHz and
+50.87, 47.87, 48.60, 47.29 and 44.72 dB at 19.53 MHz. At tt the drain loss stays and the clocked
+figure did not follow the track figure. At the ff corners the moved drop left the cascode at the
+edge of saturation, and shorter tails have more output conductance, which carries the fast hot
+term. Which of the two cost the ff corners was not separated. Not kept.

@@ -14,6 +14,7 @@ PROGRAM = "model.bench"
 # The sfdr and feedthrough benches' own post lines give their record and window
 CONFIG = "signoff/tha.toml"
 AMPLITUDE = 0.4
+LOW_CYCLES = 5  # 19.53 MHz, the tone of the row sfdr_low
 TRACK_FREQUENCIES = ((31.25e6, "track_31.txt"), (62.5e6, "track_62.txt"))
 TRACK_START = 40e-9
 TRACK_WINDOW = 64e-9
@@ -123,6 +124,8 @@ def measure(options):
     tone = (frequency, AMPLITUDE, vdd, record.samples)
     model = run.tone_figures(run.icarus(folder / "icarus", parameters, *tone, noise=False), record.cycles)
     noisy = run.tone_figures(run.icarus(folder / "icarus", parameters, *tone, noise=True, name="noisy"), record.cycles)
+    low_tone = (LOW_CYCLES * record.rate / record.samples, AMPLITUDE, vdd, record.samples)
+    low = run.tone_figures(run.icarus(folder / "icarus", parameters, *low_tone, noise=False, name="low"), LOW_CYCLES)
     transistors = transistor_sfdr(folders["sfdr"], vdd, record)
     command.progress(PROGRAM, f"model {model['sfdr_db']:.2f} dB, transistors {transistors['sfdr_db']:.2f} dB")
 
@@ -134,6 +137,7 @@ def measure(options):
         "model_hd3_db": model["hd3_db"],
         "transistor_hd3_db": transistors["hd3_db"],
         "model_noise_sfdr_db": noisy["sfdr_db"],
+        "model_low_sfdr_db": low["sfdr_db"],
         "path_gain": parameters["BUFFER_A1"] * parameters["FOLLOWER_F1"] * parameters["SHIFTER_O1"],
     }
     figures.update({printed: parameters[name] * scale for name, printed, scale in run.PARAMETERS})
