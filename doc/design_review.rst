@@ -425,3 +425,145 @@ fixed-seed mismatch samples at ss_cold on the cells of commit 08293c9.
        misses 0.1 % in 3 samples, while hold_cutoff (0.117 to 0.154 V) and function (2.31 to
        3.68 %) hold. The specification asks for mismatch at typical only, so no row judges it.
      - recorded here; acquisition row at ss_cold without mismatch
+
+Distortion by term
+------------------
+
+The five-corner design was then taken apart one distortion term at a time, on copies of its cells
+with ``signoff sim`` of one bench at one corner, and that review found K1 to K10. Its work order
+was reviewed once by reading, which found W1 to W5. The budget figures in the fix column come from
+``make budget`` on the cells of commit dbd961f (the section "Distortion budget" of
+``doc/budget.rst``), the attempts from the records named in ``doc/failures.rst``. No attempt kept
+every met row, so the cells of the five-corner design stand, and each finding below says what
+covers it there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - Three of the five sfdr figures rest on cancellation. With the sampling term taken out, sfdr
+       at 121.09 MHz fell from 61.49 to 50.09 dB at tt and from 59.52 to 54.10 dB at ss_cold.
+     - Blocks sfdr over the range
+     - Measured, not fixed. The budget splits the held samples at each follow edge. At
+       121.09 MHz the held node at the follow edge and the hold step read -53.3 and -57.4 dBc at
+       tt, 168 degrees apart, and cancel to -60.7 dBc. The worst-case sum is -47.8, -48.3,
+       -40.6, -53.6 and -49.7 dBc at the five corners against -58 dBc. Attempts 8 to 10 each
+       removed one term and exposed another, and none was kept.
+     - the budget table (``make budget``); sfdr row at five corners; ``signoff/pending``
+   * - K2
+     - The follow switch conducts in triode from the held level, and the pull-down starts before
+       it opens, so the cut and the drag of the held node follow the signal. Sfdr at 19.53 MHz is
+       47.9 to 53.4 dB at every corner.
+     - Blocks sfdr at low frequency at every corner
+     - Fixed in attempt 8 and not kept. Switches steered in saturation from a replica rail took
+       the hold step at 19.53 MHz from -58.0, -58.3 and -59.8 dBc to -78.9, -89.4 and -63.2 dBc
+       at tt, ss_cold and ss_hot, and sfdr there to 76.84, 61.21 and 59.04 dB. The old cut also
+       supplied about 5 % of gain and damped the held node, so the trial lost gain (function
+       5.12 % at ff_hot_1v62) and acquisition (0.481 % at ss_cold). The nesting rows stay as they
+       are. No pull-down row was added, because the design that needs one was not kept.
+     - sfdr_low row at five corners (pending); the hold step of the budget
+   * - K3
+     - At ff_hot and ff_hot_1v62 the track path is nonlinear at low frequency, -53 and -50 dBc
+       at 19.53 MHz against -73 dBc at tt.
+     - Blocks sfdr at ff_hot_1v62 at every frequency
+     - Cause found, not fixed. Each tail and each bleed carries 13 to 15 % of the signal current
+       through its output conductance there, with an HD3 of its own near -25 dBc, because the
+       constant-gm bias puts 3.0 mA in a tail and 2.4 mA in a bleed. The two terms, each near
+       -40 dB, cancel in the cascode. Cascoded tails do not fit the stack at 125 C, and wider
+       bleeds only moved the balance.
+     - track rows of the budget at 19.53 MHz; sfdr_low row at ff_hot and ff_hot_1v62 (pending)
+   * - K4
+     - The pair sources carry the input swing and about 0.8 pF each, and the track HD3 at
+       121 MHz grows with frequency.
+     - The main track term at 121 MHz
+     - Cause refined, not fixed. Halving the tails' drain junctions (the shared rule) left the
+       pair term within 0.7 dB, and zeroing them left it at -46.5 dB at tt. Ideal tails took it
+       to -64.2 dB, and tails of a quarter of the gate area at the same W/L to -57.1 dB, so it is
+       the tails' intrinsic charge on the pair sources. Short tails (attempt 10) raised the tails'
+       conductance and were not kept.
+     - track rows of the budget at 121.09 MHz; the track term by branch in the budget
+   * - K5
+     - The levels (drop, cascode gate, input common mode) are not the lever at ss_hot.
+     - Closes those levers at ss_hot
+     - None. The level budget records the stack. 15 % more drop gave 1.5 dB at ss_hot.
+     - ``doc/budget.rst``
+   * - K6
+     - The pair-drain swing is the next track term, and a regulated cascode does not close the
+       ss_hot stack.
+     - Limits the track term once K4 is fixed
+     - Measured, not fixed. With the pair term down, the drain loss reads -46.0 dB at tt at
+       0.293 V of drop and -50.7 and -51.3 dB at 0.361 and 0.396 V, following the pair drain's
+       own HD3. No junction or bleed substitution moved it by more than 1.6 dB. A regulated
+       cascode needs its gate above vdd at ss_cold, ss_hot and ff_hot_1v62 by the level budget's
+       figures, so none was built.
+     - the track term by branch in the budget; failure record "Pair term at 121 MHz from the
+       tails' gate area"
+   * - K7
+     - No row judged linearity below 121 MHz.
+     - The main use is not measured
+     - The sfdr bench runs at 19.53 MHz through the project row sfdr_low, at least 56 dB at every
+       corner. It misses at all five (53.44, 49.69, 52.04, 50.12 and 47.90 dB).
+     - sfdr_low row (pending); the map runs the sfdr bench at both tones
+   * - K8
+     - ``signoff sim`` runs the sfdr bench's 16 mismatch samples unless told not to.
+     - Costs trial time
+     - Every trial and the budget and map runners pass ``--samples 0``.
+     - ``scripts/crossing_runs.py``
+   * - K9
+     - Once K2 is gone, the track path at 121 MHz is the whole gap, and an ideal part's benefit
+       in continuous track does not carry over to clocked operation.
+     - Fixing K2 alone breaks the sfdr row at tt and sfdr_mismatch
+     - Confirmed. Attempt 8 alone read 51.64 dB at tt at 121.09 MHz, and attempt 10's short
+       tails gained 3.2 dB at the held node in track at tt but read 49.11 dB clocked with the
+       sampling term taken out. Every lever is judged in clocked operation, and the sampling fix
+       waits for the track fix.
+     - the budget's sampled rows at both tones
+   * - K10
+     - The drop is a lever at tt, ss_cold and ff_hot once K2 is fixed, but its room differs by
+       corner.
+     - Not one value for all corners
+     - Measured, not built. 15 % more drop gave 1.0 dB at tt and 1.5 dB at ss_hot at the follow
+       edge, and 10 % less at ff_hot left the bleeds 0.002 V. With the sampling term present the
+       drop is not the limit, so no reference that follows the binding room was built.
+     - load_drop and replica_drop rows; the level budget
+   * - W1
+     - Terms of -62 dBc each do not give 56 dB at every phase.
+     - The target would not deliver the row
+     - The budget prints the worst-case sum of the magnitudes of the held node at the follow
+       edge, the hold step and the output-follower term, against -58 dBc at every corner and
+       -62 dBc at tt.
+     - worst-case sum rows of the budget
+   * - W2
+     - A budget at 30.27 MHz with magnitudes only could not separate the terms.
+     - The table would not show what it claims
+     - Both benches run at 5/64 and 31/64 of the rate, every HD3 carries its phase against the
+       fundamental, the sampling term is the held sample less the held node at the follow edge
+       over 64 edges, and the track rows give the held node and the output.
+     - ``analysis/split.py``, ``analysis/track.py`` and their tests; the budget table
+   * - W3
+     - Zeroing junctions and ideal tails each remove more than one thing.
+     - A mechanism would be misread
+     - The budget gives the tails' conductance, the bleeds' conductance, the pair term and the
+       drain loss as terms of their own, by branch current, and the pair term at both junction
+       estimates.
+     - the track term by branch in the budget
+   * - W4
+     - The junction estimate of an undrawn buffer is a free setting worth 5 to 8 dB.
+     - Invites a tuned cancellation
+     - One rule, the strips that the drawn core extracts to, is written in the budget (commit
+       dbd961f) before any trial. Applied alone it missed sfdr_mismatch and model_agreement
+       (54.11 dB and 10.11 dB at tt), so the cells keep the unshared estimate until the term
+       fixes land, and the budget shows the terms at both estimates.
+     - "Junction estimates" in the budget; failure record of the shared estimate
+   * - W5
+     - A regulated cascode does not fit the ss_hot stack, needs a stability row and must recover
+       within acquisition.
+     - A lever that could break two rows unseen
+     - Not built, because its gate would need more than vdd at three corners (K6).
+     - none, as nothing was built
