@@ -190,9 +190,10 @@ node at the follow edge, and that of (e) and of the output against the output's 
 phase is phi3 - 3 phi1, wrapped to +-180 degrees. The track rows hold the clock high and give the
 HD3 at the held node and at the output over six periods at 121.09 MHz and one at 19.53 MHz.
 
-The table comes from the run records of ``make budget`` on commit 41e7d82, whose cells are those of
-commit dbd961f, run on 2026-12-21 with ``tha_core`` extracted and every other block on its
-schematic.
+The table comes from the run records of ``make budget`` on commit a0f1094, run on 2026-12-21 with
+``tha_core`` extracted and every other block on its schematic. Its cells are those of the
+five-corner design (commit dbd961f), because no attempt was kept, and its first run, on commit
+41e7d82, gave every figure the same.
 
 .. list-table:: Distortion terms at each corner, HD3 in dBc at its phase in degrees
    :header-rows: 1

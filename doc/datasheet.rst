@@ -204,6 +204,14 @@ current, but costs the compliance that the pair sources and the bleeds do not ha
 three recorded noise attempts, ``doc/attempts/noise_1.rst`` to ``noise_3.rst``, give the figures,
 and the third works out this cost.
 
+The sfdr figures are the sum of several distortion terms of different origin, which partly cancel.
+``doc/budget.rst`` measures each term alone with its phase at the five corners and at 19.53 and
+121.09 MHz (``make budget``), and names its cause. Its worst-case sum, which bounds the output's
+third harmonic at any phase, is -40.6 to -53.6 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
+19.53 MHz, against the -58 dBc that the sfdr rows need with margin. The met sfdr figures at tt,
+ss_cold and ff_hot therefore rest on a cancellation of the held node at the follow edge by the hold
+step, and they can move with process, supply and temperature, as the map shows.
+
 Model
 -----
 
@@ -308,22 +316,25 @@ parameters at tt from that run are:
 
 The gain of the whole path, the product of the three linear terms, is 0.983.
 
-The model was also checked against the sfdr deck at two other tones, at tt with ``tha_core``
-extracted, on the cells of the CI run (``signoff sim`` of the sfdr bench with its tone and the
-post-script's cycle count set to 5 and 21 of 64 in a copy of the project, and the model run by
-``model.records.tone`` with the parameters above). At 19.53 MHz (5/64 of the sample rate) the
-transistors read 53.44 dB and the model 53.42 dB, and at 82.03 MHz (21/64) the transistors read
-60.57 dB and the model 60.72 dB, all limited by the third harmonic. At 19.53 MHz the macro is
-therefore below the 56 dB that the specification sets at 121.09 MHz. The specification gives sfdr
-at 121.09 MHz only, so no row judges it there.
+The model bench also runs the model at 19.53 MHz (5/64 of the sample rate), the tone of the row
+sfdr_low, and prints it as ``model_low_sfdr_db``. In the CI run named in the results table it read
+53.42 dB against 53.44 dB for the transistors (sfdr_low at tt). A check at 82.03 MHz (21/64), with
+``signoff sim`` of the sfdr deck at that tone in a copy of the project and the model run by
+``model.records.tone`` on the cells of commit f4aecb5, which the CI run's cells equal, read
+60.57 dB for the transistors and 60.72 dB for the model. All three tones are limited by the third
+harmonic. The row sfdr_low holds the macro to 56 dB at 19.53 MHz at every corner, and it misses at
+all five (see the results).
 
 The specification compares the model at tt only. ``signoff sim`` of the model bench at the other
 corners, on commit f4aecb5 with ``tha_core`` extracted, fitted and ran the model there and read
 51.49 dB against 60.38 dB for the transistors at ss_cold (8.90 dB apart), 43.95 against 43.21 dB
 at ss_hot (0.74 dB), 55.82 against 58.74 dB at ff_hot (2.92 dB) and 55.46 against 52.61 dB at
 ff_hot_1v62 (2.84 dB). At ss_cold the model is 9 dB pessimistic. At ff_hot_1v62 it reads about what it
-reads at ff_hot, so it does not carry the 6.1 dB by which the transistors fall below ff_hot there, which
-the level budget places in sampling and whose cause is not found. The long records below are given at tt for that reason.
+reads at ff_hot, so it does not carry the 6.1 dB by which the transistors fall below ff_hot there.
+The distortion budget places that difference at ff_hot. There the held node at the follow edge
+reads 3.9 dB better than in continuous track, through the part of the sampling action that lands
+before the follow edge, while at ff_hot_1v62 the two are equal. The model's pedestal, a staircase
+fit, does not carry that part. The long records below are given at tt for that reason.
 
 Long records
 ------------
