@@ -27,15 +27,6 @@ because the cascode's threshold, which bounds the drop, falls at hot. The cascod
 
 There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
-## Ports
-
-| port | direction | description |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.62 to 1.98 V, one rail |
-| `clk` | input | CMOS clock, high tracks, the falling edge samples |
-| `in_p`, `in_n` | input | 0.8 Vpp differential full scale about a 1.10 V common mode, from 50 ohm a side |
-| `out_p`, `out_n` | output | held signal, each side loaded by 0.3 pF |
-
 ## Results
 
 Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit f4aecb5,
@@ -52,6 +43,7 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 | function_typical: worst held sample error | at most 5 % of full scale | 1.68 | | | | | met |
 | function: the same at every corner | at most 5 % of full scale | 1.68 | 2.30 | 2.21 | 2.69 | 4.25 | met |
 | sfdr at 121.09 MHz | at least 56 dB | 60.51 | 60.38 | 43.21 | 58.74 | 52.61 | pending (ss_hot, ff_hot_1v62) |
+| sfdr_low at 19.53 MHz (project row) | at least 56 dB | 53.44 | 49.69 | 52.04 | 50.12 | 47.90 | pending |
 | sfdr_mismatch, 16 samples at tt | at least 56 dB | 58.01 (worst), 65.23 (best) | | | | | met |
 | sfdr_stretch at tt | at least 62 dB | 60.51 | | | | | missed (stretch, gates nothing) |
 | feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -76.92 | -66.21 | -65.52 | -82.08 | -80.44 | met |
@@ -60,7 +52,7 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 | power at 250 MS/s | at most 20 mW | 16.80 | | | | | met |
 | startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 25.6 | 45.7 | 44.1 | met |
 | stability of the replica loop, phase margin | at least 60 degrees | 65.3 | 71.7 | 67.0 | 62.4 | 63.7 | met |
-| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.18 (model 59.33, transistors 60.51) | | | | | met |
+| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.18 (model 59.33, transistors 60.51; at 19.53 MHz 53.42 against 53.44) | | | | | met |
 | replica_drop, at 27 C (project row) | 0.31 to 0.37 V | 0.344 | | | | | met |
 | replica_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.362 | | | | met |
 | replica_drop_hot, at 125 C (project row) | 0.27 to 0.33 V | | | 0.293 | 0.319 | 0.317 | met |
@@ -81,25 +73,42 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 The sample bench prints the power at every corner: 16.80, 10.17, 14.31, 30.88 and 23.88 mW at tt,
 ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
-`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr and noise stand in the pending
-list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit faults are
-caught by their rows: uncrossed pair drains by function_typical (99.05 % of full scale), and the
-output followers' n-wells on vdd by shifter_gain, whose model fit reads 0.815. The planted layout fault (followers without their deep n-well) is
-caught by LVS, which finds held_p and held_n shorted to vss through the substrate.
+`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low and noise stand in
+the pending list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit
+faults are caught by their rows: uncrossed pair drains by function_typical (99.05 % of full scale),
+and the output followers' n-wells on vdd by shifter_gain, whose model fit reads 0.815. The planted
+layout fault (followers without their deep n-well) is caught by LVS, which finds held_p and held_n
+shorted to vss through the substrate.
 
-The sfdr row misses at ss_hot and ff_hot_1v62 after seven recorded attempts, which
-`doc/failures.rst` gives with their figures. In track at 121 MHz the input buffer's load node
-carries -40.3 dBc of third harmonic at ss_hot and -51.4 dBc at ff_hot_1v62 (the track bench,
-`signoff sim` on commit f4aecb5). The level budget, `doc/budget.rst`, shows why:
-at 1.62 V and 125 C the stack from vdd through the load, the cascode, the pair and the tail does
-not hold the drop and the cascode current that a linear load node needs with every device
-saturated, and the architecture changes tried for it (bleeds on the load nodes, linear tails)
-close it no better. At ff_hot_1v62 the track path is within 1.4 dB of ff_hot's, yet the sampled sfdr is 6.1 dB
-lower, a loss in sampling whose cause is not found. The drop reference falls with temperature
-(0.36 V at -40 C, 0.34 V at 27 C, 0.29 to 0.32 V at 125 C) because the cascode's threshold bounds
-the drop from above at the ff corners. The map of `doc/crossings.rst` shows the same miss over
-the whole range: sfdr falls with temperature at every process and supply, and misses at 43 of 50
-points.
+The sfdr figure is the sum of several distortion terms, and the distortion budget of
+`doc/budget.rst` (`make budget`) measures each alone, with its phase, at the five corners and at
+121.09 and 19.53 MHz. It splits each held sample into the held node at the follow edge, the hold
+step that follows and the output follower's part. Their worst-case sum, which bounds the output's
+third harmonic at any phase, is -40.6 to -53.6 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
+19.53 MHz, against the -58 dBc that the rows need with margin. The met sfdr figures at tt, ss_cold
+and ff_hot therefore rest on a cancellation. At 121.09 MHz at tt the held node at the follow edge
+(-53.3 dBc) and the hold step (-57.4 dBc) lie 168 degrees apart and cancel to -60.7 dBc, while at
+19.53 MHz the two add, so sfdr_low misses at every corner. The budget names each term's cause,
+found by substitution in trial copies of the cells:
+
+| term | cause |
+|---|---|
+| sampling | the follow switch conducts in triode from the held level, and the pull-down starts before it opens |
+| pair term at 121 MHz | the tails' intrinsic charge on the pair sources, which carry the input swing |
+| drain loss | the cascode's Vgs against its current, loading the pair-drain capacitance |
+| fast hot static term | the tails' and bleeds' output conductance at the high constant-gm currents of low passives at 125 C |
+| output follower | -63 dBc or lower, not a limit |
+
+Ten sfdr attempts are recorded in `doc/failures.rst`. Attempts 8 to 10 each took one term down
+and left or exposed another. Sink switches steered in saturation took sfdr at 19.53 MHz to 76.84,
+61.21, 59.04, 57.43 and 55.43 dB, but sfdr at 121.09 MHz fell to 51.64 dB at tt without the
+cancellation, and the trial lost gain and acquisition. The shared junction estimate and the track
+path's levers moved a cancellation (tt fell to 54.11 dB), and short tails, which take the pair term
+down by 9 dB in track, did not improve clocked operation. No attempt kept every met row, so the
+cells are those of the five-corner design. At ss_hot every track term is at its largest, because
+slow transistors at 125 C run the cascode's trough lowest with the least room in the stack. The
+map of `doc/crossings.rst` shows the same over the whole range: sfdr misses at 43 of 50 points,
+sfdr_low at 39, and no point meets both.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
@@ -109,13 +118,22 @@ resistors RL and R_deg alone give about 175 uV over the 1.08 GHz noise bandwidth
 allows, and meeting 250 uV would take every signal-path current scaled by at least 10.3, about
 175 mW against the 20 mW of the power row.
 
-The map of `doc/crossings.rst` runs the sample, acquisition, sfdr, startup, stability, clkgen,
-feedthrough and static benches at 50 points of process (ss, tt, ff, sf, fs), temperature (-40, 27,
-125 C), supply (1.62, 1.98 V) and passives. Besides sfdr, acquisition misses at 14 points, at
-125 C with high or nominal passives and for ss at 27 C, up to 0.488 % (sf, 1.62 V, 125 C, high
-passives), and with low passives at 125 C slow and fs transistors leave the tails at the edge of
-saturation (cascode_current down to 7.9 %, function 5.13 % at one point). Each miss stands in the
-pending list under `crossings`.
+The map of `doc/crossings.rst` runs the sample, acquisition, sfdr (at both tones), startup,
+stability, clkgen, feedthrough and static benches at 50 points of process (ss, tt, ff, sf, fs),
+temperature (-40, 27, 125 C), supply (1.62, 1.98 V) and passives. Besides the two sfdr rows,
+acquisition misses at 14 points, at 125 C with high or nominal passives and for ss at 27 C, up to
+0.488 % (sf, 1.62 V, 125 C, high passives), and with low passives at 125 C slow and fs transistors
+leave the tails at the edge of saturation (cascode_current down to 7.9 %, function 5.13 % at one
+point). Each miss stands in the pending list under `crossings`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V, one rail |
+| `clk` | input | CMOS clock, high tracks, the falling edge samples |
+| `in_p`, `in_n` | input | 0.8 Vpp differential full scale about a 1.10 V common mode, from 50 ohm a side |
+| `out_p`, `out_n` | output | held signal, each side loaded by 0.3 pF |
 
 ## Drawn core
 
@@ -174,7 +192,8 @@ estimate. The command bench `model` of `signoff/tha.toml` fits every parameter t
 simulations of the corner it runs at (track-mode runs at 31.25 and 62.5 MHz, a static sweep with
 the track AC response, a clocked pedestal staircase, the feedthrough bench and the noise bench),
 runs the model in Icarus at 121.09 MHz and runs the transistor SFDR deck itself, then prints the
-difference (`sfdr_error_db`) and every parameter. The buffer's terms come from the track-mode
+difference (`sfdr_error_db`) and every parameter. It also runs the model at 19.53 MHz, the tone of
+the row sfdr_low, and prints it as `model_low_sfdr_db`. The buffer's terms come from the track-mode
 runs and not from its static transfer, because the buffer's distortion at 121 MHz is dynamic
 (see `doc/failures.rst`). `make records` fits the model at one corner and runs the records that
 are too long for CI, which the datasheet gives.
@@ -197,6 +216,7 @@ make main      # the main job: the sample and SFDR benches at tt on the drawn co
 The first is the test command of CI, `make check`, with its set-up. It ends with the last line
 of each sign-off, and it exits 0 when every row that fails stands in `signoff/pending`. The
 second prints the held-sample and SFDR rows at tt, and exits 2 if a row that holds at tt misses.
+Today it exits 2, because sfdr_low, which holds at every corner, misses at tt (53.44 dB).
 `signoff sim` itself also fails a bench on rows that hold at other corners only, such as the
 125 C drop row at tt, so `make main` reads its verdicts through the map's scripts (the `main`
 entry of the pending list).
@@ -214,7 +234,8 @@ entry of the pending list).
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at the five sign-off corners, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition and sfdr benches at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (87 CPU minutes, 15 minutes of wall time with `JOBS=6` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
+| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (27 minutes of wall time with `JOBS=6` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
+| `make budget` | runs the sfdr and track benches at 121.09 and 19.53 MHz at the five corners, `JOBS` at a time (two unless given), core extracted and no mismatch, prints the distortion budget of `doc/budget.rst` and writes it to `build/budget/table.rst`; it fails on a failed run or a missing figure, outside CI (about 8 minutes with two jobs) |
 | `make crossing-map` | regenerates `benches/crossings.toml` from `scripts/map_corners.py` |
 
 `bash .ci/run` installs what the run needs, draws the core and calls `make check`, which signs
