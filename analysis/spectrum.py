@@ -36,8 +36,8 @@ def amplitudes(samples):
     return amplitude
 
 
-def analyze(samples, bin, harmonics=9):
-    """SFDR, THD, HD2 and HD3 in dBc of a coherently sampled tone in the given bin."""
+def checked_record(samples, bin):
+    """Samples as floats and their count, once the record and its fundamental bin make sense."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 8:
@@ -46,6 +46,12 @@ def analyze(samples, bin, harmonics=9):
         raise MeasurementError("samples are not all finite")
     if not 0 < bin < count / 2:
         raise MeasurementError(f"fundamental bin {bin} is not between DC and Nyquist of {count} samples")
+    return samples, count
+
+
+def analyze(samples, bin, harmonics=9):
+    """SFDR, THD, HD2 and HD3 in dBc of a coherently sampled tone in the given bin."""
+    samples, count = checked_record(samples, bin)
 
     amplitude = amplitudes(samples)
     power = amplitude ** 2 / 2
@@ -108,14 +114,7 @@ def phasor(samples, bin, order=1):
     that of the harmonic itself even when it folds from above Nyquist. So the angle of
     phasor(order) less order times that of phasor(1) does not depend on where the record starts.
     """
-    samples = np.asarray(samples, dtype=float)
-    count = len(samples)
-    if count < 8:
-        raise MeasurementError(f"{count} samples, at least 8 needed for a spectrum")
-    if not np.isfinite(samples).all():
-        raise MeasurementError("samples are not all finite")
-    if not 0 < bin < count / 2:
-        raise MeasurementError(f"fundamental bin {bin} is not between DC and Nyquist of {count} samples")
+    samples, count = checked_record(samples, bin)
     position = (order * bin) % count
     if position == 0 or 2 * position == count:
         raise MeasurementError(f"harmonic {order} of bin {bin} folds onto DC or Nyquist with {count} samples")
