@@ -29,7 +29,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit f4aecb5,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 0e7c9d2,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
 the power at each corner, the model and its long records. Every row simulates the whole macro with
 `tha_core` drawn and extracted and every other block on its schematic, and the model rows come
@@ -257,37 +257,33 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit f4aecb5
-(`git clone . /tmp/clean2`), run on 2026-12-21 with an empty HOME on a machine with 8 cores. With
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit 0e7c9d2
+(`git clone . /tmp/clean_ci`), run on 2026-12-21 with an empty HOME on a machine with 8 cores. With
 no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
 applicable. The lock was compared separately with `signoff lock` in the working tree, which ended
 with `LOCK PASS`. Only the documents, the generated results table and the plots changed after the
-run. The whole CI run (drawing the core, 397 tests, both sign-offs and their three planted faults)
-took 10 minutes 25 seconds of wall time and 39.4 CPU minutes, against the 30-minute aim. A run of
-the same figures on commit 8fb9f50, before `make main` changed, took 7 minutes 41 seconds and 29.1
-CPU minutes on the same machine, and every figure of the results table was the same. After the
-run, `make main` in the same clone, with another empty HOME, passed in 51 s. The last run, of commit 0ea309f
-(`git clone . /tmp/clean`, empty HOME), after only documents, a test's name and the pending list's
-reasons had changed, gave every figure again (`doc/results.rst` is made from it) in 8 minutes
-27 seconds of wall time and 32.7 CPU minutes. `make times` printed
-the analysis time of each bench of the macro's sign-off:
+run, and the plots and the model's long records were made in the same clone afterwards. The whole
+CI run (drawing the core, 513 tests, both sign-offs and their three planted faults) took 11 minutes
+4 seconds of wall time and 45.2 CPU minutes, against the 30-minute aim. The cells are those of the
+run of commit 0ea309f, and every figure that run gave came out the same. `make times` printed the
+analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 5 | 0.7 | 0.16 |
-| feedthrough | 5 | 1.0 | 0.20 |
-| model | 6 | 1.8 | 0.90 |
-| noise | 1 | 0.0 | 0.01 |
-| sample | 5 | 2.1 | 0.50 |
-| sfdr | 21 | 21.9 | 1.10 |
-| stability | 5 | 0.0 | 0.01 |
-| startup | 5 | 0.4 | 0.08 |
-| static | 5 | 1.8 | 0.56 |
-| all | 58 | 29.8 | |
+| acquisition | 5 | 0.7 | 0.15 |
+| feedthrough | 5 | 1.0 | 0.25 |
+| model | 6 | 2.0 | 0.94 |
+| noise | 1 | 0.0 | 0.00 |
+| sample | 5 | 2.8 | 0.58 |
+| sfdr | 26 | 25.7 | 1.18 |
+| stability | 5 | 0.0 | 0.00 |
+| startup | 5 | 0.3 | 0.07 |
+| static | 5 | 2.0 | 0.71 |
+| all | 63 | 34.5 | |
 
-The sfdr bench runs 21 times: five corners and 16 mismatch samples at tt. The model bench runs
-at tt only, where its rows are judged, and its six counted runs are the decks it simulates for
-the fit and the transistor SFDR. The two planted circuit faults rerun the benches of their rows at
-tt, the sample bench and the model bench, which took 195 s of the sign-off. The core's own
-sign-off (DRC, LVS, extraction, the feedthrough bench at five corners and its planted fault) took
-under half a minute.
+The sfdr bench runs 26 times: five corners at 121.09 MHz, five at 19.53 MHz for the row sfdr_low,
+and 16 mismatch samples at tt. The model bench runs at tt only, where its rows are judged, and its
+six counted runs are the decks it simulates for the fit and the transistor SFDR. The two planted
+circuit faults rerun the benches of their rows at tt, the sample bench and the model bench, which
+took 182 s of the sign-off. The core's own sign-off (DRC, LVS, extraction, the feedthrough bench at
+five corners and its planted fault) took under half a minute.
