@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from file_edits import remove, replace, substitute
 
 SCRIPT = ROOT / "scripts" / "budget.py"
 HIGH, LOW = 121.09375e6, 19.53125e6
@@ -221,25 +222,6 @@ def test_unknown_netlists_are_a_failed_run(project):
 
 # Garbled inputs
 
-def remove(path):
-    def edit(project):
-        (project / path).unlink()
-    return edit
-
-
-def replace(path, text):
-    def edit(project):
-        (project / path).write_text(text)
-    return edit
-
-
-def substitute(path, old, new):
-    def edit(project):
-        target = project / path
-        target.write_text(target.read_text().replace(old, new, 1))
-    return edit
-
-
 HOT_LOG = "runs/hot/sfdr/signoff/spec/sfdr/hot/post.log"
 
 
@@ -249,10 +231,10 @@ HOT_LOG = "runs/hot/sfdr/signoff/spec/sfdr/hot/post.log"
     (replace("runs/commit", "not a commit\n"), "is not a commit"),
     (replace("runs/hot/sfdr/status", "one\n"), "is not a number"),
     (remove("runs/hot/sfdr/status"), "status: no such file"),
-    (substitute(HOT_LOG, "step_hd3_db = ", "step_hd3_db = x"), "is not a number"),
-    (substitute(HOT_LOG, "step_hd3_db = -46.1", "step_hd3_db = nan"), "not finite"),
-    (substitute(HOT_LOG, "sfdr_db =", "edge_hd3_db ="), "printed twice"),
-    (substitute(HOT_LOG, "tone_mhz = 121.09375", "tone_mhz = 62.5"), "none of the budget's tones"),
+    (substitute(HOT_LOG, "step_hd3_db = ", "step_hd3_db = x", count=1), "is not a number"),
+    (substitute(HOT_LOG, "step_hd3_db = -46.1", "step_hd3_db = nan", count=1), "not finite"),
+    (substitute(HOT_LOG, "sfdr_db =", "edge_hd3_db =", count=1), "printed twice"),
+    (substitute(HOT_LOG, "tone_mhz = 121.09375", "tone_mhz = 62.5", count=1), "none of the budget's tones"),
     (replace("runs/cold/track/netlists", "tha_core.gds\n"), "is not a netlist file"),
     (replace("runs/cold/track/netlists", "tha_core.schematic.spice\n"), "different netlists"),
     (replace("tha.toml", "[[corner]\n"), "not TOML"),

@@ -10,6 +10,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
+from file_edits import remove, replace, substitute
 
 SCRIPT = ROOT / "scripts" / "crossings.py"
 CORNERS_SCRIPT = ROOT / "scripts" / "map_corners.py"
@@ -359,25 +360,6 @@ def test_missing_printed_figure_is_a_miss(project):
 
 
 # Missing and garbled inputs
-
-def remove(path):
-    def edit(project):
-        (project / path).unlink()
-    return edit
-
-
-def replace(path, text):
-    def edit(project):
-        (project / path).write_text(text)
-    return edit
-
-
-def substitute(path, old, new):
-    def edit(project):
-        target = project / path
-        target.write_text(target.read_text().replace(old, new))
-    return edit
-
 
 @pytest.mark.parametrize("edit, message", [
     (remove("runs/commit"), "commit: no such file"),
