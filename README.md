@@ -264,7 +264,10 @@ applicable. The lock was compared separately with `signoff lock` in the working 
 with `LOCK PASS`. Only the documents, the generated results table and the plots changed after the
 run, and the plots and the model's long records were made in the same clone afterwards. The whole
 CI run (drawing the core, 513 tests, both sign-offs and their three planted faults) took 11 minutes
-4 seconds of wall time and 45.2 CPU minutes, against the 30-minute aim. The cells are those of the
+4 seconds of wall time and 45.2 CPU minutes, against the 30-minute aim. After only two tests' edit
+helpers moved into one module (commit a3d89f6), the run was repeated on a clean clone of that
+commit (`git clone . /tmp/clean`, empty HOME). It gave every figure of both sign-offs the same, in
+9 minutes 17 seconds of wall time and 38.9 CPU minutes. The cells are those of the
 run of commit 0ea309f, and every figure that run gave came out the same. `make times` printed the
 analysis time of each bench of the macro's sign-off:
 
