@@ -156,8 +156,9 @@ edges like those of the benches, because no bench uses another edge rate.
 ``clk`` drives the gates of four inverters in ``tha_clkgen``, with 30.25 um of nfet and 79 um of
 pfet gate width, all at L = 0.15 um. The macro needs no other clock, enable or reset.
 
-The output holds while ``clk`` is low, and your sampler should take it in that phase. The sign-off
-measurements read each held sample 0.1 ns before the next rising edge of ``clk``.
+Your sampler must take the output at the end of the hold phase, as the sign-off does 0.1 ns before
+the next rising edge of ``clk``. The specification's rows are not claimed for an earlier read,
+because the held output is still settling.
 
 Input
 -----
@@ -191,6 +192,9 @@ named at its top. A row that is still missed is given with its best figure and t
 the pending list gives for it.
 
 .. include:: results.rst
+
+The function rows use the sample bench's tone, 3/32 of the rate (23.44 MHz), and compare each held
+sample with the input at the falling edge of ``clk``.
 
 The noise row is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The noise bench adds 2kT/C of the hold capacitors, 96 uV, to the track path's

@@ -70,6 +70,9 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 | nesting_rise, follow after track (project row) | at least 15 ps | 37.0 | 44.8 | 52.2 | 34.0 | 38.3 | met |
 | shifter_gain, output follower gain in the model (project row) | at least 0.9 | 0.920 | | | | | met |
 
+The function rows use the sample bench's tone, 3/32 of the rate (23.44 MHz), and compare each held
+sample with the input at the falling edge of `clk`.
+
 The sample bench prints the power at every corner: 16.80, 10.17, 14.31, 30.88 and 23.88 mW at tt,
 ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
