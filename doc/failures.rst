@@ -791,3 +791,72 @@ at the ff corners. Clocked, with the follow gate limited to 1.0 V in the copy, s
 figure did not follow the track figure. At the ff corners the moved drop left the cascode at the
 edge of saturation, and shorter tails have more output conductance, which carries the fast hot
 term. Which of the two cost the ff corners was not separated. Not kept.
+
+A step late in hold missed acquisition at ss_hot
+------------------------------------------------
+The row acquisition_late centres each full-scale step 0.2 ns before the track edge of a 2 ns hold
+at 250 MS/s. On the cells of 8a6f59c, core extracted, it read 0.344 % at ss_hot against 0.1 %,
+and 0.0068, 0.031, 0.023 and 0.018 % at tt, ss_cold, ff_hot and ff_hot_1v62. The acquisition row
+missed nothing, because its steps come 3 ns into a 4 ns hold.
+
+The cause was found on trial copies of the ss_hot run, core on its schematic, where the row reads
+0.332 %. A 100 ps step moves the pair's gates faster than their sources can follow, because about
+0.8 pF on each source has to be charged by the tail current. The pair transistor whose gate falls
+drops to 0.14 mA against the bleed's 1.3 mA, and the other surges to 4.6 mA. The first drain has
+no path for the bleed's excess, since its dummy cascode cuts off, so it rises to 1.36 V, 0.42 V
+above its settled level, where the bleed leaves saturation. It then falls back at the trough
+current of 0.14 mA and is still 0.39 V high at the track edge. The other drain falls 0.19 V below
+its settled level, because its dummy cascode reaches triode against the dummy load's drop. After
+the edge the first track cascode stays off and its load rises to vdd, and the other load starts
+lower. Both held nodes then follow their loads, and the output is still 2.7 mV off at 1.6 ns.
+Substitutions in the copy, each against 0.332 %:
+
+- the same step 1.5 ns before the edge: 0.078 %
+- an input edge of 300 ps instead of 100 ps: 0.274 %
+- no junctions on the pair sources (tails and pair): 0.082 %
+- an ideal clamp holding the rising drain below 0.98 V: 0.254 %
+- an ideal source holding the falling drain above 0.74 V: 0.138 %
+- both of these: 0.047 %
+- an ideal clamp of the drain difference at 0.2 V: 0.060 % (at 0.3 V, 0.097 %)
+
+So the fault is the large-signal excursion of both pair drains in hold, not the cascode's
+small-signal drain loss. The attempts below were run on trial copies of the runs of 8a6f59c, core
+extracted, with the added devices in the top cell and the kit's junction estimate. None was kept,
+and the row stands in the pending list.
+
+Late step, attempt 1: transmission gate across the pair drains
+--------------------------------------------------------------
+A 40/0.15 nfet_01v8_lvt on ``hold`` and a 40/0.35 pfet_01v8_lvt on ``track`` joined the pair
+drains in hold. acquisition_late read 0.021, 0.052, 0.062, 0.019 and 0.015 % at tt, ss_cold,
+ss_hot, ff_hot and ff_hot_1v62, and acquisition 0.020, 0.038, 0.084, 0.024 and 0.011 %. But sfdr
+at 121.09 MHz fell to 60.05, 60.81, 42.22, 57.66 and 51.23 dB, against 60.51, 60.38, 43.21, 58.74
+and 52.61 dB, and sfdr_low read 53.91, 50.07, 51.75, 50.19 and 47.91 dB. With the core on its
+schematic, the same devices held off gave 42.33 dB at ss_hot against 42.29 dB switching and
+43.28 dB without them, and a linear 30 fF on each drain gave 42.66 dB. The loss is therefore the
+devices' capacitance on the pair drains, which adds to the drain loss at ss_hot, about 0.02 dB a
+femtofarad. Not kept.
+
+Late step, attempt 2: capacitors on the dummy nodes
+---------------------------------------------------
+A 1 pF capacitor from each dummy node to vdd, with nothing added on the pair drains, holds the
+dummy node of the surging side up, so that its dummy cascode stays out of triode (without it that
+node fell to 0.72 V against a drain at 0.60 V). acquisition_late read 0.0043,
+0.0008, 0.173, 0.032 and 0.0022 %, and acquisition 0.033, 0.026, 0.013, 0.058 and 0.026 %. sfdr
+read 60.48, 60.40, 43.18, 58.75 and 52.61 dB and sfdr_low 53.48, 49.67, 52.05, 50.12 and
+47.90 dB. The rising drain still has no path for the bleed's excess, so ss_hot misses, and sfdr at
+ss_hot is 0.03 dB lower. Not kept.
+
+Late step, attempt 3: small equalizer with the dummy capacitors
+---------------------------------------------------------------
+The capacitors of attempt 2 with a single 20/0.35 pfet_01v8_lvt on ``track`` across the pair
+drains, the smallest equalizer tried that leaves margin at ss_hot. With the same capacitors,
+10/0.15 and 20/0.15 nfets on ``hold`` gave 0.079 and 0.058 % there, and a 10/0.35 pfet 0.087 %. acquisition_late read 0.0052, 0.0060,
+0.052, 0.029 and 0.0029 %, and acquisition 0.016, 0.019, 0.013, 0.041 and 0.017 %. sfdr read
+60.53, 60.36, 42.96, 58.87 and 52.32 dB and sfdr_low 53.56, 49.95, 51.88, 50.08 and 47.90 dB, so
+the two listed sfdr misses are 0.25 and 0.29 dB worse. Not kept.
+
+On the map, neither attempt 2 nor attempt 3 holds the row at the hot points with high passives.
+At tt, ff and sf at 1.62 V and 125 C with high passives they left 0.24 to 0.41 % against 0.42 to
+0.51 %, and the acquisition row misses at the same points (0.33 to 0.48 %), so the recovery from
+the hold itself is the limit there. The row needs a way to return the pair drains in hold that
+adds no capacitance to them in track, or a drain loss small enough at ss_hot to pay for one.
