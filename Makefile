@@ -11,7 +11,7 @@ PYTHON ?= python3
 # Crossing map, run by hand and never in CI (make crossings POINTS="..." BENCHES="..." narrows it)
 CROSSING_CONFIG := benches/crossings.toml
 POINTS ?=
-BENCHES ?= startup stability clkgen sample acquisition sfdr
+BENCHES ?= startup stability clkgen sample acquisition acquisition_late sfdr
 JOBS ?= 2
 CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sample.gain sample.held_hd3_db
 CROSSING_RUNS := build/crossings

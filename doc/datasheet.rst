@@ -216,6 +216,20 @@ third harmonic at any phase, is -40.6 to -53.6 dBc at 121.09 MHz and -45.3 to -5
 ss_cold and ff_hot therefore rest on a cancellation of the held node at the follow edge by the hold
 step, and they can move with process, supply and temperature, as the map shows.
 
+Acquisition misses at ss_hot for a full-scale step that comes late in the hold phase. The
+acquisition row applies its steps early in a long hold. The row acquisition_late centres the same
+steps 0.2 ns before the track edge of a 2 ns hold at 250 MS/s, and reads 0.344 % at ss_hot against
+0.1 %, with 0.031 % or less at the other corners. While the input pair's sources slew behind the
+step, one pair drain is thrown 0.42 V above its settled level and the other 0.19 V below, and both
+are still recovering when track begins (the design failures record gives these levels from a trial
+copy of the ss_hot run). At ss_hot the error is 0.194 % for a step centred 0.3 ns before the edge,
+0.124 % at 0.4 ns and 0.094 % at 0.5 ns (``signoff sim`` of the acquisition_late bench with
+``--at lead=...``, core extracted). If your input can step by full scale less than 0.5 ns before a
+rising edge of ``clk``, allow for this error at slow transistors and 125 C. Over the map the row
+misses at 17 of 50 points, up to 0.520 % (sf, 1.62 V, 125 C, high passives), 13 of them where the
+acquisition row misses too. The design failures record gives three attempts, none kept, because each
+equalizer of the pair drains lowered the sfdr row at ss_hot and ff_hot_1v62.
+
 Model
 -----
 

@@ -48,6 +48,7 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 | sfdr_stretch at tt | at least 62 dB | 60.51 | | | | | missed (stretch, gates nothing) |
 | feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -76.92 | -66.21 | -65.52 | -82.08 | -80.44 | met |
 | acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.0154 | 0.0389 | 0.0913 | 0.0279 | 0.0095 | met |
+| acquisition_late, the same for a step 0.2 ns before the track edge of a 2 ns hold (project row) | at most 0.1 % of step | 0.0068 | 0.0307 | 0.344 | 0.0226 | 0.0179 | pending (ss_hot) |
 | noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 660.7 | | | | | pending, out of reach |
 | power at 250 MS/s | at most 20 mW | 16.80 | | | | | met |
 | startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 25.6 | 45.7 | 44.1 | met |
@@ -76,8 +77,8 @@ sample with the input at the falling edge of `clk`.
 The sample bench prints the power at every corner: 16.80, 10.17, 14.31, 30.88 and 23.88 mW at tt,
 ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
-`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low and noise stand in
-the pending list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit
+`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low, acquisition_late
+and noise stand in the pending list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit
 faults are caught by their rows: uncrossed pair drains by function_typical (99.05 % of full scale),
 and the output followers' n-wells on vdd by shifter_gain, whose model fit reads 0.815. The planted
 layout fault (followers without their deep n-well) is caught by LVS, which finds held_p and held_n
@@ -113,6 +114,17 @@ slow transistors at 125 C run the cascode's trough lowest with the least room in
 map of `doc/crossings.rst` shows the same over the whole range: sfdr misses at 43 of 50 points,
 sfdr_low at 39, and no point meets both.
 
+Acquisition misses at ss_hot for a full-scale step that comes late in the hold phase. With the
+step centred 0.2 ns before the track edge of a 2 ns hold, the error 1.6 ns after that edge is
+0.344 % at ss_hot against 0.1 %, while the other four corners read 0.031 % or less. While the pair
+sources slew behind a 100 ps step, the pair current on one side falls below its bleed's and on the
+other surges, so one pair drain rises 0.42 V above its settled level and the other falls 0.19 V
+below. Both are still recovering when track begins. The equalizers tried across the pair drains in
+hold meet the row at every corner (0.052 % at ss_hot with a 20/0.35 pfet and capacitors on the
+dummy nodes), but their capacitance on the drains in track costs sfdr 0.25 to 1.38 dB at ss_hot
+and ff_hot_1v62, where the sfdr row already misses. None of the three recorded attempts was kept
+(`doc/failures.rst`), and the row stands in the pending list.
+
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
 output integrated from 10 kHz to 10 GHz, with the bench's 50 ohm sources included. The row stands
@@ -121,13 +133,15 @@ resistors RL and R_deg alone give about 175 uV over the 1.08 GHz noise bandwidth
 allows, and meeting 250 uV would take every signal-path current scaled by at least 10.3, about
 175 mW against the 20 mW of the power row.
 
-The map of `doc/crossings.rst` runs the sample, acquisition, sfdr (at both tones), startup,
-stability, clkgen, feedthrough and static benches at 50 points of process (ss, tt, ff, sf, fs),
-temperature (-40, 27, 125 C), supply (1.62, 1.98 V) and passives. Besides the two sfdr rows,
-acquisition misses at 14 points, at 125 C with high or nominal passives and for ss at 27 C, up to
-0.488 % (sf, 1.62 V, 125 C, high passives), and with low passives at 125 C slow and fs transistors
-leave the tails at the edge of saturation (cascode_current down to 7.9 %, function 5.13 % at one
-point). Each miss stands in the pending list under `crossings`.
+The map of `doc/crossings.rst` runs the sample, acquisition, acquisition_late, sfdr (at both
+tones), startup, stability, clkgen, feedthrough and static benches at 50 points of process (ss, tt,
+ff, sf, fs), temperature (-40, 27, 125 C), supply (1.62, 1.98 V) and passives. Besides the two sfdr
+rows, acquisition misses at 14 points, at 125 C with high or nominal passives and for ss at 27 C,
+up to 0.488 % (sf, 1.62 V, 125 C, high passives), and with low passives at 125 C slow and fs
+transistors leave the tails at the edge of saturation (cascode_current down to 7.9 %, function
+5.13 % at one point). Each miss stands in the pending list under `crossings`. Acquisition_late
+misses at 17 points, 13 of them where acquisition misses too, up to 0.520 % (sf, 1.62 V, 125 C,
+high passives), and these stand under its own pending row.
 
 ## Ports
 
@@ -237,7 +251,7 @@ entry of the pending list).
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at the five sign-off corners, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (27 minutes of wall time with `JOBS=6` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
+| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition, acquisition_late and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (27 minutes of wall time with `JOBS=6` on 8 cores without acquisition_late, which took under 2 minutes more on its own); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record, and `BENCHES=acquisition_late CROSSING_RUNS=build/crossings_late` the third |
 | `make budget` | runs the sfdr and track benches at 121.09 and 19.53 MHz at the five corners, `JOBS` at a time (two unless given), core extracted and no mismatch, prints the distortion budget of `doc/budget.rst` and writes it to `build/budget/table.rst`; it fails on a failed run or a missing figure, outside CI (about 8 minutes with two jobs) |
 | `make crossing-map` | regenerates `benches/crossings.toml` from `scripts/map_corners.py` |
 
@@ -250,7 +264,7 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `tha.spice` connects them and carries the wire-load estimates |
 | `layout/` | the klayout.db script that draws the core |
-| `benches/` | one ngspice deck a specification row, plus the clock generator's block bench, the whole-macro power-up bench, the static-transfer sweep, the track-mode bench (clock held high at 121.09 MHz, or 19.53 MHz for the budget, HD3 with its phase at the load, pair drain, held node and output, and each device's margin), and `crossings.toml`, generated by `scripts/map_corners.py`, which adds the map's points for `make crossings` |
+| `benches/` | one ngspice deck a specification row, the late-step acquisition deck, plus the clock generator's block bench, the whole-macro power-up bench, the static-transfer sweep, the track-mode bench (clock held high at 121.09 MHz, or 19.53 MHz for the budget, HD3 with its phase at the load, pair drain, held node and output, and each device's margin), and `crossings.toml`, generated by `scripts/map_corners.py`, which adds the map's points for `make crossings` |
 | `model/` | the real-number model and its testbench, the block decks that its fit simulates, and the fit, run and long-record code |
 | `analysis/` | held-sample, spectrum, single-bin DFT, settling, noise-budget, static-transfer, coupling and sampled-split measurements (numpy) |
 | `scripts/` | the bench-time, layout-picture, crossing-table, distortion-budget, datasheet-plot and results-table scripts |
