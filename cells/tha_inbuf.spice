@@ -38,4 +38,10 @@ xdummy_n_b dummy_n vdd vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xdummy_n_c dummy_n vdd vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 xdummy_n_d dummy_n vdd vss sky130_fd_pr__res_high_po w=1.41 l=8.33
 
+* dummy node capacitors
+* They hold each dummy node up while its side's pair current surges behind a fast input step,
+* so that its dummy cascode stays out of triode. Nothing reads a dummy node in track.
+xdummy_hold_p dummy_p vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF, 1 pF held acquisition no better and cost sfdr at ss_hot
+xdummy_hold_n dummy_n vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
 .ends tha_inbuf

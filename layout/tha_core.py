@@ -11,6 +11,8 @@ import klayout.db as db
 CASCODE_WIDTH = 10
 CASCODE_LENGTH = 0.15
 CASCODE_FINGERS = 4
+DUMMY_FINGERS = 3
+EQUALIZER_LENGTH = 0.15
 FOLLOWER_WIDTH = 10
 FOLLOWER_LENGTH = 0.3
 FOLLOWER_FINGERS = 8
@@ -36,6 +38,7 @@ CUTS = {
 # Spacings the kit's rules set
 SOURCE_DRAIN = 0.29
 END_CAP = 0.13
+POLY_HEAD = 0.33
 DIFF_TO_TAP = 0.34
 TAP_WIDTH = 0.41
 IMPLANT_MARGIN = 0.125
@@ -66,10 +69,9 @@ def pocket_margin():
 
 
 def device_x():
-    """Centre of each side's devices, with the deep n-wells apart and the cascode taps clear of the vss spine."""
+    """Centre of each side's follower, with the deep n-wells apart."""
     follower = (FOLLOWER_FINGERS * (SOURCE_DRAIN + FOLLOWER_LENGTH) + SOURCE_DRAIN) / 2 + pocket_margin() + WELL_INSIDE
-    cascode = (2 * CASCODE_FINGERS * (SOURCE_DRAIN + CASCODE_LENGTH) + SOURCE_DRAIN) / 2 + DIFF_TO_TAP + TAP_WIDTH
-    return math.ceil(2 * max(follower + DEEP_WELL_SPACE / 2, cascode + 1.5)) / 2
+    return math.ceil(2 * (follower + DEEP_WELL_SPACE / 2)) / 2
 
 
 class Drawing:
@@ -151,16 +153,24 @@ def transistor(drawing, x0, y0, width, length, fingers):
     return strips, gates, (x0, y0, x1, y1)
 
 
-def gate_contacts(drawing, groups, edge, up):
-    """Join each group of gates with a contacted poly bar beyond one diffusion edge. Returns the met1 bar's span in y."""
+def gate_contacts(drawing, groups, edge, up, grow=0):
+    """Join each group of gates with a contacted poly bar beyond one diffusion edge. Returns the met1 bar's span in y.
+
+    A bar too narrow for a contact grows to the right (grow = 1), to the left (-1) or both ways (0)."""
     sign = 1 if up else -1
 
     def at(offset):
         return edge + sign * offset
 
-    left, right = min(group[0][0] for group in groups), max(group[-1][1] for group in groups)
+    bars = []
     for group in groups:
         bar_left, bar_right = group[0][0], group[-1][1]
+        short = max(0.0, POLY_HEAD - (bar_right - bar_left))
+        bar_left -= short * (1 - grow) / 2
+        bar_right += short * (1 + grow) / 2
+        bars.append((snap(bar_left), snap(bar_right)))
+    left, right = min(bar[0] for bar in bars), max(bar[1] for bar in bars)
+    for group, (bar_left, bar_right) in zip(groups, bars):
         for start, end in group:
             drawing.box("poly", start, at(0), end, at(0.2))
         drawing.box("poly", bar_left, at(0.2), bar_right, at(0.55))
@@ -193,36 +203,50 @@ def bus(drawing, strips, y0, y1, left=None, right=None):
         drawing.cuts("via", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
 
 
-def cascodes(drawing, centre, bottom):
-    """Track and dummy cascodes of one side, interdigitated on one diffusion with their taps."""
+def cascodes(drawing, bottom):
+    """Track and dummy cascodes of one side, interdigitated on one diffusion that runs to the axis.
+
+    The two sides' diffusions meet under the equalizer's gate on the axis, so the equalizer shares
+    each side's innermost drain strip and adds no strip of its own."""
     pitch = SOURCE_DRAIN + CASCODE_LENGTH
-    length = 2 * CASCODE_FINGERS * pitch + SOURCE_DRAIN
-    strips, gates, (x0, y0, x1, y1) = transistor(drawing, centre - length / 2, bottom, CASCODE_WIDTH,
-                                                 CASCODE_LENGTH, 2 * CASCODE_FINGERS)
+    fingers = CASCODE_FINGERS + DUMMY_FINGERS
+    inner = -EQUALIZER_LENGTH / 2
+    strips, gates, (x0, y0, x1, y1) = transistor(drawing, inner - fingers * pitch - SOURCE_DRAIN, bottom,
+                                                 CASCODE_WIDTH, CASCODE_LENGTH, fingers)
+    drawing.box("diff", x1, y0, 0, y1)
 
-    # Pair the fingers about each drain, track and dummy in turn
-    pairs = [gates[2 * j:2 * j + 2] for j in range(CASCODE_FINGERS)]
-    track, dummy = pairs[0::2], pairs[1::2]
+    # Order the strips dummy, drain, load, drain, dummy, drain, load, drain from the outer end
+    # The lone dummy finger stands at the outer end, and a drain strip at the inner end.
+    dummy = [gates[0:1], gates[3:5]]
+    track = [gates[1:3], gates[5:7]]
     track_bar = gate_contacts(drawing, track, y1, up=True)
-    hold_bar = gate_contacts(drawing, dummy, y0, up=False)
-    end_caps(drawing, [gate for pair in dummy for gate in pair], y1, up=True)
-    end_caps(drawing, [gate for pair in track for gate in pair], y0, up=False)
+    hold_bar = gate_contacts(drawing, dummy, y0, up=False, grow=-1)
+    end_caps(drawing, [gate for group in dummy for gate in group], y1, up=True)
+    end_caps(drawing, [gate for group in track for gate in group], y0, up=False)
 
-    # Substrate taps on both sides
+    # Substrate tap at the outer end
     outer = tap_column(drawing, x0 - DIFF_TO_TAP - TAP_WIDTH, y0, y1, "psdm")
-    inner = tap_column(drawing, x1 + DIFF_TO_TAP, y0, y1, "psdm")
 
     # Place the dummy bus farthest from the follower and the load bus nearest
-    sources, loads, dummies = strips[0::2], strips[1::4], strips[3::4]
+    sources, loads, dummies = strips[1::2], strips[2::4], strips[0::4]
     port = outer - 2.0
     height = 0.12 * CASCODE_WIDTH
     levels = {name: (y0 + share * CASCODE_WIDTH, y0 + share * CASCODE_WIDTH + height)
               for name, share in (("load", 0.06), ("drain", 0.32), ("vss", 0.54), ("dummy", 0.8))}
     bus(drawing, loads, *levels["load"])
-    bus(drawing, sources, *levels["drain"], left=port)
+    bus(drawing, sources, *levels["drain"], left=port, right=sources[-1] + 0.13)
     bus(drawing, dummies, *levels["dummy"], left=port)
-    bus(drawing, [outer, inner], *levels["vss"], right=0)
-    return {"track": track_bar, "hold": hold_bar, "levels": levels, "port": port, "loads": loads}
+    bus(drawing, [outer], *levels["vss"], right=0)
+    return {"track": track_bar, "hold": hold_bar, "levels": levels, "port": port, "loads": loads, "bottom": y0,
+            "top": y1, "outer": x0}
+
+
+def equalizer(drawing, bottom, top):
+    """Gate of the pair-drain equalizer on the axis, on hold, between the two sides' inner drain strips."""
+    gate = [(-EQUALIZER_LENGTH / 2, EQUALIZER_LENGTH / 2)]
+    drawing.box("poly", gate[0][0], bottom, gate[0][1], top)
+    gate_contacts(drawing, [gate], bottom, up=False)
+    end_caps(drawing, gate, top, up=True)
 
 
 def follower(drawing, centre, bottom):
@@ -279,15 +303,20 @@ def side(top_of_array):
     # Follower above the array, cascodes above the follower
     follower_bottom = top_of_array + PLATE_TO_OTHER_METAL3 + 2.6
     switch = follower(drawing, centre, follower_bottom)
-    cascode_bottom = switch["ring"][3] + TAP_WIDTH + 2.6
-    steering = cascodes(drawing, centre, cascode_bottom)
+    ring_top = switch["ring"][3]
+    cascode_bottom = ring_top + TAP_WIDTH + 2.6
+    steering = cascodes(drawing, cascode_bottom)
 
-    # Load from the track drains down to the follower gate
-    load_x = steering["load_x"] = steering["loads"][len(steering["loads"]) // 2]
+    # Load from the track drains over to the follower gate, below the hold bar
+    load_x = steering["loads"][0]
     load_top = steering["levels"]["load"][1]
+    jog = (ring_top + 1.0, ring_top + 1.6)
+    steering["load_at"] = ((load_x + centre) / 2, sum(jog) / 2)
     gate_bottom = switch["gate"][0]
-    drawing.box("met2", load_x - 0.6, gate_bottom, load_x + 0.6, load_top)
-    drawing.cuts("via", load_x - 0.6 + 0.085, gate_bottom + 0.085, load_x + 0.6 - 0.085, switch["gate"][1] - 0.085)
+    drawing.box("met2", load_x - 0.6, jog[0], load_x + 0.6, load_top)
+    drawing.box("met2", centre - 0.6, jog[0], load_x + 0.6, jog[1])
+    drawing.box("met2", centre - 0.6, gate_bottom, centre + 0.6, jog[1])
+    drawing.cuts("via", centre - 0.6 + 0.085, gate_bottom + 0.085, centre + 0.6 - 0.085, switch["gate"][1] - 0.085)
 
     # Held node out to the array's channel
     channel = -(CENTRE_GAP / 2 + HOLD_SIDE + CHANNEL / 2)
@@ -373,17 +402,20 @@ def core():
     drawing.add(left)
     drawing.add(left.mirrored())
 
+    # Equalizer gate on the axis, whose contact joins the hold bar
+    equalizer(drawing, steering["bottom"], steering["top"])
+
     # Clock buses across both sides
     for name in ("track", "hold"):
         y0, y1 = steering[name]
-        drawing.box("met1", -device_x(), y0, device_x(), y1)
+        drawing.box("met1", steering["outer"], y0, -steering["outer"], y1)
 
     # Port labels
     levels, port = steering["levels"], steering["port"]
     for sign, suffix in ((-1, "p"), (1, "n")):
         drawing.label("met2", f"drain_{suffix}", sign * -(port + 0.3), sum(levels["drain"]) / 2)
         drawing.label("met2", f"dummy_{suffix}", sign * -(port + 0.3), sum(levels["dummy"]) / 2)
-        drawing.label("met2", f"load_{suffix}", sign * -steering["load_x"], (switch["gate"][1] + levels["load"][0]) / 2)
+        drawing.label("met2", f"load_{suffix}", sign * -steering["load_at"][0], steering["load_at"][1])
         drawing.label("met4", f"held_{suffix}", sign * -channel, top_of_array - PLANE_MARGIN / 2)
     drawing.label("met1", "track", 0, sum(steering["track"]) / 2)
     drawing.label("met1", "hold", 0, sum(steering["hold"]) / 2)
@@ -414,8 +446,10 @@ def write(drawing, path):
 
 
 def main():
-    if CASCODE_FINGERS % 2 or FOLLOWER_FINGERS % 2:
-        sys.exit("tha_core: finger counts must be even, so that sources end each diffusion")
+    if FOLLOWER_FINGERS % 2:
+        sys.exit("tha_core: the follower finger count must be even, so that sources end its diffusion")
+    if (CASCODE_FINGERS, DUMMY_FINGERS) != (4, 3):
+        sys.exit("tha_core: the cascode strip order is drawn for four track and three dummy fingers")
     path = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/tha_core.gds")
     write(core(), path)
 
