@@ -193,7 +193,9 @@ HD3 at the held node and at the output over six periods at 121.09 MHz and one at
 The table comes from the run records of ``make budget`` on commit a0f1094, run on 2026-12-21 with
 ``tha_core`` extracted and every other block on its schematic. Its cells are those of the
 five-corner design (commit dbd961f), because no attempt was kept, and its first run, on commit
-41e7d82, gave every figure the same.
+41e7d82, gave every figure the same. The cells have since gained the pair-drain equalizer (commit
+a3e0abd), which moved sfdr by -0.10 to +0.12 dB at the five corners in ``signoff sim``. The budget
+was not run again on them.
 
 .. list-table:: Distortion terms at each corner, HD3 in dBc at its phase in degrees
    :header-rows: 1

@@ -16,7 +16,8 @@ in its own file in ``cells/``, and you instantiate it as the benches do::
 
 The input buffer (``tha_inbuf``) is a source-degenerated nfet pair. While tracking, its cascodes
 steer the pair current into the real loads, and while holding they steer it into matched dummy
-loads, so the input sees the same load in both phases. Each side then has a switched source
+loads, so the input sees nearly the same load in both phases. In hold an equalizer also joins the
+two pair drains, so that a full-scale step late in hold leaves them settled when track begins. Each side then has a switched source
 follower, an nfet_01v8_lvt in its own deep n-well with its body on its source, that charges a MIM
 hold capacitor of 0.89 pF. In hold, a clocked pull-down takes the follower's gate below cut-off. A
 pfet_01v8_lvt follower on each side (``tha_outbuf``) shifts the held level back up to drive the
@@ -25,10 +26,10 @@ adds a base-emitter current to the constant-gm unit, so that the pull-down depth
 temperature. The clock generator (``tha_clkgen``) makes the internal track, hold, follow and
 pulldown phases from ``clk``.
 
-The steering cascodes, the switched followers and the hold capacitors form the drawn core
-(``tha_core``), which ``make layout`` draws into ``build/gds/tha_core.gds``. The other blocks are
-schematics so far, and ``cells/tha.spice`` carries estimated wire loads for them. Every sign-off
-run simulates ``tha_core`` as extracted and the other blocks on their schematics.
+The steering cascodes with their equalizer, the switched followers and the hold capacitors form the
+drawn core (``tha_core``), which ``make layout`` draws into ``build/gds/tha_core.gds``. The other
+blocks are schematics so far, and ``cells/tha.spice`` carries estimated wire loads for them. Every
+sign-off run simulates ``tha_core`` as extracted and the other blocks on their schematics.
 
 The macro contains no logic, so it has no OpenROAD flow and no logic fault.
 
@@ -39,8 +40,8 @@ Block diagram
 
     in_p ─┐  tha_inbuf                tha_core (drawn)                            tha_outbuf
     in_n ─┴─ pair + R_deg ──drain──► steering cascodes ─► load (RL) ─┐
-             tails, bleeds             │ hold: dummy (Rd)             ▼
-             RL, Rd loads              │               switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
+             tails, bleeds             │ hold: dummy (Rd), drain      ▼
+             RL, Rd loads, C on Rd     │ equalizer     switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
                                        └ C_H (MIM, 0.89 pF a side) on held                   (0.3 pF each)
                              tha_sink: sink current, follow → held, pulldown → load
     clk ─► tha_clkgen ─► track, hold, follow, pulldown
@@ -165,8 +166,10 @@ Input
 
 The benches drive each input from a 50 ohm source about a 1.10 V common mode, with the two sides
 in antiphase. A full-scale input is 0.2 V peak on each side. The inputs are the gates of the
-input pair, an nfet_01v8_lvt of 224 by 0.35 um on each side, and they see the same load while the
-macro tracks and while it holds.
+input pair, an nfet_01v8_lvt of 224 by 0.35 um on each side. They see nearly the same load while
+the macro tracks and while it holds. Because the equalizer pulls the pair drains together in hold,
+the input current at 121.09 MHz is 2.6 % lower in hold than in track at tt (62.5 against
+64.2 uA for full scale, the sfdr bench at a3e0abd with the source currents saved).
 
 Start-up
 --------
@@ -216,19 +219,17 @@ third harmonic at any phase, is -40.6 to -53.6 dBc at 121.09 MHz and -45.3 to -5
 ss_cold and ff_hot therefore rest on a cancellation of the held node at the follow edge by the hold
 step, and they can move with process, supply and temperature, as the map shows.
 
-Acquisition misses at ss_hot for a full-scale step that comes late in the hold phase. The
-acquisition row applies its steps early in a long hold. The row acquisition_late centres the same
-steps 0.2 ns before the track edge of a 2 ns hold at 250 MS/s, and reads 0.344 % at ss_hot against
-0.1 %, with 0.031 % or less at the other corners. While the input pair's sources slew behind the
-step, one pair drain is thrown 0.42 V above its settled level and the other 0.19 V below, and both
-are still recovering when track begins (the design failures record gives these levels from a trial
-copy of the ss_hot run). At ss_hot the error is 0.194 % for a step centred 0.3 ns before the edge,
-0.124 % at 0.4 ns and 0.094 % at 0.5 ns (``signoff sim`` of the acquisition_late bench with
-``--at lead=...``, core extracted). If your input can step by full scale less than 0.5 ns before a
-rising edge of ``clk``, allow for this error at slow transistors and 125 C. Over the map the row
-misses at 17 of 50 points, up to 0.520 % (sf, 1.62 V, 125 C, high passives), 13 of them where the
-acquisition row misses too. The design failures record gives three attempts, none kept, because each
-equalizer of the pair drains lowered the sfdr row at ss_hot and ff_hot_1v62.
+A step may come anywhere in the hold phase. The acquisition row applies its steps early in a long
+hold, and the row acquisition_late centres the same steps 0.2 ns before the track edge of a 2 ns
+hold at 250 MS/s. While the input pair's sources slew behind a fast step, the pair drains are thrown
+apart, and in hold an equalizer pulls them together so that they are settled when track begins. At
+ss_hot a step centred 0.3 to 1.5 ns before the rising edge of ``clk`` reads 0.044 to 0.050 %, one
+centred 0.15 ns before 0.106 % and one 0.1 ns before 0.193 % (``signoff sim`` of the
+acquisition_late bench with ``--at lead=...`` at a3e0abd, core extracted). If your input can step by
+full scale less than 0.2 ns before a rising edge of ``clk``, allow for that error at 125 C. Over the
+map both acquisition rows also miss at 8 of the 10 points at 125 C with high passives, up to 0.466 %
+for acquisition and 0.446 % for acquisition_late (sf, 1.62 V), because the recovery from the hold
+limits a step at any time there, and the Crossing corners record gives every point.
 
 Model
 -----
@@ -338,8 +339,8 @@ The model bench also runs the model at 19.53 MHz (5/64 of the sample rate), the 
 sfdr_low, and prints it as ``model_low_sfdr_db``. In the CI run named in the results table it read
 53.42 dB against 53.44 dB for the transistors (sfdr_low at tt). A check at 82.03 MHz (21/64), with
 ``signoff sim`` of the sfdr deck at that tone in a copy of the project and the model run by
-``model.records.tone`` on the cells of commit f4aecb5, which the CI run's cells equal, read
-60.57 dB for the transistors and 60.72 dB for the model. All three tones are limited by the third
+``model.records.tone`` on the cells of commit f4aecb5, before the pair-drain equalizer, read
+60.57 dB for the transistors and 60.72 dB for the model. It was not repeated on the present cells. All three tones are limited by the third
 harmonic. The row sfdr_low holds the macro to 56 dB at 19.53 MHz at every corner, and it misses at
 all five (see the results).
 

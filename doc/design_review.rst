@@ -568,8 +568,8 @@ covers it there.
      - Not built, because its gate would need more than vdd at three corners (K6).
      - none, as nothing was built
    * - P1
-     - A full-scale step 0.2 ns before the track edge reads 0.344 % at ss_hot, because both pair
-       drains are still recovering from the slew.
+     - A full-scale step 0.2 ns before the track edge read 0.344 % at ss_hot, with both pair
+       drains still recovering from the slew.
      - Blocks acquisition late in hold
-     - Not kept. Each drain equalizer costs sfdr through its capacitance.
+     - An equalizer on hold replaces one dummy finger between the drains.
      - acquisition_late

@@ -797,15 +797,17 @@ A step late in hold missed acquisition at ss_hot
 The row acquisition_late centres each full-scale step 0.2 ns before the track edge of a 2 ns hold
 at 250 MS/s. On the cells of 8a6f59c, core extracted, it read 0.344 % at ss_hot against 0.1 %,
 and 0.0068, 0.031, 0.023 and 0.018 % at tt, ss_cold, ff_hot and ff_hot_1v62. The acquisition row
-missed nothing, because its steps come 3 ns into a 4 ns hold.
+missed nothing, because its steps come 3 ns before the track edge of a 4 ns hold.
 
 The cause was found on trial copies of the ss_hot run, core on its schematic, where the row reads
 0.332 %. A 100 ps step moves the pair's gates faster than their sources can follow, because about
 0.8 pF on each source has to be charged by the tail current. The pair transistor whose gate falls
 drops to 0.14 mA against the bleed's 1.3 mA, and the other surges to 4.6 mA. The first drain has
 no path for the bleed's excess, since its dummy cascode cuts off, so it rises to 1.36 V, 0.42 V
-above its settled level, where the bleed leaves saturation. It then falls back at the trough
-current of 0.14 mA and is still 0.39 V high at the track edge. The other drain falls 0.19 V below
+above its settled level, where the bleed leaves saturation. Only the pair current less the bleed's,
+the cascode's full-scale trough of about 0.13 mA, then pulls it back, so it is still 0.39 V high
+at the track edge. That trough is lowest at ss_hot, 23 % of its mean against 27 to 38 % at the
+other corners. The other drain falls 0.19 V below
 its settled level, because its dummy cascode reaches triode against the dummy load's drop. After
 the edge the first track cascode stays off and its load rises to vdd, and the other load starts
 lower. Both held nodes then follow their loads, and the output is still 2.7 mV off at 1.6 ns.
@@ -820,9 +822,9 @@ Substitutions in the copy, each against 0.332 %:
 - an ideal clamp of the drain difference at 0.2 V: 0.060 % (at 0.3 V, 0.097 %)
 
 So the fault is the large-signal excursion of both pair drains in hold, not the cascode's
-small-signal drain loss. The attempts below were run on trial copies of the runs of 8a6f59c, core
-extracted, with the added devices in the top cell and the kit's junction estimate. None was kept,
-and the row stands in the pending list.
+small-signal drain loss. Attempts 1 to 3 were run on trial copies of the runs of 8a6f59c, core
+extracted, with the added devices in the top cell and the kit's junction estimate, and were not
+kept. Attempt 4 is the design.
 
 Late step, attempt 1: transmission gate across the pair drains
 --------------------------------------------------------------
@@ -832,7 +834,8 @@ ss_hot, ff_hot and ff_hot_1v62, and acquisition 0.020, 0.038, 0.084, 0.024 and 0
 at 121.09 MHz fell to 60.05, 60.81, 42.22, 57.66 and 51.23 dB, against 60.51, 60.38, 43.21, 58.74
 and 52.61 dB, and sfdr_low read 53.91, 50.07, 51.75, 50.19 and 47.91 dB. With the core on its
 schematic, the same devices held off gave 42.33 dB at ss_hot against 42.29 dB switching and
-43.28 dB without them, and a linear 30 fF on each drain gave 42.66 dB. The loss is therefore the
+43.28 dB without them (51.52, 51.49 and 52.88 dB at ff_hot_1v62), and a linear 30 fF on each
+drain gave 42.66 dB at ss_hot. The loss is therefore the
 devices' capacitance on the pair drains, which adds to the drain loss at ss_hot, about 0.02 dB a
 femtofarad. Not kept.
 
@@ -849,14 +852,37 @@ ss_hot is 0.03 dB lower. Not kept.
 Late step, attempt 3: small equalizer with the dummy capacitors
 ---------------------------------------------------------------
 The capacitors of attempt 2 with a single 20/0.35 pfet_01v8_lvt on ``track`` across the pair
-drains, the smallest equalizer tried that leaves margin at ss_hot. With the same capacitors,
-10/0.15 and 20/0.15 nfets on ``hold`` gave 0.079 and 0.058 % there, and a 10/0.35 pfet 0.087 %. acquisition_late read 0.0052, 0.0060,
+drains. With the same capacitors, a 20/0.15 nfet on ``hold`` read 0.058 % at ss_hot and cost
+more sfdr (42.92 and 52.25 dB at ss_hot and ff_hot_1v62), a 10/0.15 nfet read 0.079 % and a
+10/0.35 pfet 0.087 %. acquisition_late read 0.0052, 0.0060,
 0.052, 0.029 and 0.0029 %, and acquisition 0.016, 0.019, 0.013, 0.041 and 0.017 %. sfdr read
 60.53, 60.36, 42.96, 58.87 and 52.32 dB and sfdr_low 53.56, 49.95, 51.88, 50.08 and 47.90 dB, so
 the two listed sfdr misses are 0.25 and 0.29 dB worse. Not kept.
 
 On the map, neither attempt 2 nor attempt 3 holds the row at the hot points with high passives.
 At tt, ff and sf at 1.62 V and 125 C with high passives they left 0.24 to 0.41 % against 0.42 to
-0.51 %, and the acquisition row misses at the same points (0.33 to 0.48 %), so the recovery from
-the hold itself is the limit there. The row needs a way to return the pair drains in hold that
-adds no capacitance to them in track, or a drain loss small enough at ss_hot to pay for one.
+0.52 % on the unchanged cells, and there they took the acquisition row only from 0.33, 0.45 and
+0.48 % to 0.25, 0.38 and 0.40 %, while at ss_hot they took it from 0.091 to 0.013 %. So at those
+points the recovery from the hold is the limit, as for the acquisition row.
+
+Late step, attempt 4: an equalizer in place of a dummy finger
+-------------------------------------------------------------
+Every device on the pair drains costs sfdr at ss_hot through its capacitance in track, so the
+equalizer takes the place of one dummy finger a side. Each dummy cascode is 30/0.15, and one
+10/0.15 nfet_01v8_lvt on ``hold`` joins the pair drains. The two sides' cascode diffusions are
+drawn to meet on the axis under the equalizer's gate, so the equalizer shares each side's inner
+drain strip and adds no strip. Each pair drain then carries 11.6 um2 of junction and 82 um of its
+edge against 14.5 um2 and 103 um before, and 17.7 fF of extracted wiring against 20.0 fF, with
+1.8 fF of it to the other drain. The 0.5 pF on each dummy node of attempt 2 stays, since 1 pF
+held acquisition no better. A first drawing with the equalizer as a separate device between the
+two cascode diffusions added 2.5 fF a drain and read 43.16 dB at ss_hot, and an equalizer of 7 or
+8 um in it read 0.087 and 0.081 % there.
+
+``signoff sim`` at a3e0abd, core extracted, read 0.0087, 0.021, 0.071, 0.023 and 0.0096 % for
+acquisition_late and 0.0084, 0.018, 0.065, 0.029 and 0.0037 % for acquisition, at tt, ss_cold,
+ss_hot, ff_hot and ff_hot_1v62. sfdr read 60.59, 60.28, 43.30, 58.75 and 52.73 dB and sfdr_low
+53.44, 49.65, 52.03, 50.14 and 47.89 dB. At ss_hot a step centred 0.3 to 1.5 ns before the track
+edge reads 0.044 to 0.050 %, one centred 0.15 ns before 0.106 % and one 0.1 ns before 0.193 %.
+The equalizer lowers the hold level of the pair drains by 21 mV at ss_hot, but raises the lowest
+pair Vds in hold at 121.09 MHz from 0.243 to 0.248 V (0.228 V in track), and at tt it makes the
+input current at 121.09 MHz 2.6 % lower in hold than in track. Kept.

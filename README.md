@@ -4,21 +4,22 @@
 accelerator. It samples 0.8 Vpp differential at 250 MS/s from a 1.62 to 1.98 V rail and drives a
 0.3 pF ADC sampler on each output. The input buffer is a source-degenerated nfet pair whose
 cascodes steer its current into the real loads while tracking and into matched dummy loads while
-holding, so the input sees one load in both phases. Each side then has a switched source follower
+holding, so the input sees nearly one load in both phases. In hold an equalizer also joins the two
+pair drains, so that a fast input step late in hold leaves them settled at the track edge. Each side then has a switched source follower
 (nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM hold capacitor, and a
 pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias with start-up feeds
 every block. The tails and the switched sinks have separate, decoupled bias lines. The sink line
 adds a base-emitter current to the constant-gm unit, so that the hold pull-down depth changes little
 from -40 to 125 C. A replica loop sets the drain bleeds so that the load drop follows a reference
 that falls with temperature, about 0.36 V at -40 C, 0.34 V at 27 C and 0.29 to 0.32 V at 125 C,
-because the cascode's threshold, which bounds the drop, falls at hot. The cascodes, switched followers and hold capacitors form the drawn core
+because the cascode's threshold, which bounds the drop, falls at hot. The cascodes with their equalizer, the switched followers and the hold capacitors form the drawn core
 (`tha_core`), which every sign-off run simulates as extracted.
 
 ```
  in_p ─┐  tha_inbuf                tha_core (drawn)                            tha_outbuf
  in_n ─┴─ pair + R_deg ──drain──► steering cascodes ─► load (RL) ─┐
-          tails, bleeds             │ hold: dummy (Rd)             ▼
-          RL, Rd loads              │               switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
+          tails, bleeds             │ hold: dummy (Rd), drain      ▼
+          RL, Rd loads, C on Rd     │ equalizer     switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
                                     └ C_H (MIM, 0.89 pF a side) on held                   (0.3 pF each)
                           tha_sink: sink current, follow → held, pulldown → load
  clk ─► tha_clkgen ─► track, hold, follow, pulldown
@@ -77,8 +78,8 @@ sample with the input at the falling edge of `clk`.
 The sample bench prints the power at every corner: 16.80, 10.17, 14.31, 30.88 and 23.88 mW at tt,
 ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
-`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low, acquisition_late
-and noise stand in the pending list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit
+`signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low and noise stand in
+the pending list. `signoff run signoff/tha_core.toml` ends in `SIGNOFF PASS`. The planted circuit
 faults are caught by their rows: uncrossed pair drains by function_typical (99.05 % of full scale),
 and the output followers' n-wells on vdd by shifter_gain, whose model fit reads 0.815. The planted
 layout fault (followers without their deep n-well) is caught by LVS, which finds held_p and held_n
@@ -109,21 +110,22 @@ and left or exposed another. Sink switches steered in saturation took sfdr at 19
 cancellation, and the trial lost gain and acquisition. The shared junction estimate and the track
 path's levers moved a cancellation (tt fell to 54.11 dB), and short tails, which take the pair term
 down by 9 dB in track, did not improve clocked operation. No attempt kept every met row, so the
-cells are those of the five-corner design. At ss_hot every track term is at its largest, because
+cells are those of the five-corner design, with only the pair-drain equalizer of the late step
+added since. At ss_hot every track term is at its largest, because
 slow transistors at 125 C run the cascode's trough lowest with the least room in the stack. The
 map of `doc/crossings.rst` shows the same over the whole range: sfdr misses at 43 of 50 points,
 sfdr_low at 39, and no point meets both.
 
-Acquisition misses at ss_hot for a full-scale step that comes late in the hold phase. With the
-step centred 0.2 ns before the track edge of a 2 ns hold, the error 1.6 ns after that edge is
-0.344 % at ss_hot against 0.1 %, while the other four corners read 0.031 % or less. While the pair
-sources slew behind a 100 ps step, the pair current on one side falls below its bleed's and on the
-other surges, so one pair drain rises 0.42 V above its settled level and the other falls 0.19 V
-below. Both are still recovering when track begins. The equalizers tried across the pair drains in
-hold meet the row at every corner (0.052 % at ss_hot with a 20/0.35 pfet and capacitors on the
-dummy nodes), but their capacitance on the drains in track costs sfdr 0.25 to 1.38 dB at ss_hot
-and ff_hot_1v62, where the sfdr row already misses. None of the three recorded attempts was kept
-(`doc/failures.rst`), and the row stands in the pending list.
+A step may come anywhere in the hold phase. The row acquisition_late centres the acquisition
+row's steps 0.2 ns before the track edge of a 2 ns hold at 250 MS/s. While the pair sources slew
+behind a 100 ps full-scale step, the pair current on one side falls below its bleed's and on the
+other surges, so the pair drains are thrown apart, by 0.42 V up and 0.19 V down at ss_hot. An
+equalizer on `hold` pulls them together, and 0.5 pF on each dummy node keeps the surging side's
+dummy cascode out of triode. The equalizer takes the place of one dummy finger a side and shares
+the inner drain strips on the axis, because every femtofarad on the pair drains in track costs
+about 0.02 dB of sfdr at ss_hot (`doc/failures.rst`, attempts 1 to 4 of the late step). At
+ss_hot a step centred 0.15 ns before the track edge still reads 0.106 %, and one 0.1 ns before
+0.193 %.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
@@ -136,12 +138,11 @@ allows, and meeting 250 uV would take every signal-path current scaled by at lea
 The map of `doc/crossings.rst` runs the sample, acquisition, acquisition_late, sfdr (at both
 tones), startup, stability, clkgen, feedthrough and static benches at 50 points of process (ss, tt,
 ff, sf, fs), temperature (-40, 27, 125 C), supply (1.62, 1.98 V) and passives. Besides the two sfdr
-rows, acquisition misses at 14 points, at 125 C with high or nominal passives and for ss at 27 C,
-up to 0.488 % (sf, 1.62 V, 125 C, high passives), and with low passives at 125 C slow and fs
-transistors leave the tails at the edge of saturation (cascode_current down to 7.9 %, function
-5.13 % at one point). Each miss stands in the pending list under `crossings`. Acquisition_late
-misses at 17 points, 13 of them where acquisition misses too, up to 0.520 % (sf, 1.62 V, 125 C,
-high passives), and these stand under its own pending row.
+rows, acquisition misses at 10 points, at 125 C with high or nominal passives and for ss at 1.98 V
+and 27 C, up to 0.466 % (sf, 1.62 V, 125 C, high passives), and acquisition_late at 9 of the same
+points. With low passives at 125 C slow and fs transistors leave the tails at the edge of
+saturation (cascode_current down to 7.8 %, function 5.11 % at one point). Each miss stands in the
+pending list under `crossings`.
 
 ## Ports
 
@@ -156,8 +157,10 @@ high passives), and these stand under its own pending row.
 
 The core (`tha_core`) is drawn by `layout/tha_core.py` with klayout.db, on the kit's layers. The
 device sizes are named at the top of that script, so a change of size is one edit there and one
-in `cells/tha_core.spice`. Each side's track and dummy cascodes share one diffusion, interdigitated
-in pairs of fingers about each drain. Each follower sits in its own deep n-well, with its p-well
+in `cells/tha_core.spice`. Each side's four track and three dummy cascode fingers share one
+diffusion, paired about each load and dummy strip. The two sides' diffusions meet on the axis under
+the gate of the pair-drain equalizer, which shares each side's inner drain strip and so adds no
+junction to the pair drains. Each follower sits in its own deep n-well, with its p-well
 tapped to its source (the held node) and an n-well ring tied to vdd. The four hold units of each
 side form a common centroid, ABBA down the left column and BAAB down the right, with a column of
 dummy units tied to vss at each end. The two sides are mirrored about the vertical axis, except
@@ -186,7 +189,7 @@ signoff/tha_core.toml` ended with `SIGNOFF PASS`.
 |---|---|
 | area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 20 devices and 12 nets match uniquely |
+| LVS | 21 devices and 12 nets match uniquely |
 | extracted wiring capacitance (`tha_core.wiring_fF`) | 199.1 fF |
 | coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
 | feedthrough at tt, ss_cold, ss_hot, ff_hot, ff_hot_1v62, other blocks on their schematics | -76.92, -66.21, -65.52, -82.08, -80.44 dB (limit -50 dB) |
@@ -251,7 +254,7 @@ entry of the pending list).
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at the five sign-off corners, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition, acquisition_late and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (27 minutes of wall time with `JOBS=6` on 8 cores without acquisition_late, which took under 2 minutes more on its own); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record, and `BENCHES=acquisition_late CROSSING_RUNS=build/crossings_late` the third |
+| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition, acquisition_late and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (27 minutes of wall time with `JOBS=6` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
 | `make budget` | runs the sfdr and track benches at 121.09 and 19.53 MHz at the five corners, `JOBS` at a time (two unless given), core extracted and no mismatch, prints the distortion budget of `doc/budget.rst` and writes it to `build/budget/table.rst`; it fails on a failed run or a missing figure, outside CI (about 8 minutes with two jobs) |
 | `make crossing-map` | regenerates `benches/crossings.toml` from `scripts/map_corners.py` |
 
