@@ -17,14 +17,14 @@ in its own file in ``cells/``, and you instantiate it as the benches do::
 The input buffer (``tha_inbuf``) is a source-degenerated nfet pair. While tracking, its cascodes
 steer the pair current into the real loads, and while holding they steer it into matched dummy
 loads, so the input sees nearly the same load in both phases. In hold an equalizer also joins the
-two pair drains, so that a full-scale step late in hold leaves them settled when track begins. Each side then has a switched source
-follower, an nfet_01v8_lvt in its own deep n-well with its body on its source, that charges a MIM
-hold capacitor of 0.89 pF. In hold, a clocked pull-down takes the follower's gate below cut-off. A
-pfet_01v8_lvt follower on each side (``tha_outbuf``) shifts the held level back up to drive the
-output. A constant-gm bias with its own start-up (``tha_bias``) feeds every block. The sinks' line
-adds a base-emitter current to the constant-gm unit, so that the pull-down depth changes little with
-temperature. The clock generator (``tha_clkgen``) makes the internal track, hold, follow and
-pulldown phases from ``clk``.
+two pair drains, so that a full-scale step late in hold leaves them settled when track begins. Each
+side then has a switched source follower, an nfet_01v8_lvt in its own deep n-well with its body on
+its source, that charges a MIM hold capacitor of 0.89 pF. In hold, a clocked pull-down takes the
+follower's gate below cut-off. A pfet_01v8_lvt follower on each side (``tha_outbuf``) shifts the
+held level back up to drive the output. A constant-gm bias with its own start-up (``tha_bias``)
+feeds every block. The sinks' line adds a base-emitter current to the constant-gm unit, so that the
+pull-down depth changes little with temperature. The clock generator (``tha_clkgen``) makes the
+internal track, hold, follow and pulldown phases from ``clk``.
 
 The steering cascodes with their equalizer, the switched followers and the hold capacitors form the
 drawn core (``tha_core``), which ``make layout`` draws into ``build/gds/tha_core.gds``. The other
@@ -287,9 +287,9 @@ the difference.
 Model agreement
 ---------------
 
-In the CI run named in the results table, the model read an SFDR of 59.33 dB at 121.09 MHz and tt
-against 60.51 dB for the transistors, so ``model_agreement`` is 1.18 dB against its limit of 3 dB.
-Both spurs are the third harmonic. With its sampled noise on, the model read 59.39 dB. The fitted
+In the CI run named in the results table, the model read an SFDR of 59.35 dB at 121.09 MHz and tt
+against 60.59 dB for the transistors, so ``model_agreement`` is 1.24 dB against its limit of 3 dB.
+Both spurs are the third harmonic. With its sampled noise on, the model read 59.12 dB. The fitted
 parameters at tt from that run are:
 
 .. list-table::
@@ -300,25 +300,25 @@ parameters at tt from that run are:
      - Value
      - Unit
    * - ``BUFFER_A1``, ``A3``, ``A5``
-     - 1.09479, -0.0163726, 0.0652448
+     - 1.09479, -0.016368, 0.0652145
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``BUFFER_B0``, ``B2``, ``B4``
-     - 245.236, 17.959, -46.8348
+     - 245.279, 18.5194, -42.9187
      - ps, ps/V\ :sup:`2`, ps/V\ :sup:`4`
    * - ``BUFFER_C0``, ``C2``
-     - -34288.5, -149361
+     - -34312.6, -149075
      - ps\ :sup:`2`, ps\ :sup:`2`/V\ :sup:`2`
    * - ``FOLLOWER_F1``, ``F3``, ``F5``
-     - 0.975292, -0.000379271, -0.000316397
+     - 0.975292, -0.000379271, -0.000316396
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``TRACK_POLE_HZ``
      - 1141.99
      - MHz
    * - ``PEDESTAL_P0``, ``P1``, ``P3``
-     - -0.119246, 0.011313, -0.0428929
+     - -0.102323, 0.0110201, -0.0418154
      - mV, V/V, 1/V\ :sup:`2`
    * - ``FEEDTHROUGH``
-     - 154.939
+     - 136.603
      - ppm of the input change
    * - ``SHIFTER_O1``, ``O3``, ``O5``
      - 0.920409, -0.00230889, -0.00134268
@@ -330,30 +330,31 @@ parameters at tt from that run are:
      - 0.0 (below 1 pV), 1.08899
      - mV, V
    * - ``NOISE_RMS``
-     - 660.681
+     - 660.532
      - uV
 
 The gain of the whole path, the product of the three linear terms, is 0.983.
 
 The model bench also runs the model at 19.53 MHz (5/64 of the sample rate), the tone of the row
 sfdr_low, and prints it as ``model_low_sfdr_db``. In the CI run named in the results table it read
-53.42 dB against 53.44 dB for the transistors (sfdr_low at tt). A check at 82.03 MHz (21/64), with
+53.62 dB against 53.44 dB for the transistors (sfdr_low at tt). A check at 82.03 MHz (21/64), with
 ``signoff sim`` of the sfdr deck at that tone in a copy of the project and the model run by
-``model.records.tone`` on the cells of commit f4aecb5, before the pair-drain equalizer, read
-60.57 dB for the transistors and 60.72 dB for the model. It was not repeated on the present cells. All three tones are limited by the third
-harmonic. The row sfdr_low holds the macro to 56 dB at 19.53 MHz at every corner, and it misses at
-all five (see the results).
+``model.records.tone`` on the cells of commit f4aecb5, before the pair-drain equalizer, read 60.57
+dB for the transistors and 60.72 dB for the model. It was not repeated on the present cells. All
+three tones are limited by the third harmonic. The row sfdr_low holds the macro to 56 dB at 19.53
+MHz at every corner, and it misses at all five (see the results).
 
 The specification compares the model at tt only. ``signoff sim`` of the model bench at the other
-corners, on commit f4aecb5 with ``tha_core`` extracted, fitted and ran the model there and read
-51.49 dB against 60.38 dB for the transistors at ss_cold (8.90 dB apart), 43.95 against 43.21 dB
-at ss_hot (0.74 dB), 55.82 against 58.74 dB at ff_hot (2.92 dB) and 55.46 against 52.61 dB at
-ff_hot_1v62 (2.84 dB). At ss_cold the model is 9 dB pessimistic. At ff_hot_1v62 it reads about what it
-reads at ff_hot, so it does not carry the 6.1 dB by which the transistors fall below ff_hot there.
-The distortion budget places that difference at ff_hot. There the held node at the follow edge
-reads 3.9 dB better than in continuous track, through the part of the sampling action that lands
-before the follow edge, while at ff_hot_1v62 the two are equal. The model's pedestal, a staircase
-fit, does not carry that part. The long records below are given at tt for that reason.
+corners, on commit f4aecb5 (before the pair-drain equalizer) with ``tha_core`` extracted, fitted and
+ran the model there and read 51.49 dB against 60.38 dB for the transistors at ss_cold (8.90 dB
+apart), 43.95 against 43.21 dB at ss_hot (0.74 dB), 55.82 against 58.74 dB at ff_hot (2.92 dB) and
+55.46 against 52.61 dB at ff_hot_1v62 (2.84 dB). At ss_cold the model is 9 dB pessimistic. At
+ff_hot_1v62 it reads about what it reads at ff_hot, so it does not carry the 6.1 dB by which the
+transistors fall below ff_hot there. The distortion budget places that difference at ff_hot. There
+the held node at the follow edge reads 3.9 dB better than in continuous track, through the part of
+the sampling action that lands before the follow edge, while at ff_hot_1v62 the two are equal. The
+model's pedestal, a staircase fit, does not carry that part. The long records below are given at tt
+for that reason.
 
 Long records
 ------------
@@ -372,49 +373,49 @@ its amplitude is given.
      - SFDR (dB)
      - Against the 56 dB of the sfdr row
    * - 10.74
-     - 53.19
-     - below
-   * - 18.55
      - 53.38
      - below
+   * - 18.55
+     - 53.58
+     - below
    * - 26.37
-     - 53.69
+     - 53.90
      - below
    * - 34.18
-     - 54.12
+     - 54.34
      - below
    * - 41.99
-     - 54.69
+     - 54.92
      - below
    * - 49.80
-     - 55.40
+     - 55.66
      - below
    * - 57.62
-     - 56.31
+     - 56.60
      -
    * - 65.43
-     - 57.43
+     - 57.77
      -
    * - 73.24
-     - 58.81
+     - 59.23
      -
    * - 81.05
-     - 60.49
+     - 61.02
      -
    * - 88.87
-     - 62.37
+     - 63.06
      -
    * - 96.68
-     - 63.89
+     - 64.66
      -
    * - 104.49
-     - 63.83
+     - 64.35
      -
    * - 112.30
-     - 61.99
+     - 62.18
      -
    * - 120.12
-     - 59.60
+     - 59.63
      -
    * - 124.02
      - 58.44
@@ -428,35 +429,35 @@ its amplitude is given.
      - SFDR (dB)
      - Against the 56 dB of the sfdr row
    * - -20
-     - 102.73
+     - 102.77
      -
    * - -15
-     - 92.64
+     - 92.68
      -
    * - -10
-     - 82.36
+     - 82.39
      -
    * - -6
-     - 73.76
+     - 73.79
      -
    * - -3
-     - 66.86
+     - 66.88
      -
    * - -1
-     - 61.91
+     - 61.93
      -
    * - 0
-     - 59.30
+     - 59.32
      -
 
 The spur is the third harmonic at every point. Below -6 dBFS it falls by 2 dB for each dB of
 amplitude, as a cubic term does, and a little faster near full scale. A 4096-point record at
-121.03 MHz (bin 1983) with the sampled noise on gives an SFDR of 59.84 dB, a THD of -59.73 dB and an
-SNR of 52.92 dB. In all, 6 of the 23 sweep points fall below 56 dB, the six lowest tones, from
-10.74 to 49.80 MHz (53.19 to 55.40 dB). The transistors agree at 19.53 MHz (53.44 dB, see Model
+121.03 MHz (bin 1983) with the sampled noise on gives an SFDR of 59.88 dB, a THD of -59.77 dB and an
+SNR of 52.93 dB. In all, 6 of the 23 sweep points fall below 56 dB, the six lowest tones, from
+10.74 to 49.80 MHz (53.38 to 55.66 dB). The transistors agree at 19.53 MHz (53.44 dB, see Model
 agreement), so at tt the macro's sfdr is lowest at low input frequencies. In the model, the
 largest third-order term at low frequency is the pedestal's cubic term: P3 x^3 with a full-scale
-held value of 0.4 V gives a third harmonic of 0.0429 x 0.4^3 / 4 = 0.69 mV, -55.3 dBc, while the
+held value of 0.4 V gives a third harmonic of 0.0418 x 0.4^3 / 4 = 0.67 mV, -55.5 dBc, while the
 buffer's static terms A3 and A5 nearly cancel (about -78 dBc). The buffer's rate and curvature
 terms grow with frequency and cancel part of the pedestal's term, most near 100 MHz.
 

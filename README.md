@@ -1,18 +1,19 @@
 # tha: track-and-hold front end on SKY130
 
 `tha` is a fully differential track-and-hold for the supply-telemetry ADC of an inference
-accelerator. It samples 0.8 Vpp differential at 250 MS/s from a 1.62 to 1.98 V rail and drives a
-0.3 pF ADC sampler on each output. The input buffer is a source-degenerated nfet pair whose
-cascodes steer its current into the real loads while tracking and into matched dummy loads while
-holding, so the input sees nearly one load in both phases. In hold an equalizer also joins the two
-pair drains, so that a fast input step late in hold leaves them settled at the track edge. Each side then has a switched source follower
-(nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM hold capacitor, and a
-pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias with start-up feeds
-every block. The tails and the switched sinks have separate, decoupled bias lines. The sink line
-adds a base-emitter current to the constant-gm unit, so that the hold pull-down depth changes little
-from -40 to 125 C. A replica loop sets the drain bleeds so that the load drop follows a reference
-that falls with temperature, about 0.36 V at -40 C, 0.34 V at 27 C and 0.29 to 0.32 V at 125 C,
-because the cascode's threshold, which bounds the drop, falls at hot. The cascodes with their equalizer, the switched followers and the hold capacitors form the drawn core
+accelerator. It samples 0.8 Vpp differential at 250 MS/s from a 1.62 to 1.98 V rail and drives a 0.3
+pF ADC sampler on each output. The input buffer is a source-degenerated nfet pair whose cascodes
+steer its current into the real loads while tracking and into matched dummy loads while holding, so
+the input sees nearly one load in both phases. In hold an equalizer also joins the two pair drains,
+so that a fast input step late in hold leaves them settled at the track edge. Each side then has a
+switched source follower (nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM
+hold capacitor, and a pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias
+with start-up feeds every block. The tails and the switched sinks have separate, decoupled bias
+lines. The sink line adds a base-emitter current to the constant-gm unit, so that the hold pull-down
+depth changes little from -40 to 125 C. A replica loop sets the drain bleeds so that the load drop
+follows a reference that falls with temperature, about 0.36 V at -40 C, 0.34 V at 27 C and 0.29 to
+0.32 V at 125 C, because the cascode's threshold, which bounds the drop, falls at hot. The cascodes
+with their equalizer, the switched followers and the hold capacitors form the drawn core
 (`tha_core`), which every sign-off run simulates as extracted.
 
 ```
@@ -30,7 +31,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit 0e7c9d2,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit b575b9e,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
 the power at each corner, the model and its long records. Every row simulates the whole macro with
 `tha_core` drawn and extracted and every other block on its schematic, and the model rows come
@@ -42,40 +43,40 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
 | function_typical: worst held sample error | at most 5 % of full scale | 1.68 | | | | | met |
-| function: the same at every corner | at most 5 % of full scale | 1.68 | 2.30 | 2.21 | 2.69 | 4.25 | met |
-| sfdr at 121.09 MHz | at least 56 dB | 60.51 | 60.38 | 43.21 | 58.74 | 52.61 | pending (ss_hot, ff_hot_1v62) |
-| sfdr_low at 19.53 MHz (project row) | at least 56 dB | 53.44 | 49.69 | 52.04 | 50.12 | 47.90 | pending |
-| sfdr_mismatch, 16 samples at tt | at least 56 dB | 58.01 (worst), 65.23 (best) | | | | | met |
-| sfdr_stretch at tt | at least 62 dB | 60.51 | | | | | missed (stretch, gates nothing) |
-| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -76.92 | -66.21 | -65.52 | -82.08 | -80.44 | met |
-| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.0154 | 0.0389 | 0.0913 | 0.0279 | 0.0095 | met |
-| acquisition_late, the same for a step 0.2 ns before the track edge of a 2 ns hold (project row) | at most 0.1 % of step | 0.0068 | 0.0307 | 0.344 | 0.0226 | 0.0179 | pending (ss_hot) |
-| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 660.7 | | | | | pending, out of reach |
-| power at 250 MS/s | at most 20 mW | 16.80 | | | | | met |
+| function: the same at every corner | at most 5 % of full scale | 1.68 | 2.29 | 2.22 | 2.70 | 4.25 | met |
+| sfdr at 121.09 MHz | at least 56 dB | 60.59 | 60.28 | 43.30 | 58.75 | 52.73 | pending (ss_hot, ff_hot_1v62) |
+| sfdr_low at 19.53 MHz (project row) | at least 56 dB | 53.44 | 49.65 | 52.03 | 50.14 | 47.89 | pending |
+| sfdr_mismatch, 16 samples at tt | at least 56 dB | 58.34 (worst), 66.01 (best) | | | | | met |
+| sfdr_stretch at tt | at least 62 dB | 60.59 | | | | | missed (stretch, gates nothing) |
+| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -78.01 | -66.48 | -65.86 | -84.79 | -82.41 | met |
+| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.0084 | 0.0180 | 0.0652 | 0.0285 | 0.0037 | met |
+| acquisition_late, the same for a step 0.2 ns before the track edge of a 2 ns hold (project row) | at most 0.1 % of step | 0.0087 | 0.0207 | 0.0713 | 0.0232 | 0.0096 | met |
+| noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 660.5 | | | | | pending, out of reach |
+| power at 250 MS/s | at most 20 mW | 16.79 | | | | | met |
 | startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 25.6 | 45.7 | 44.1 | met |
-| stability of the replica loop, phase margin | at least 60 degrees | 65.3 | 71.7 | 67.0 | 62.4 | 63.7 | met |
-| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.18 (model 59.33, transistors 60.51; at 19.53 MHz 53.42 against 53.44) | | | | | met |
+| stability of the replica loop, phase margin | at least 60 degrees | 65.3 | 71.7 | 66.9 | 62.4 | 63.7 | met |
+| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.24 (model 59.35, transistors 60.59; at 19.53 MHz 53.62 against 53.44) | | | | | met |
 | replica_drop, at 27 C (project row) | 0.31 to 0.37 V | 0.344 | | | | | met |
 | replica_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.362 | | | | met |
 | replica_drop_hot, at 125 C (project row) | 0.27 to 0.33 V | | | 0.293 | 0.319 | 0.317 | met |
 | load_drop, mean RL drop of the real loads at 27 C (project row) | 0.31 to 0.37 V | 0.342 | | | | | met |
 | load_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.364 | | | | met |
-| load_drop_hot, at 125 C (project row) | 0.29 to 0.33 V | | | 0.302 | 0.303 | 0.306 | met |
-| tail_compliance (project row) | at least 0 V | 0.121 | 0.136 | 0.088 | 0.051 | 0.052 | met |
+| load_drop_hot, at 125 C (project row) | 0.29 to 0.33 V | | | 0.302 | 0.304 | 0.306 | met |
+| tail_compliance (project row) | at least 0 V | 0.120 | 0.135 | 0.088 | 0.051 | 0.052 | met |
 | bleed_saturation, drain bleeds above their saturation voltage in track (project row) | at least 0 V | 0.412 | 0.645 | 0.285 | 0.025 | 0.022 | met |
-| cascode_current, lowest against mean (project row) | at least 15 % | 33.9 | 38.3 | 23.0 | 27.0 | 28.1 | met |
-| hold_cutoff, follower threshold less its largest hold Vgs (project row) | at least 0.1 V | 0.178 | 0.132 | 0.166 | 0.265 | 0.227 | met |
+| cascode_current, lowest against mean (project row) | at least 15 % | 33.7 | 38.1 | 22.6 | 27.0 | 28.0 | met |
+| hold_cutoff, follower threshold less its largest hold Vgs (project row) | at least 0.1 V | 0.178 | 0.133 | 0.166 | 0.265 | 0.227 | met |
 | output_headroom (project row) | at least 0 V | 0.403 | 0.261 | 0.409 | 0.573 | 0.555 | met |
 | output_flatness, output follower gain over the swing (project row) | at most 2 % | 0.66 | 0.53 | 0.63 | 0.59 | 0.86 | met |
 | bias_settling, slowest bias line after the ramp (project row) | at most 1500 ns | 679 | 1108 | 904 | 465 | 619 | met |
-| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.5 | 46.7 | 41.0 | 27.4 | 31.6 | met |
-| nesting_rise, follow after track (project row) | at least 15 ps | 37.0 | 44.8 | 52.2 | 34.0 | 38.3 | met |
+| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.3 | 46.4 | 40.6 | 27.2 | 31.3 | met |
+| nesting_rise, follow after track (project row) | at least 15 ps | 37.2 | 45.1 | 52.5 | 34.2 | 38.5 | met |
 | shifter_gain, output follower gain in the model (project row) | at least 0.9 | 0.920 | | | | | met |
 
 The function rows use the sample bench's tone, 3/32 of the rate (23.44 MHz), and compare each held
 sample with the input at the falling edge of `clk`.
 
-The sample bench prints the power at every corner: 16.80, 10.17, 14.31, 30.88 and 23.88 mW at tt,
+The sample bench prints the power at every corner: 16.79, 10.17, 14.30, 30.87 and 23.87 mW at tt,
 ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
 `signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low and noise stand in
@@ -190,9 +191,9 @@ signoff/tha_core.toml` ended with `SIGNOFF PASS`.
 | area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 21 devices and 12 nets match uniquely |
-| extracted wiring capacitance (`tha_core.wiring_fF`) | 199.1 fF |
+| extracted wiring capacitance (`tha_core.wiring_fF`) | 193.7 fF |
 | coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
-| feedthrough at tt, ss_cold, ss_hot, ff_hot, ff_hot_1v62, other blocks on their schematics | -76.92, -66.21, -65.52, -82.08, -80.44 dB (limit -50 dB) |
+| feedthrough at tt, ss_cold, ss_hot, ff_hot, ff_hot_1v62, other blocks on their schematics | -78.01, -66.48, -65.86, -84.79, -82.41 dB (limit -50 dB) |
 | planted layout fault (followers without their deep n-well) | caught by LVS: held_p and held_n shorted to vss through the substrate |
 
 The extraction holds no capacitor at all between a dummy node and a held node, so each coupling
@@ -277,36 +278,34 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit 0e7c9d2
-(`git clone . /tmp/clean_ci`), run on 2026-12-21 with an empty HOME on a machine with 8 cores. With
-no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
-applicable. The lock was compared separately with `signoff lock` in the working tree, which ended
-with `LOCK PASS`. Only the documents, the generated results table and the plots changed after the
-run, and the plots and the model's long records were made in the same clone afterwards. The whole
-CI run (drawing the core, 513 tests, both sign-offs and their three planted faults) took 11 minutes
-4 seconds of wall time and 45.2 CPU minutes, against the 30-minute aim. After only two tests' edit
-helpers moved into one module (commit a3d89f6), the run was repeated on a clean clone of that
-commit (`git clone . /tmp/clean`, empty HOME). It gave every figure of both sign-offs the same, in
-9 minutes 17 seconds of wall time and 38.9 CPU minutes. The cells are those of the
-run of commit 0ea309f, and every figure that run gave came out the same. `make times` printed the
-analysis time of each bench of the macro's sign-off:
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit b575b9e
+(`git clone . /tmp/clean_ci`), run on 2026-12-21 with an empty HOME on a machine with 8 cores.
+With no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
+applicable, and the lock was compared separately with `signoff lock` in the working tree (`LOCK
+PASS`). Only the documents, the generated results table, the figures in the pending list's reasons
+and the plots changed after the run, and the plots and the model's long records were made in the
+same clone afterwards. The whole CI run (drawing the core,
+523 tests, both sign-offs and their three planted faults) took 8 minutes 55 seconds of wall time
+and 42.2 CPU minutes, against the 30-minute aim. `make times` printed the analysis time of each
+bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 5 | 0.7 | 0.15 |
-| feedthrough | 5 | 1.0 | 0.25 |
-| model | 6 | 2.0 | 0.94 |
-| noise | 1 | 0.0 | 0.00 |
-| sample | 5 | 2.8 | 0.58 |
-| sfdr | 26 | 25.7 | 1.18 |
-| stability | 5 | 0.0 | 0.00 |
-| startup | 5 | 0.3 | 0.07 |
-| static | 5 | 2.0 | 0.71 |
-| all | 63 | 34.5 | |
+| acquisition | 5 | 0.6 | 0.14 |
+| acquisition_late | 5 | 1.1 | 0.26 |
+| feedthrough | 5 | 1.1 | 0.24 |
+| model | 6 | 1.7 | 0.59 |
+| noise | 1 | 0.0 | 0.01 |
+| sample | 5 | 2.6 | 0.68 |
+| sfdr | 26 | 24.4 | 1.24 |
+| stability | 5 | 0.0 | 0.01 |
+| startup | 5 | 0.4 | 0.10 |
+| static | 5 | 2.1 | 0.69 |
+| all | 68 | 33.9 | |
 
 The sfdr bench runs 26 times: five corners at 121.09 MHz, five at 19.53 MHz for the row sfdr_low,
 and 16 mismatch samples at tt. The model bench runs at tt only, where its rows are judged, and its
 six counted runs are the decks it simulates for the fit and the transistor SFDR. The two planted
 circuit faults rerun the benches of their rows at tt, the sample bench and the model bench, which
-took 182 s of the sign-off. The core's own sign-off (DRC, LVS, extraction, the feedthrough bench at
+took 120 s of the sign-off. The core's own sign-off (DRC, LVS, extraction, the feedthrough bench at
 five corners and its planted fault) took under half a minute.
