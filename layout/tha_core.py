@@ -243,10 +243,10 @@ def cascodes(drawing, bottom):
 
 def equalizer(drawing, bottom, top):
     """Gate of the pair-drain equalizer on the axis, on hold, between the two sides' inner drain strips."""
-    gate = [(-EQUALIZER_LENGTH / 2, EQUALIZER_LENGTH / 2)]
-    drawing.box("poly", gate[0][0], bottom, gate[0][1], top)
-    gate_contacts(drawing, [gate], bottom, up=False)
-    end_caps(drawing, gate, top, up=True)
+    gate = (-EQUALIZER_LENGTH / 2, EQUALIZER_LENGTH / 2)
+    drawing.box("poly", gate[0], bottom, gate[1], top)
+    gate_contacts(drawing, [[gate]], bottom, up=False)
+    end_caps(drawing, [gate], top, up=True)
 
 
 def follower(drawing, centre, bottom):

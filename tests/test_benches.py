@@ -4,12 +4,13 @@ import re
 
 import pytest
 
+from analysis.coupling import SUFFIXES
+from analysis.netlist import cards
 from conftest import ROOT
 
 DECK = ROOT / "benches" / "acquisition_late.sp"
 VDD = 1.8
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnum]?)(?![\w.])", re.I)
+NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?![\w.])", re.I)
 LONG_TRACK = 5e-9
 
 
@@ -17,20 +18,9 @@ class StimulusError(Exception):
     pass
 
 
-def statements(text):
-    """Each line of a deck with its continuation lines joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw.strip())
-    return lines
-
-
 def evaluate(text, parameters):
     """A number or {expression} of the deck, in SI units."""
-    python = NUMBER.sub(lambda match: repr(float(match.group(1)) * SUFFIX.get(match.group(2).lower(), 1)),
+    python = NUMBER.sub(lambda match: repr(float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1)),
                         text.strip("{}"))
     try:
         return float(eval(python, {"__builtins__": {}}, dict(parameters)))
@@ -41,11 +31,11 @@ def evaluate(text, parameters):
 def read_deck(text):
     """Parameters and the pwl corners of each source, by source name."""
     parameters, sources = {"vdd": VDD}, {}
-    for line in statements(text):
+    for _, line in cards(text):
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)=(\S+)", line):
                 parameters[name] = evaluate(value, parameters)
-    for line in statements(text):
+    for _, line in cards(text):
         match = re.match(r"(v\w+)\s+\S+\s+\S+\s+pwl\((.*)\)\s*$", line, re.I)
         if match:
             values = [evaluate(token, parameters) for token in match.group(2).split()]
@@ -61,8 +51,9 @@ def ramps(corners):
 
 
 def late_steps(text):
-    """For each track edge followed by a long track phase, the lead of its input step before the
-    edge's mid-ramp, the hold phase before it and the step's direction."""
+    """For each track edge of the clock input that starts a long track phase, as in the acquisition
+    measurement: how long before that edge the input step is centred, how long the hold phase
+    before it lasts, and the step's direction."""
     _, sources = read_deck(text)
     for name in ("vclock", "vsource_p", "vsource_n"):
         if name not in sources:
@@ -86,7 +77,7 @@ def late_steps(text):
     return found
 
 
-def test_steps_lead_the_track_edge_by_0p2_ns_in_a_2_ns_hold():
+def test_steps_are_centred_0p2_ns_before_the_track_edge_of_a_2_ns_hold():
     found = late_steps(DECK.read_text())
     assert [direction for _, _, direction in found] == ["rise", "fall"]
     for lead, hold, _ in found:
@@ -104,7 +95,7 @@ def test_inputs_step_in_antiphase():
 
 
 @pytest.mark.parametrize("lead", ["0.3n", "0.5n", "1n"])
-def test_lead_follows_the_parameter(lead):
+def test_step_time_follows_the_lead_parameter(lead):
     text = DECK.read_text().replace("lead=0.2n", f"lead={lead}")
     expected = evaluate(lead, {})
     assert [round(found[0] / 1e-12) for found in late_steps(text)] == [round(expected / 1e-12)] * 2
