@@ -190,12 +190,13 @@ node at the follow edge, and that of (e) and of the output against the output's 
 phase is phi3 - 3 phi1, wrapped to +-180 degrees. The track rows hold the clock high and give the
 HD3 at the held node and at the output over six periods at 121.09 MHz and one at 19.53 MHz.
 
-The table comes from the run records of ``make budget`` on commit a0f1094, run on 2026-12-21 with
-``tha_core`` extracted and every other block on its schematic. Its cells are those of the
-five-corner design (commit dbd961f), because no attempt was kept, and its first run, on commit
-41e7d82, gave every figure the same. The cells have since gained the pair-drain equalizer (commit
-a3e0abd), which moved sfdr by -0.10 to +0.12 dB at the five corners in ``signoff sim``. The budget
-was not run again on them.
+The table comes from the run records of ``make budget JOBS=6`` on commit 4ee3c69, run on
+2026-12-22 with ``tha_core`` extracted and every other block on its schematic. Its cells are those
+of the five-corner design (commit dbd961f) with the pair-drain equalizer (commit a3e0abd), and its
+sfdr figures are those of the sign-off run named in the README. Against the budget of the cells
+without the equalizer (commit a0f1094), every term moved by 0.2 dB or less, except the hold step
+(b) where it lies 65 dB or more below the fundamental (at ss_hot, ff_hot and ff_hot_1v62), which
+moved by up to 0.7 dB.
 
 .. list-table:: Distortion terms at each corner, HD3 in dBc at its phase in degrees
    :header-rows: 1
@@ -208,121 +209,121 @@ was not run again on them.
      - ff_hot_1v62
    * - track, HD3 at the held node, 121.09 MHz
      - -50.1 at -10°
-     - -52.4 at -53°
+     - -52.5 at -53°
      - -42.5 at -86°
      - -53.3 at -18°
-     - -52.4 at -98°
+     - -52.5 at -98°
    * - track, HD3 at the output, 121.09 MHz
      - -50.2 at -11°
-     - -50.8 at -50°
+     - -50.9 at -50°
      - -42.7 at -84°
      - -53.4 at -19°
-     - -52.4 at -97°
+     - -52.6 at -97°
    * - sampled, held node at the follow edge (a), 121.09 MHz
      - -53.3 at -8°
-     - -56.9 at -70°
-     - -42.9 at -82°
-     - -57.2 at -20°
-     - -52.5 at -116°
+     - -57.0 at -70°
+     - -43.0 at -81°
+     - -57.1 at -19°
+     - -52.6 at -117°
    * - sampled, hold step (b), 121.09 MHz
-     - -57.4 at 160°
+     - -57.3 at 160°
      - -54.6 at 142°
-     - -65.5 at 140°
-     - -69.8 at 146°
-     - -78.0 at 77°
+     - -65.2 at 141°
+     - -69.3 at 148°
+     - -77.9 at 81°
    * - sampled, held node at the end of hold (a + b), 121.09 MHz
-     - -60.7 at 5°
-     - -59.7 at -175°
-     - -43.2 at -91°
-     - -58.9 at -21°
-     - -52.4 at -122°
+     - -60.8 at 6°
+     - -59.6 at -175°
+     - -43.3 at -91°
+     - -58.9 at -19°
+     - -52.6 at -122°
    * - sampled, output-follower term (e), 121.09 MHz
-     - -83.8 at 172°
-     - -75.8 at -4°
-     - -63.3 at 87°
-     - -81.0 at 154°
-     - -69.9 at 56°
+     - -83.9 at 173°
+     - -75.8 at -3°
+     - -63.4 at 87°
+     - -81.1 at 156°
+     - -70.0 at 55°
    * - sampled, output (a + b + e), 121.09 MHz
-     - -60.5 at 6°
-     - -60.4 at -173°
-     - -43.2 at -91°
-     - -58.7 at -20°
-     - -52.6 at -121°
+     - -60.6 at 7°
+     - -60.3 at -173°
+     - -43.3 at -91°
+     - -58.8 at -18°
+     - -52.7 at -122°
    * - worst-case sum of the magnitudes of a, b and e, dBc, 121.09 MHz
-     - -47.84
-     - -48.29
-     - -40.62
-     - -53.64
-     - -49.69
+     - -47.80
+     - -48.31
+     - -40.68
+     - -53.50
+     - -49.80
    * - sampled sfdr, dB, 121.09 MHz
-     - 60.51
-     - 60.38
-     - 43.21
-     - 58.74
-     - 52.61
+     - 60.59
+     - 60.28
+     - 43.30
+     - 58.75
+     - 52.73
    * - track, HD3 at the held node, 19.53 MHz
-     - -72.9 at 99°
+     - -72.8 at 99°
      - -59.6 at 179°
      - -54.3 at -167°
      - -53.0 at -170°
      - -49.5 at -171°
    * - track, HD3 at the output, 19.53 MHz
-     - -72.1 at 121°
-     - -58.2 at -178°
-     - -53.8 at -167°
+     - -72.0 at 120°
+     - -58.2 at -179°
+     - -53.9 at -168°
      - -52.9 at -170°
      - -49.5 at -171°
    * - sampled, held node at the follow edge (a), 19.53 MHz
-     - -60.4 at 166°
+     - -60.5 at 163°
      - -53.6 at 179°
-     - -56.4 at -166°
+     - -56.5 at -166°
      - -50.6 at -174°
      - -48.0 at -174°
    * - sampled, hold step (b), 19.53 MHz
-     - -59.2 at 177°
-     - -59.1 at 176°
+     - -59.0 at 178°
+     - -59.0 at 176°
      - -60.4 at 177°
-     - -82.0 at 115°
-     - -75.2 at 31°
+     - -81.3 at 102°
+     - -75.5 at 31°
    * - sampled, held node at the end of hold (a + b), 19.53 MHz
-     - -53.4 at 171°
+     - -53.4 at 170°
      - -49.5 at 177°
      - -52.0 at -174°
      - -50.0 at -176°
      - -47.8 at -176°
    * - sampled, output-follower term (e), 19.53 MHz
-     - -73.9 at -5°
+     - -74.0 at -6°
      - -69.8 at -1°
      - -71.6 at 8°
      - -68.9 at 7°
      - -65.6 at 8°
    * - sampled, output (a + b + e), 19.53 MHz
-     - -53.4 at 171°
+     - -53.4 at 170°
      - -49.7 at 177°
      - -52.0 at -174°
      - -50.1 at -177°
      - -47.9 at -176°
    * - worst-case sum of the magnitudes of a, b and e, dBc, 19.53 MHz
-     - -51.90
-     - -48.12
+     - -51.88
+     - -48.09
      - -50.31
-     - -48.18
-     - -45.25
+     - -48.14
+     - -45.27
    * - sampled sfdr, dB, 19.53 MHz
      - 53.44
-     - 49.69
-     - 52.04
-     - 50.12
-     - 47.90
+     - 49.65
+     - 52.03
+     - 50.14
+     - 47.89
 
 Read each row as one term alone. Two terms whose phases are about 180 degrees apart cancel in the
-output, as (a) and (b) do at 121.09 MHz at tt (-53.3 dBc at -8 degrees and -57.4 dBc at 160
-degrees, -60.7 dBc at the end of hold), and a figure that rests on such a cancellation moves with
+output, as (a) and (b) do at 121.09 MHz at tt (-53.3 dBc at -8 degrees and -57.3 dBc at 160
+degrees, -60.8 dBc at the end of hold), and a figure that rests on such a cancellation moves with
 process, supply and temperature. The worst-case sum adds the magnitudes of (a), (b) and (e), each
 against the output's fundamental, so it bounds the output's HD3 at any phase. The design aims at a
 worst-case sum of at most -58 dBc at every corner and tone, so that the sfdr rows hold at any
-phase, and at most -62 dBc at tt for the stretch row. Today the sum lies between -40.6 and
--53.6 dBc, above -58 dBc at every corner and at both tones.
+phase, and at most -62 dBc at tt for the stretch row. Today the sum lies between -40.7 and
+-53.5 dBc, above -58 dBc at every corner and at both tones.
 
 Where each term comes from
 --------------------------
@@ -660,7 +661,7 @@ their mixed line, function, acquisition, hold_cutoff, the sink's room, the casco
 bleed's saturation and the tail's compliance hold at all five corners (see the results in the
 README).
 
-The distortion budget does not close. Its worst-case sum is -40.6 to -53.6 dBc at 121.09 MHz and
+The distortion budget does not close. Its worst-case sum is -40.7 to -53.5 dBc at 121.09 MHz and
 -45.3 to -51.9 dBc at 19.53 MHz against -58 dBc, and the met sfdr figures at tt, ss_cold and
 ff_hot rest on the cancellation of the held node at the follow edge by the hold step. The terms
 and their causes are these.

@@ -214,7 +214,7 @@ and the third works out this cost.
 The sfdr figures are the sum of several distortion terms of different origin, which partly cancel.
 ``doc/budget.rst`` measures each term alone with its phase at the five corners and at 19.53 and
 121.09 MHz (``make budget``), and names its cause. Its worst-case sum, which bounds the output's
-third harmonic at any phase, is -40.6 to -53.6 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
+third harmonic at any phase, is -40.7 to -53.5 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
 19.53 MHz, against the -58 dBc that the sfdr rows need with margin. The met sfdr figures at tt,
 ss_cold and ff_hot therefore rest on a cancellation of the held node at the follow edge by the hold
 step, and they can move with process, supply and temperature, as the map shows.

@@ -90,10 +90,10 @@ The sfdr figure is the sum of several distortion terms, and the distortion budge
 `doc/budget.rst` (`make budget`) measures each alone, with its phase, at the five corners and at
 121.09 and 19.53 MHz. It splits each held sample into the held node at the follow edge, the hold
 step that follows and the output follower's part. Their worst-case sum, which bounds the output's
-third harmonic at any phase, is -40.6 to -53.6 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
+third harmonic at any phase, is -40.7 to -53.5 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
 19.53 MHz, against the -58 dBc that the rows need with margin. The met sfdr figures at tt, ss_cold
 and ff_hot therefore rest on a cancellation. At 121.09 MHz at tt the held node at the follow edge
-(-53.3 dBc) and the hold step (-57.4 dBc) lie 168 degrees apart and cancel to -60.7 dBc, while at
+(-53.3 dBc) and the hold step (-57.3 dBc) lie 168 degrees apart and cancel to -60.8 dBc, while at
 19.53 MHz the two add, so sfdr_low misses at every corner. The budget names each term's cause,
 found by substitution in trial copies of the cells:
 
