@@ -31,7 +31,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit b575b9e,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit cce4008,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
 the power at each corner, the model and its long records. Every row simulates the whole macro with
 `tha_core` drawn and extracted and every other block on its schematic, and the model rows come
@@ -278,30 +278,30 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit b575b9e
-(`git clone . /tmp/clean_ci`), run on 2026-12-21 with an empty HOME on a machine with 8 cores.
-With no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit cce4008
+(`git clone . /tmp/clean`), run on 2026-12-22 with an empty HOME on a machine with 8 cores. With
+no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
 applicable, and the lock was compared separately with `signoff lock` in the working tree (`LOCK
-PASS`). Only the documents, the generated results table, the figures in the pending list's reasons
-and the plots changed after the run, and the plots and the model's long records were made in the
-same clone afterwards. The whole CI run (drawing the core,
-523 tests, both sign-offs and their three planted faults) took 8 minutes 55 seconds of wall time
-and 42.2 CPU minutes, against the 30-minute aim. `make times` printed the analysis time of each
-bench of the macro's sign-off:
+PASS`). Only the documents, the generated results table and the run named in the pending list's
+header changed after the run. The whole CI run (drawing the core, 523 tests, both sign-offs and
+their three planted faults) took 8 minutes 41 seconds of wall time and 42.4 CPU minutes, against
+the 30-minute aim. Every figure of both sign-offs is the same as in the run of commit b575b9e, in
+whose clone the plots and the model's long records were made. `make times` printed the analysis
+time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 5 | 0.6 | 0.14 |
-| acquisition_late | 5 | 1.1 | 0.26 |
-| feedthrough | 5 | 1.1 | 0.24 |
-| model | 6 | 1.7 | 0.59 |
+| acquisition | 5 | 0.7 | 0.17 |
+| acquisition_late | 5 | 1.2 | 0.28 |
+| feedthrough | 5 | 1.1 | 0.27 |
+| model | 6 | 1.6 | 0.65 |
 | noise | 1 | 0.0 | 0.01 |
-| sample | 5 | 2.6 | 0.68 |
-| sfdr | 26 | 24.4 | 1.24 |
+| sample | 5 | 2.6 | 0.66 |
+| sfdr | 26 | 24.2 | 1.23 |
 | stability | 5 | 0.0 | 0.01 |
-| startup | 5 | 0.4 | 0.10 |
-| static | 5 | 2.1 | 0.69 |
-| all | 68 | 33.9 | |
+| startup | 5 | 0.4 | 0.11 |
+| static | 5 | 2.2 | 0.73 |
+| all | 68 | 34.0 | |
 
 The sfdr bench runs 26 times: five corners at 121.09 MHz, five at 19.53 MHz for the row sfdr_low,
 and 16 mismatch samples at tt. The model bench runs at tt only, where its rows are judged, and its
