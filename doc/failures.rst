@@ -886,3 +886,15 @@ edge reads 0.044 to 0.050 %, one centred 0.15 ns before 0.106 % and one 0.1 ns b
 The equalizer lowers the hold level of the pair drains by 21 mV at ss_hot, but raises the lowest
 pair Vds in hold at 121.09 MHz from 0.243 to 0.248 V (0.228 V in track), and at tt it makes the
 input current at 121.09 MHz 2.6 % lower in hold than in track. Kept.
+
+A step at the track edge missed acquisition at ss_hot
+-----------------------------------------------------
+The row acquisition_edge runs the acquisition_late deck with each 100 ps step centred 0.1 ns
+before the track edge, so that it ends 50 ps before the clock input's mid-ramp. On the cells of
+a55b5b7, core extracted, ``signoff sim`` read 0.193 % (rising step) and 0.191 % (falling) at
+ss_hot, and 0.0062, 0.0095, 0.023 and 0.011 % at tt, ss_cold, ff_hot and ff_hot_1v62. At ss_hot
+the pair sources are still slewing at the clock edge, so the pair drains are still being thrown
+apart when ``hold`` falls, about 0.13 ns after the edge, and the equalizer turns off. drain_p is
+0.15 V above its settled level 0.2 ns after the edge and 0.10 V at 0.4 ns. Its track cascode is
+then cut off, load_p rises up to 0.10 V above its settled level, and held_p follows it to 43 mV
+above its settled level at 0.8 ns, from where only the sink pulls it back.
