@@ -30,7 +30,7 @@ LINE = re.compile(r"^\s*(onoise_total\S*)\s*=\s*(\S+)\s*$")
 # The core's devices are told apart by their nets, because its extraction renumbers them
 CORE = "tha_core"
 CORE_PATH = ".xdut.xcore."
-CORE_GATES = {"track": "cascodes", "hold": "cascodes", "load_p": "followers", "load_n": "followers"}
+CORE_GATES = {"track": "cascodes", "hold": "cascodes", "equalize": "cascodes", "load_p": "followers", "load_n": "followers"}
 HOLD_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 HOLD_NODE = "held_p"
 

@@ -32,7 +32,7 @@ xprobe vdd probe_gate probe_source probe_source sky130_fd_pr__nfet_01v8_lvt w=10
 .control
 set num_threads=1
 save v(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(clk) i(vsupply)
-+ v(xdut.track) v(xdut.hold) v(xdut.follow) v(xdut.pulldown)
++ v(xdut.track) v(xdut.hold) v(xdut.follow) v(xdut.pulldown) v(xdut.equalize)
 + v(xdut.xinput.source_p) v(xdut.xinput.source_n) v(xdut.drain_p) v(xdut.drain_n)
 + v(xdut.load_p) v(xdut.load_n) v(xdut.held_p) v(xdut.held_n)
 + v(xdut.bias_n) v(xdut.bias_sink) v(xdut.bias_bleed)
@@ -168,10 +168,15 @@ meas tran follow_fall when v(xdut.follow)=$&half fall=33
 meas tran clock_rise when v(clk)=$&half rise=33
 meas tran track_rise when v(xdut.track)=$&half rise=33
 meas tran follow_rise when v(xdut.follow)=$&half rise=33
+meas tran hold_fall when v(xdut.hold)=$&half fall=33
+meas tran equalize_rise when v(xdut.equalize)=$&half rise=33
+meas tran equalize_fall when v(xdut.equalize)=$&half fall=33
 let skew_fall_ps = (track_fall - follow_fall) * 1e12
 let skew_rise_ps = (follow_rise - track_rise) * 1e12
 let delay_sample_ps = (follow_fall - clock_fall) * 1e12
-print skew_fall_ps skew_rise_ps delay_sample_ps
+let equalize_after_track_ps = (equalize_rise - track_fall) * 1e12
+let equalize_lag_ps = (equalize_fall - hold_fall) * 1e12
+print skew_fall_ps skew_rise_ps delay_sample_ps equalize_after_track_ps equalize_lag_ps
 
 * waveforms for the held-sample measurement
 let vin = v(in_p) - v(in_n)

@@ -3,9 +3,9 @@
 .subckt tha vdd vss clk in_p in_n out_p out_n
 
 xbias vdd vss bias_n bias_sink bias_p bias_bleed tha_bias
-xclock vdd vss clk track hold follow pulldown tha_clkgen
+xclock vdd vss clk track hold follow pulldown equalize tha_clkgen
 xinput vdd vss in_p in_n bias_n bias_bleed drain_p drain_n load_p load_n dummy_p dummy_n tha_inbuf
-xcore vdd vss track hold drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n tha_core
+xcore vdd vss track hold equalize drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n tha_core
 xsink vss follow pulldown bias_sink load_p load_n held_p held_n tha_sink
 xoutput vdd vss bias_p held_p held_n out_p out_n tha_outbuf
 
@@ -32,6 +32,7 @@ cwire_held_p held_p vss 10f
 cwire_held_n held_n vss 10f
 cwire_track track vss 5f
 cwire_hold hold vss 5f
+cwire_equalize equalize vss 5f
 
 * deep n-well junctions of the followers, the part the extraction leaves out
 * The extraction gives the p-well pocket (87 um2, 38 um around) only an area capacitance

@@ -1,10 +1,11 @@
 * Track and hold clock generator
-.subckt tha_clkgen vdd vss clk track hold follow pulldown
+.subckt tha_clkgen vdd vss clk track hold follow pulldown equalize
 
 * Each output rises early and falls late, so each pair makes before it breaks.
 * Every chain starts at clk, so each first stage sets part of its skew by its
 * threshold on the clock ramp. Hold and pulldown need a third stage, so their
 * first two stages run at low fanout to keep pace with track and follow.
+* Equalize has the polarity of hold and lags it at both edges.
 
 * track
 xtrack_gate_n track_gate clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; strong, low threshold, early track rise
@@ -33,5 +34,16 @@ xpulldown_gate_n pulldown_gate pulldown_first vss vss sky130_fd_pr__nfet_01v8 w=
 xpulldown_gate_p pulldown_gate pulldown_first vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; fast pulldown fall, short overlap with follow
 xpulldown_n pulldown pulldown_gate vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; same edges as track
 xpulldown_p pulldown pulldown_gate vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; same edges as track
+
+* equalize
+* It falls 0.1 to 0.3 ns after hold at the track edge, so the pair drains stay joined until a
+* step that ended at the edge has left the pair sources, and it rises 0.1 to 0.3 ns after follow
+* falls at the sampling edge, so the equalizer never meets a follower that still conducts.
+xequalize_first_n equalize_first clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; light load on clk
+xequalize_first_p equalize_first clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, late rise of equalize after follow falls
+xequalize_gate_n equalize_gate equalize_first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; prompt equalize rise once the first stage has risen
+xequalize_gate_p equalize_gate equalize_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, sets the late fall, 0.22 ns after hold at ss_hot and 0.10 ns at ff_hot
+xequalize_n equalize equalize_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one equalizer gate and its wire, a sharp fall once it starts
+xequalize_p equalize equalize_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to the nfet's edge
 
 .ends

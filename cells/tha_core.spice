@@ -1,6 +1,6 @@
 * Steering cascodes, switched followers and hold capacitors
 
-.subckt tha_core vdd vss track hold drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n
+.subckt tha_core vdd vss track hold equalize drain_p drain_n load_p load_n dummy_p dummy_n held_p held_n
 
 * track cascodes
 xtrack_p load_p track drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 40/0.15, low input impedance against little pair-drain capacitance, small enough for the Vgs that keeps the pair saturated at ss_cold
@@ -11,9 +11,10 @@ xdummy_p dummy_p hold drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=3 mu
 xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair-drain equalizer
-* Pull the pair drains together in hold. A full-scale step late in hold throws them apart while the
-* pair sources slew, and without it they are still recovering at the track edge.
-xequal drain_p hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one finger on the axis between the two sides' inner drain strips, which it shares, so the drains gain no junction
+* Pull the pair drains together in hold and for the first 0.1 to 0.3 ns of track. A full-scale step
+* late in hold throws them apart while the pair sources slew, and without it they are still
+* recovering at the track edge.
+xequal drain_p equalize drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one finger on the axis between the two sides' inner drain strips, which it shares, so the drains gain no junction
 
 * switched followers, own deep n-well
 xfollow_p vdd load_p held_p held_p sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; body on source, L=0.3 cuts gds for gain, 80 um sets about 0.8 V of Vgs at 2 mA

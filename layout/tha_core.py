@@ -57,6 +57,8 @@ STRAP = 0.6
 PLANE_MARGIN = 1.0
 DEEP_WELL_SPACE = 6.3
 GRID = 0.005
+# The equalizer's gate contact sits this far below the cascode diffusion, past the hold bar's met1
+EQUALIZER_DROP = 1.03
 
 
 def snap(value):
@@ -242,11 +244,15 @@ def cascodes(drawing, bottom):
 
 
 def equalizer(drawing, bottom, top):
-    """Gate of the pair-drain equalizer on the axis, on hold, between the two sides' inner drain strips."""
+    """Gate of the pair-drain equalizer on the axis, between the two sides' inner drain strips.
+
+    Its poly runs down under the hold bar to a contact of its own, whose met1 is the equalize pin.
+    Returns that met1's span in y."""
     gate = (-EQUALIZER_LENGTH / 2, EQUALIZER_LENGTH / 2)
-    drawing.box("poly", gate[0], bottom, gate[1], top)
-    gate_contacts(drawing, [[gate]], bottom, up=False)
+    contact = bottom - EQUALIZER_DROP
+    drawing.box("poly", gate[0], contact, gate[1], top)
     end_caps(drawing, [gate], top, up=True)
+    return gate_contacts(drawing, [[gate]], contact, up=False)
 
 
 def follower(drawing, centre, bottom):
@@ -402,8 +408,8 @@ def core():
     drawing.add(left)
     drawing.add(left.mirrored())
 
-    # Equalizer gate on the axis, whose contact joins the hold bar
-    equalizer(drawing, steering["bottom"], steering["top"])
+    # Equalizer gate on the axis, with its contact below the hold bar
+    equalize = equalizer(drawing, steering["bottom"], steering["top"])
 
     # Clock buses across both sides
     for name in ("track", "hold"):
@@ -419,6 +425,7 @@ def core():
         drawing.label("met4", f"held_{suffix}", sign * -channel, top_of_array - PLANE_MARGIN / 2)
     drawing.label("met1", "track", 0, sum(steering["track"]) / 2)
     drawing.label("met1", "hold", 0, sum(steering["hold"]) / 2)
+    drawing.label("met1", "equalize", 0, sum(equalize) / 2)
     drawing.label("met2", "vdd", 0, sum(switch["supply"]) / 2)
     drawing.label("met3", "vss", 0, plane[1] + PLANE_MARGIN / 2)
     return drawing
