@@ -2,9 +2,9 @@
 .subckt tha_clkgen vdd vss clk track hold follow pulldown equalize
 
 * Each output rises early and falls late, so each pair makes before it breaks.
-* Every chain starts at clk, so each first stage sets part of its skew by its
-* threshold on the clock ramp. Hold and pulldown need a third stage, so their
-* first two stages run at low fanout to keep pace with track and follow.
+* Every chain but equalize starts at clk, so each first stage sets part of its
+* skew by its threshold on the clock ramp. Hold and pulldown need a third stage,
+* so their first two stages run at low fanout to keep pace with track and follow.
 * Equalize has the polarity of hold and lags it at both edges.
 
 * track
@@ -36,14 +36,13 @@ xpulldown_n pulldown pulldown_gate vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 a
 xpulldown_p pulldown pulldown_gate vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; same edges as track
 
 * equalize
-* It falls 0.1 to 0.3 ns after hold at the track edge, so the pair drains stay joined until a
-* step that ended at the edge has left the pair sources, and it rises 0.1 to 0.3 ns after follow
-* falls at the sampling edge, so the equalizer never meets a follower that still conducts.
-xequalize_first_n equalize_first clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; light load on clk
-xequalize_first_p equalize_first clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, late rise of equalize after follow falls
-xequalize_gate_n equalize_gate equalize_first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; prompt equalize rise once the first stage has risen
-xequalize_gate_p equalize_gate equalize_first vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, sets the late fall, 0.22 ns after hold at ss_hot and 0.10 ns at ff_hot
-xequalize_n equalize equalize_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one equalizer gate and its wire, a sharp fall once it starts
+* Hold through two inverters, so clk carries no more load. Equalize falls 0.09 to 0.14 ns after
+* hold at the track edge, so the pair drains stay joined until a step that ended at the edge has
+* left the pair sources, and it rises 0.12 to 0.23 ns after track falls at the sampling edge, so
+* the equalizer never joins the drains while the track cascodes conduct.
+xequalize_gate_n equalize_gate hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, late rise of equalize
+xequalize_gate_p equalize_gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sets the lag of the fall, longer lags cost acquisition at 1.98 V and 125 C
+xequalize_n equalize equalize_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one equalizer gate and its wire
 xequalize_p equalize equalize_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matched to the nfet's edge
 
 .ends

@@ -573,3 +573,9 @@ covers it there.
      - Blocks acquisition late in hold
      - An equalizer on hold replaces one dummy finger between the drains.
      - acquisition_late
+   * - P2
+     - A step ending 50 ps before the track edge read 0.193 % at ss_hot; the equalizer released
+       still-diverging pair drains.
+     - Blocks acquisition
+     - Equalizer on a phase ending 0.1 to 0.3 ns into track.
+     - acquisition_edge, equalize_nesting

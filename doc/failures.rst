@@ -898,3 +898,40 @@ apart when ``hold`` falls, about 0.13 ns after the edge, and the equalizer turns
 0.15 V above its settled level 0.2 ns after the edge and 0.10 V at 0.4 ns. Its track cascode is
 then cut off, load_p rises up to 0.10 V above its settled level, and held_p follows it to 43 mV
 above its settled level at 0.8 ns, from where only the sink pulls it back.
+
+Substitutions in trial copies of the ss_hot run, core extracted, each against 0.193 %:
+
+- tails without drain junctions: 0.053 %
+- tails and pair sources without junctions: 0.047 %
+- the equalizer 40 um wide: 0.120 %
+- its gate driven to 2.2 V in hold by an ideal source: 0.073 %
+- its gate on an ideal copy of ``hold`` delayed by 50, 100, 150, 200 and 300 ps: 0.118, 0.058,
+  0.019, 0.014 and 0.075 %; for a step 1 ns before the edge the same delays read 0.046 % (none),
+  0.016, 0.0035, 0.022 and 0.071 %, and at tt, ss_cold, ff_hot and ff_hot_1v62 delays of 100 and
+  200 ps kept both steps at or below 0.024 %
+
+So the drains must stay joined until the pair sources have caught up with the step, which at
+ss_hot is about 0.1 to 0.2 ns into track. The junctions of the pair sources set how long that is,
+but they also set the pair term of sfdr, whose cancellation holds the met sfdr figures (the shared
+junction estimate of attempt 9 moved sfdr at tt from 60.51 to 54.11 dB), so they were not the
+lever. Attempt 5 is the design.
+
+Late step, attempt 5: an equalize phase
+---------------------------------------
+The equalizer's gate moves from ``hold`` to ``equalize``, a fifth output of ``tha_clkgen``: three
+inverters from ``clk`` whose second stage pulls up through a 0.5/0.15 pfet, so that ``equalize``
+falls 0.22 ns after ``hold`` at ss_hot (clkgen bench) and about 0.1 ns after it at ff_hot, and
+whose first stage pulls up through a 0.42/0.3 pfet, so that ``equalize`` rises 78 to 137 ps after
+``track`` falls at the sampling edge (sample bench at ff_hot and tt). The drawn core gives the
+equalizer's gate a contact of its own below the hold bar, the pin ``equalize``. A second pull-up of
+0.6/0.15 made the lag 0.18 ns at ss_hot and read 0.039 % there, and 0.42/0.15 made it 0.28 ns and
+read 0.011 %, but 0.034 % for a step 0.2 ns before the edge.
+
+``signoff run signoff/tha.toml`` at d6b0780, core extracted, read 0.013, 0.015, 0.017, 0.021 and
+0.0067 % for acquisition_edge, 0.012, 0.017, 0.016, 0.022 and 0.0064 % for acquisition_late and
+0.011, 0.0076, 0.011, 0.027 and 0.0009 % for acquisition, at tt, ss_cold, ss_hot, ff_hot and
+ff_hot_1v62. At ss_hot a step centred 0.05, 0.15, 0.3, 0.5 and 1 ns before the edge reads 0.071,
+0.0081, 0.018, 0.010 and 0.0059 % (``signoff sim --at lead=...``), and in a trial copy with clock
+ramps of 300 ps instead of 100 ps the step 0.1 ns before reads 0.033 %. sfdr read 60.66, 62.48,
+43.30, 59.00 and 52.71 dB and sfdr_low 53.44, 50.40, 52.03, 50.03 and 47.87 dB, against 60.59,
+60.28, 43.30, 58.75 and 52.73 dB and 53.44, 49.65, 52.03, 50.14 and 47.89 dB before. Kept.
