@@ -13,7 +13,7 @@ CROSSING_CONFIG := benches/crossings.toml
 POINTS ?=
 BENCHES ?= startup stability clkgen sample acquisition acquisition_late sfdr
 JOBS ?= 2
-CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps sample.gain sample.held_hd3_db
+CROSSING_FIGURES := clkgen.skew_fall_ps clkgen.skew_rise_ps clkgen.edge_ps clkgen.equalize_lag_ps sample.gain sample.held_hd3_db
 CROSSING_RUNS := build/crossings
 MAIN_RUNS := build/main
 

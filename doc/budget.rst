@@ -190,13 +190,13 @@ node at the follow edge, and that of (e) and of the output against the output's 
 phase is phi3 - 3 phi1, wrapped to +-180 degrees. The track rows hold the clock high and give the
 HD3 at the held node and at the output over six periods at 121.09 MHz and one at 19.53 MHz.
 
-The table comes from the run records of ``make budget JOBS=6`` on commit 4ee3c69, run on
-2026-12-22 with ``tha_core`` extracted and every other block on its schematic. Its cells are those
-of the five-corner design (commit dbd961f) with the pair-drain equalizer (commit a3e0abd), and its
-sfdr figures are those of the sign-off run named in the README. Against the budget of the cells
-without the equalizer (commit a0f1094), every term moved by 0.2 dB or less, except the hold step
-(b) where it lies 65 dB or more below the fundamental (at ss_hot, ff_hot and ff_hot_1v62), which
-moved by up to 0.7 dB.
+The table comes from the run records of ``make budget JOBS=7`` on commit 7fb274c, run on
+2026-12-22 in a clean clone with ``tha_core`` extracted and every other block on its schematic.
+Its cells are those of the five-corner design (commit dbd961f) with the pair-drain equalizer and
+its equalize phase, and its sfdr figures are those of the sign-off run named in the README.
+Against the budget of the equalizer on ``hold`` (commit 4ee3c69), every term moved by 0.2 dB or
+less, except the hold step (b) at ff_hot_1v62 and 19.53 MHz, 81 dB below the fundamental, which
+moved by 0.3 dB.
 
 .. list-table:: Distortion terms at each corner, HD3 in dBc at its phase in degrees
    :header-rows: 1
@@ -221,46 +221,46 @@ moved by up to 0.7 dB.
      - -52.6 at -97°
    * - sampled, held node at the follow edge (a), 121.09 MHz
      - -53.3 at -8°
-     - -57.0 at -70°
+     - -56.9 at -70°
      - -43.0 at -81°
      - -57.1 at -19°
      - -52.6 at -117°
    * - sampled, hold step (b), 121.09 MHz
      - -57.3 at 160°
-     - -54.6 at 142°
+     - -54.7 at 143°
      - -65.2 at 141°
-     - -69.3 at 148°
-     - -77.9 at 81°
+     - -69.5 at 148°
+     - -78.0 at 80°
    * - sampled, held node at the end of hold (a + b), 121.09 MHz
      - -60.8 at 6°
-     - -59.6 at -175°
+     - -59.8 at -173°
      - -43.3 at -91°
      - -58.9 at -19°
-     - -52.6 at -122°
+     - -52.5 at -122°
    * - sampled, output-follower term (e), 121.09 MHz
-     - -83.9 at 173°
-     - -75.8 at -3°
+     - -83.9 at 172°
+     - -76.0 at -2°
      - -63.4 at 87°
      - -81.1 at 156°
      - -70.0 at 55°
    * - sampled, output (a + b + e), 121.09 MHz
      - -60.6 at 7°
-     - -60.3 at -173°
+     - -60.4 at -171°
      - -43.3 at -91°
-     - -58.8 at -18°
+     - -58.8 at -19°
      - -52.7 at -122°
    * - worst-case sum of the magnitudes of a, b and e, dBc, 121.09 MHz
      - -47.80
      - -48.31
      - -40.68
-     - -53.50
+     - -53.55
      - -49.80
    * - sampled sfdr, dB, 121.09 MHz
-     - 60.59
-     - 60.28
-     - 43.30
-     - 58.75
-     - 52.73
+     - 60.60
+     - 60.39
+     - 43.31
+     - 58.76
+     - 52.72
    * - track, HD3 at the held node, 19.53 MHz
      - -72.8 at 99°
      - -59.6 at 179°
@@ -274,46 +274,46 @@ moved by up to 0.7 dB.
      - -52.9 at -170°
      - -49.5 at -171°
    * - sampled, held node at the follow edge (a), 19.53 MHz
-     - -60.5 at 163°
-     - -53.6 at 179°
-     - -56.5 at -166°
+     - -60.4 at 166°
+     - -53.7 at 180°
+     - -56.4 at -166°
      - -50.6 at -174°
      - -48.0 at -174°
    * - sampled, hold step (b), 19.53 MHz
-     - -59.0 at 178°
-     - -59.0 at 176°
-     - -60.4 at 177°
-     - -81.3 at 102°
-     - -75.5 at 31°
+     - -59.1 at 178°
+     - -59.1 at 176°
+     - -60.4 at 178°
+     - -81.6 at 103°
+     - -75.6 at 32°
    * - sampled, held node at the end of hold (a + b), 19.53 MHz
-     - -53.4 at 170°
-     - -49.5 at 177°
+     - -53.3 at 171°
+     - -49.6 at 177°
      - -52.0 at -174°
      - -50.0 at -176°
      - -47.8 at -176°
    * - sampled, output-follower term (e), 19.53 MHz
-     - -74.0 at -6°
-     - -69.8 at -1°
+     - -73.9 at -5°
+     - -69.9 at -1°
      - -71.6 at 8°
      - -68.9 at 7°
      - -65.6 at 8°
    * - sampled, output (a + b + e), 19.53 MHz
-     - -53.4 at 170°
+     - -53.3 at 171°
      - -49.7 at 177°
      - -52.0 at -174°
      - -50.1 at -177°
      - -47.9 at -176°
    * - worst-case sum of the magnitudes of a, b and e, dBc, 19.53 MHz
-     - -51.88
-     - -48.09
+     - -51.82
+     - -48.15
      - -50.31
      - -48.14
-     - -45.27
+     - -45.26
    * - sampled sfdr, dB, 19.53 MHz
-     - 53.44
-     - 49.65
+     - 53.35
+     - 49.71
      - 52.03
-     - 50.14
+     - 50.12
      - 47.89
 
 Read each row as one term alone. Two terms whose phases are about 180 degrees apart cancel in the
@@ -323,7 +323,7 @@ process, supply and temperature. The worst-case sum adds the magnitudes of (a), 
 against the output's fundamental, so it bounds the output's HD3 at any phase. The design aims at a
 worst-case sum of at most -58 dBc at every corner and tone, so that the sfdr rows hold at any
 phase, and at most -62 dBc at tt for the stretch row. Today the sum lies between -40.7 and
--53.5 dBc, above -58 dBc at every corner and at both tones.
+-53.6 dBc, above -58 dBc at every corner and at both tones.
 
 Where each term comes from
 --------------------------
@@ -661,8 +661,8 @@ their mixed line, function, acquisition, hold_cutoff, the sink's room, the casco
 bleed's saturation and the tail's compliance hold at all five corners (see the results in the
 README).
 
-The distortion budget does not close. Its worst-case sum is -40.7 to -53.5 dBc at 121.09 MHz and
--45.3 to -51.9 dBc at 19.53 MHz against -58 dBc, and the met sfdr figures at tt, ss_cold and
+The distortion budget does not close. Its worst-case sum is -40.7 to -53.6 dBc at 121.09 MHz and
+-45.3 to -51.8 dBc at 19.53 MHz against -58 dBc, and the met sfdr figures at tt, ss_cold and
 ff_hot rest on the cancellation of the held node at the follow edge by the hold step. The terms
 and their causes are these.
 
@@ -677,10 +677,10 @@ and their causes are these.
 
 At ss_hot every track term is at its largest, because the slow transistors at 125 C run the
 cascode's trough lowest (23 % of its mean) with the least room in the stack, and the held node at
-the follow edge reads -42.9 dBc at 121.09 MHz. Sfdr there is 43.21 dB on the cells. The best
+the follow edge reads -43.0 dBc at 121.09 MHz. Sfdr there is 43.31 dB on the cells. The best
 figure of any attempt was 51.91 dB, with the shared junction estimate of attempt 9, which took tt
-to 54.11 dB. At ff_hot_1v62 the held node at the follow edge (-52.5 dBc) equals the track
-figure (-52.4 dBc), while at ff_hot the follow edge reads 3.9 dB better than track, so the 6 dB
+to 54.11 dB. At ff_hot_1v62 the held node at the follow edge (-52.6 dBc) equals the track
+figure (-52.5 dBc), while at ff_hot the follow edge reads 3.8 dB better than track, so the 6 dB
 between the two corners' sfdr comes from the part of the sampling action that lands before the
 follow edge at ff_hot, not from a loss at ff_hot_1v62. Sfdr at ss_hot and ff_hot_1v62 and sfdr_low
 at every corner stay in the pending list with their best figures.

@@ -16,15 +16,16 @@ in its own file in ``cells/``, and you instantiate it as the benches do::
 
 The input buffer (``tha_inbuf``) is a source-degenerated nfet pair. While tracking, its cascodes
 steer the pair current into the real loads, and while holding they steer it into matched dummy
-loads, so the input sees nearly the same load in both phases. In hold an equalizer also joins the
-two pair drains, so that a full-scale step late in hold leaves them settled when track begins. Each
+loads, so the input sees nearly the same load in both phases. In hold and for the first 0.1 ns or
+so of track an equalizer also joins the two pair drains, so that a full-scale step late in hold
+leaves them settled when it lets go. Each
 side then has a switched source follower, an nfet_01v8_lvt in its own deep n-well with its body on
 its source, that charges a MIM hold capacitor of 0.89 pF. In hold, a clocked pull-down takes the
 follower's gate below cut-off. A pfet_01v8_lvt follower on each side (``tha_outbuf``) shifts the
 held level back up to drive the output. A constant-gm bias with its own start-up (``tha_bias``)
 feeds every block. The sinks' line adds a base-emitter current to the constant-gm unit, so that the
 pull-down depth changes little with temperature. The clock generator (``tha_clkgen``) makes the
-internal track, hold, follow and pulldown phases from ``clk``.
+internal track, hold, follow, pulldown and equalize phases from ``clk``.
 
 The steering cascodes with their equalizer, the switched followers and the hold capacitors form the
 drawn core (``tha_core``), which ``make layout`` draws into ``build/gds/tha_core.gds``. The other
@@ -44,7 +45,7 @@ Block diagram
              RL, Rd loads, C on Rd     │ equalizer     switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
                                        └ C_H (MIM, 0.89 pF a side) on held                   (0.3 pF each)
                              tha_sink: sink current, follow → held, pulldown → load
-    clk ─► tha_clkgen ─► track, hold, follow, pulldown
+    clk ─► tha_clkgen ─► track, hold, follow, pulldown, equalize
            tha_bias ─► bias_n (tails), bias_sink (sinks), bias_p, bias_bleed (replica loop)
 
 Ports
@@ -150,8 +151,9 @@ Clock
 You drive ``clk`` rail to rail, from ``vss`` to ``vdd``, with a period of 4 ns that is high for half
 of it. The macro tracks while ``clk`` is high and holds from its falling edge to the next rising
 edge. The benches drive ``clk`` from a 50 ohm source with 125 ps ramps, which give about 100 ps
-from 10 % to 90 %. Each phase chain of ``tha_clkgen`` starts at ``clk``, and its first stage sets
-part of the nesting of the internal phases by its threshold on the clock ramp. Drive ``clk`` with
+from 10 % to 90 %. Each phase chain of ``tha_clkgen`` but that of equalize, which follows hold,
+starts at ``clk``, and its first stage sets part of the nesting of the internal phases by its
+threshold on the clock ramp. Drive ``clk`` with
 edges like those of the benches, because no bench uses another edge rate.
 
 ``clk`` drives the gates of four inverters in ``tha_clkgen``, with 30.25 um of nfet and 79 um of
@@ -168,8 +170,9 @@ The benches drive each input from a 50 ohm source about a 1.10 V common mode, wi
 in antiphase. A full-scale input is 0.2 V peak on each side. The inputs are the gates of the
 input pair, an nfet_01v8_lvt of 224 by 0.35 um on each side. They see nearly the same load while
 the macro tracks and while it holds. Because the equalizer pulls the pair drains together in hold,
-the input current at 121.09 MHz is 2.6 % lower in hold than in track at tt (62.5 against
-64.2 uA for full scale, the sfdr bench at a3e0abd with the source currents saved).
+the input current at 121.09 MHz is 2.5 % lower in hold than in track at tt (62.8 against
+64.3 uA for full scale, fitted over the samples where ``clk`` is low and high, in a copy of the tt
+run of the sfdr bench on the cells of 7fb274c with the source currents saved).
 
 Start-up
 --------
@@ -214,22 +217,26 @@ and the third works out this cost.
 The sfdr figures are the sum of several distortion terms of different origin, which partly cancel.
 ``doc/budget.rst`` measures each term alone with its phase at the five corners and at 19.53 and
 121.09 MHz (``make budget``), and names its cause. Its worst-case sum, which bounds the output's
-third harmonic at any phase, is -40.7 to -53.5 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
+third harmonic at any phase, is -40.7 to -53.6 dBc at 121.09 MHz and -45.3 to -51.8 dBc at
 19.53 MHz, against the -58 dBc that the sfdr rows need with margin. The met sfdr figures at tt,
 ss_cold and ff_hot therefore rest on a cancellation of the held node at the follow edge by the hold
 step, and they can move with process, supply and temperature, as the map shows.
 
 A step may come anywhere in the hold phase. The acquisition row applies its steps early in a long
-hold, and the row acquisition_late centres the same steps 0.2 ns before the track edge of a 2 ns
-hold at 250 MS/s. While the input pair's sources slew behind a fast step, the pair drains are thrown
-apart, and in hold an equalizer pulls them together so that they are settled when track begins. At
-ss_hot a step centred 0.3 to 1.5 ns before the rising edge of ``clk`` reads 0.044 to 0.050 %, one
-centred 0.15 ns before 0.106 % and one 0.1 ns before 0.193 % (``signoff sim`` of the
-acquisition_late bench with ``--at lead=...`` at a3e0abd, core extracted). If your input can step by
-full scale less than 0.2 ns before a rising edge of ``clk``, allow for that error at 125 C. Over the
-map both acquisition rows also miss at 8 of the 10 points at 125 C with high passives, up to 0.466 %
-for acquisition and 0.446 % for acquisition_late (sf, 1.62 V), because the recovery from the hold
-limits a step at any time there, and the Crossing corners record gives every point.
+hold. The row acquisition_late centres the same steps 0.2 ns before the track edge of a 2 ns hold
+at 250 MS/s, and the row acquisition_edge 0.1 ns before it, so that each 100 ps step ends 50 ps
+before the mid-ramp of ``clk``. While the input pair's sources slew behind a fast step, the pair
+drains are thrown apart. An equalizer joins them in hold and for 0.09 to 0.14 ns after hold falls,
+so that a step that ended at the track edge has left the pair sources when it lets go. At ss_hot a
+step centred 0.15 to 1.5 ns before the rising edge of ``clk`` reads 0.0029 to 0.016 %, one centred
+0.1 ns before 0.047 %, 0.08 ns before 0.069 % and 0.07 ns before 0.084 % (``signoff sim`` of the
+acquisition_late bench with ``--at lead=...`` at 7fb274c, core extracted). The acquisition row is
+missed at ss_hot for a full-scale step that ends 10 ps or less before the mid-ramp of ``clk``:
+0.101 % for one that ends 10 ps before it and 0.121 % for one that ends at it. At the other four
+corners a step that ends at the mid-ramp reads 0.020 % or less. Over the map the acquisition rows
+miss at 125 C with high passives, up to 0.452 % for acquisition, 0.427 % for acquisition_late and
+0.405 % for acquisition_edge (sf, 1.62 V), because the recovery from the hold limits a step at any
+time there, and the Crossing corners record gives every point.
 
 Model
 -----

@@ -914,24 +914,61 @@ So the drains must stay joined until the pair sources have caught up with the st
 ss_hot is about 0.1 to 0.2 ns into track. The junctions of the pair sources set how long that is,
 but they also set the pair term of sfdr, whose cancellation holds the met sfdr figures (the shared
 junction estimate of attempt 9 moved sfdr at tt from 60.51 to 54.11 dB), so they were not the
-lever. Attempt 5 is the design.
+lever. Attempt 6 is the design.
 
-Late step, attempt 5: an equalize phase
----------------------------------------
-The equalizer's gate moves from ``hold`` to ``equalize``, a fifth output of ``tha_clkgen``: three
-inverters from ``clk`` whose second stage pulls up through a 0.5/0.15 pfet, so that ``equalize``
-falls 0.22 ns after ``hold`` at ss_hot (clkgen bench) and about 0.1 ns after it at ff_hot, and
-whose first stage pulls up through a 0.42/0.3 pfet, so that ``equalize`` rises 78 to 137 ps after
-``track`` falls at the sampling edge (sample bench at ff_hot and tt). The drawn core gives the
-equalizer's gate a contact of its own below the hold bar, the pin ``equalize``. A second pull-up of
-0.6/0.15 made the lag 0.18 ns at ss_hot and read 0.039 % there, and 0.42/0.15 made it 0.28 ns and
-read 0.011 %, but 0.034 % for a step 0.2 ns before the edge.
+Late step, attempt 5: an equalize phase from clk
+-------------------------------------------------
+The equalizer's gate moved from ``hold`` to ``equalize``, a fifth output of ``tha_clkgen``: three
+inverters from ``clk`` whose second stage pulled up through a 0.5/0.15 pfet and whose first stage
+through a 0.42/0.3 pfet, so that ``equalize`` fell 0.22 ns after ``hold`` at ss_hot (clkgen bench)
+and rose 78 to 137 ps after ``track`` fell at the sampling edge. The drawn core gave the
+equalizer's gate a contact of its own below the hold bar, the pin ``equalize``. ``signoff run
+signoff/tha.toml`` at d6b0780, core extracted, read 0.013, 0.015, 0.017, 0.021 and 0.0067 % for
+acquisition_edge at tt, ss_cold, ss_hot, ff_hot and ff_hot_1v62, and at ss_hot a step centred
+0.05 ns before the edge, which ends at the clock's mid-ramp, read 0.071 %. But ``make crossings``
+in a clean clone of d6b0780 made listed misses worse at 1.98 V and 125 C with high passives, by
+up to 12 % (acquisition_late at sf, 0.1399 to 0.1567 %; acquisition there 0.1534 to 0.1669 %),
+and cascode_current at 125 C with low passives by 0.19 to 0.49 points and tail_compliance for fs
+by 0.37 and 0.47 mV. In trial copies of the old cells with the gate on an ideally delayed copy of
+``hold``, acquisition_late at sf, 1.98 V, 125 C, high passives read 0.140, 0.148, 0.156, 0.165 and
+0.176 % for delays of 0, 50, 100, 150 and 200 ps, so any lag costs acquisition where the recovery
+from the hold is the limit. The new first stage's load on ``clk`` also moved sfdr_low at ff_hot
+from 50.14 to 50.05 dB with the equalizer still on ``hold``. Not kept.
 
-``signoff run signoff/tha.toml`` at d6b0780, core extracted, read 0.013, 0.015, 0.017, 0.021 and
-0.0067 % for acquisition_edge, 0.012, 0.017, 0.016, 0.022 and 0.0064 % for acquisition_late and
-0.011, 0.0076, 0.011, 0.027 and 0.0009 % for acquisition, at tt, ss_cold, ss_hot, ff_hot and
-ff_hot_1v62. At ss_hot a step centred 0.05, 0.15, 0.3, 0.5 and 1 ns before the edge reads 0.071,
-0.0081, 0.018, 0.010 and 0.0059 % (``signoff sim --at lead=...``), and in a trial copy with clock
-ramps of 300 ps instead of 100 ps the step 0.1 ns before reads 0.033 %. sfdr read 60.66, 62.48,
-43.30, 59.00 and 52.71 dB and sfdr_low 53.44, 50.40, 52.03, 50.03 and 47.87 dB, against 60.59,
-60.28, 43.30, 58.75 and 52.73 dB and 53.44, 49.65, 52.03, 50.14 and 47.89 dB before. Kept.
+Late step, attempt 6: equalize from hold
+----------------------------------------
+``equalize`` now follows ``hold`` through two inverters, so ``clk`` carries no new load. The first
+pulls down through a 0.42/0.3 nfet, so ``equalize`` rises 0.12 to 0.23 ns after ``track`` falls
+(row equalize_nesting), and pulls up through a pfet whose width sets the lag of the fall. In the
+clkgen bench and the map's runs, on trial copies of 7fb274c's cells with only that width changed:
+
+- 0.7 um: lag 0.21 ns at ss_hot; acquisition_late at sf, 1.98 V, 125 C, high passives
+  0.1599 % (14 % worse than before attempt 5)
+- 1.0 um: lag 0.18 ns; 0.1552 % (11 % worse)
+- 1.2 um: lag 0.16 ns at ss_hot; 0.1537 % (9.9 % worse); a step ending at the mid-ramp at ss_hot 0.103 %
+- 1.5 um: lag 0.14 ns at ss_hot and ss_cold, 0.09 to 0.10 ns at 1.98 V; 0.1518 % (8.5 % worse)
+
+A pull-up through a diode-connected pfet in series, to make the lag fall faster with the supply,
+gave 0.20 ns at ss_hot and 0.10 to 0.11 ns at 1.98 V with 12 um devices, but at ss_cold, where two
+thresholds leave almost no drive at 1.62 V and -40 C, ``equalize`` did not fall within the track
+phase, and with 20 um devices it fell 1.7 ns after ``hold``. The design takes 1.5 um.
+
+``signoff run signoff/tha.toml`` on a copy with these devices, core extracted, read 0.012, 0.013,
+0.047, 0.020 and 0.0070 % for acquisition_edge, 0.012, 0.020, 0.0045, 0.022 and 0.0067 % for
+acquisition_late and 0.010, 0.0023, 0.027, 0.027 and 0.0011 % for acquisition, at tt, ss_cold,
+ss_hot, ff_hot and ff_hot_1v62. sfdr read 60.60, 60.39, 43.31, 58.76 and 52.72 dB and sfdr_low
+53.35, 49.71, 52.03, 50.12 and 47.89 dB, against 60.59, 60.28, 43.30, 58.75 and 52.73 dB and
+53.44, 49.65, 52.03, 50.14 and 47.89 dB before attempt 5. At ss_hot a step centred 0.15, 0.3, 0.5,
+1 and 1.5 ns before the edge reads 0.016, 0.0029, 0.0074, 0.012 and 0.013 % (``signoff sim --at
+lead=...``), one centred 0.08 and 0.07 ns before, which ends 30 and 20 ps before the clock's
+mid-ramp, 0.069 and 0.084 %, and one that ends 10 ps before or at the mid-ramp 0.101 and 0.121 %.
+The other four corners read at most 0.020 % for a step ending at the mid-ramp. With clock ramps of
+300 ps instead of 100 ps, the step centred 0.1 ns before the edge reads 0.066 % at ss_hot (trial
+copy of the deck). ``make crossings`` in a clean clone of 7fb274c, against the map of a3e0abd:
+acquisition_late at 1.98 V and 125 C with high passives 7.3 to 8.6 % worse for tt, ff and sf
+(0.1394 to 0.1496, 0.1392 to 0.1501 and 0.1399 to 0.1520 %) and acquisition there up to 5.9 %
+worse, but both 2 to 11 % better at 1.62 V; the cascode_current misses 0.17 to 0.26 points and the
+tail_compliance misses 0.37 and 0.50 mV deeper (1.7 to 2.4 % and 6.9 and 7.6 % of the figures);
+sfdr 0.13 dB lower at most and sfdr_low 0.04 dB lower at most, with sfdr at ff, 1.98 V, -40 C
+falling from 56.09 to 55.97 dB, a new miss. Kept, as no listed figure moved by more than a tenth of
+itself.

@@ -4,8 +4,9 @@
 accelerator. It samples 0.8 Vpp differential at 250 MS/s from a 1.62 to 1.98 V rail and drives a 0.3
 pF ADC sampler on each output. The input buffer is a source-degenerated nfet pair whose cascodes
 steer its current into the real loads while tracking and into matched dummy loads while holding, so
-the input sees nearly one load in both phases. In hold an equalizer also joins the two pair drains,
-so that a fast input step late in hold leaves them settled at the track edge. Each side then has a
+the input sees nearly one load in both phases. In hold and for the first 0.1 ns or so of track an
+equalizer also joins the two pair drains, so that a fast input step late in hold leaves them
+settled when it lets go. Each side then has a
 switched source follower (nfet_01v8_lvt in its own deep n-well, body on source) that charges a MIM
 hold capacitor, and a pfet_01v8_lvt follower that shifts the held level back up. A constant-gm bias
 with start-up feeds every block. The tails and the switched sinks have separate, decoupled bias
@@ -23,7 +24,7 @@ with their equalizer, the switched followers and the hold capacitors form the dr
           RL, Rd loads, C on Rd     │ equalizer     switched follower (DNW) ──held──► pfet follower ─► out_p, out_n
                                     └ C_H (MIM, 0.89 pF a side) on held                   (0.3 pF each)
                           tha_sink: sink current, follow → held, pulldown → load
- clk ─► tha_clkgen ─► track, hold, follow, pulldown
+ clk ─► tha_clkgen ─► track, hold, follow, pulldown, equalize
         tha_bias ─► bias_n (tails), bias_sink (sinks), bias_p, bias_bleed (replica loop)
 ```
 
@@ -90,7 +91,7 @@ The sfdr figure is the sum of several distortion terms, and the distortion budge
 `doc/budget.rst` (`make budget`) measures each alone, with its phase, at the five corners and at
 121.09 and 19.53 MHz. It splits each held sample into the held node at the follow edge, the hold
 step that follows and the output follower's part. Their worst-case sum, which bounds the output's
-third harmonic at any phase, is -40.7 to -53.5 dBc at 121.09 MHz and -45.3 to -51.9 dBc at
+third harmonic at any phase, is -40.7 to -53.6 dBc at 121.09 MHz and -45.3 to -51.8 dBc at
 19.53 MHz, against the -58 dBc that the rows need with margin. The met sfdr figures at tt, ss_cold
 and ff_hot therefore rest on a cancellation. At 121.09 MHz at tt the held node at the follow edge
 (-53.3 dBc) and the hold step (-57.3 dBc) lie 168 degrees apart and cancel to -60.8 dBc, while at
@@ -112,7 +113,7 @@ cancellation, and the trial lost gain and acquisition. The shared junction estim
 path's levers moved a cancellation (tt fell to 54.11 dB), and short tails, which take the pair term
 down by 9 dB in track, did not improve clocked operation. No attempt kept every met row, so the
 cells are those of the five-corner design, with only the pair-drain equalizer of the late step
-added since. At ss_hot every track term is at its largest, because
+and its equalize phase added since. At ss_hot every track term is at its largest, because
 slow transistors at 125 C run the cascode's trough lowest with the least room in the stack. The
 map of `doc/crossings.rst` shows the same over the whole range: sfdr misses at 43 of 50 points,
 sfdr_low at 39, and no point meets both.
@@ -121,12 +122,19 @@ A step may come anywhere in the hold phase. The row acquisition_late centres the
 row's steps 0.2 ns before the track edge of a 2 ns hold at 250 MS/s. While the pair sources slew
 behind a 100 ps full-scale step, the pair current on one side falls below its bleed's and on the
 other surges, so the pair drains are thrown apart, by 0.42 V up and 0.19 V down at ss_hot. An
-equalizer on `hold` pulls them together, and 0.5 pF on each dummy node keeps the surging side's
+equalizer pulls them together in hold, and 0.5 pF on each dummy node keeps the surging side's
 dummy cascode out of triode. The equalizer takes the place of one dummy finger a side and shares
 the inner drain strips on the axis, because every femtofarad on the pair drains in track costs
-about 0.02 dB of sfdr at ss_hot (`doc/failures.rst`, attempts 1 to 4 of the late step). At
-ss_hot a step centred 0.15 ns before the track edge still reads 0.106 %, and one 0.1 ns before
-0.193 %.
+about 0.02 dB of sfdr at ss_hot (`doc/failures.rst`, attempts 1 to 4 of the late step). A step
+that ends just before the track edge is still throwing the drains apart when hold falls, so the
+equalizer's gate is a phase of its own, `equalize`, which follows `hold` through two inverters and
+lets go 0.09 to 0.14 ns after it. The row acquisition_edge centres the steps 0.1 ns before the
+track edge, so that they end 50 ps before the clock's mid-ramp. A longer lag holds steps nearer
+the edge but costs acquisition at 1.98 V and 125 C with high passives, where the recovery from the
+hold is the limit (attempts 5 and 6). So the acquisition row is missed at ss_hot for a full-scale
+step that ends 10 ps or less before the mid-ramp of `clk`: 0.101 % for one that ends 10 ps before
+it and 0.121 % for one that ends at it (`signoff sim` of the acquisition_late bench with
+`--at lead=0.06n` and `0.05n` at 7fb274c, core extracted).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent
 in transient, so the bench adds 2kT/C of the simulated hold capacitors to the track path's .noise
@@ -139,11 +147,11 @@ allows, and meeting 250 uV would take every signal-path current scaled by at lea
 The map of `doc/crossings.rst` runs the sample, acquisition, acquisition_late, sfdr (at both
 tones), startup, stability, clkgen, feedthrough and static benches at 50 points of process (ss, tt,
 ff, sf, fs), temperature (-40, 27, 125 C), supply (1.62, 1.98 V) and passives. Besides the two sfdr
-rows, acquisition misses at 10 points, at 125 C with high or nominal passives and for ss at 1.98 V
-and 27 C, up to 0.466 % (sf, 1.62 V, 125 C, high passives), and acquisition_late at 9 of the same
-points. With low passives at 125 C slow and fs transistors leave the tails at the edge of
-saturation (cascode_current down to 7.8 %, function 5.11 % at one point). Each miss stands in the
-pending list under `crossings`.
+rows, acquisition misses at 9 points, at 125 C with high passives and for ss at 1.98 V and 27 C,
+up to 0.452 % (sf, 1.62 V, 125 C, high passives), acquisition_late at 8 of the same points and
+acquisition_edge at 9. With low passives at 125 C slow and fs transistors leave the tails at the
+edge of saturation (cascode_current down to 7.6 %, function 5.11 % at one point). Each miss stands
+in the pending list under `crossings`.
 
 ## Ports
 
@@ -161,7 +169,8 @@ device sizes are named at the top of that script, so a change of size is one edi
 in `cells/tha_core.spice`. Each side's four track and three dummy cascode fingers share one
 diffusion, paired about each load and dummy strip. The two sides' diffusions meet on the axis under
 the gate of the pair-drain equalizer, which shares each side's inner drain strip and so adds no
-junction to the pair drains. Each follower sits in its own deep n-well, with its p-well
+junction to the pair drains. Its gate runs down past the hold bar to a contact of its own, the pin
+`equalize`. Each follower sits in its own deep n-well, with its p-well
 tapped to its source (the held node) and an n-well ring tied to vdd. The four hold units of each
 side form a common centroid, ABBA down the left column and BAAB down the right, with a column of
 dummy units tied to vss at each end. The two sides are mirrored about the vertical axis, except
@@ -179,7 +188,7 @@ these metals:
 |---|---|
 | `vdd` | met2 |
 | `vss` | met3, the hold capacitors' bottom plate |
-| `track`, `hold` | met1 |
+| `track`, `hold`, `equalize` | met1 |
 | `drain_p`, `drain_n`, `load_p`, `load_n`, `dummy_p`, `dummy_n` | met2 |
 | `held_p`, `held_n` | met4 |
 
@@ -190,7 +199,7 @@ signoff/tha_core.toml` ended with `SIGNOFF PASS`.
 |---|---|
 | area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 21 devices and 12 nets match uniquely |
+| LVS | 22 devices and 13 nets match uniquely |
 | extracted wiring capacitance (`tha_core.wiring_fF`) | 193.7 fF |
 | coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
 | feedthrough at tt, ss_cold, ss_hot, ff_hot, ff_hot_1v62, other blocks on their schematics | -78.01, -66.48, -65.86, -84.79, -82.41 dB (limit -50 dB) |
@@ -255,7 +264,7 @@ entry of the pending list).
 | `make plots` | draws the datasheet's plots into `doc/` from the tt waveforms of the last `signoff run signoff/tha.toml` and from the model's `build/records/tt/sfdr_frequency.csv`, outside CI, and prints each caption with the run that made it |
 | `make results RUN="..."` | writes `doc/results.rst` for the datasheet from the last whole sign-off run of both configurations, outside CI. It gives every row with its source and status, the power at each corner, the core's area and wiring and both verdicts, and `RUN` names the run (for example "bash .ci/run on a clean clone of commit abc1234") |
 | `make powerup` | ramps the whole macro's supply with the clock running at the five sign-off corners, and prints the bias current and operating levels 2 us after the ramp with each run's analysis time (about 2 CPU minutes a corner, outside CI) |
-| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition, acquisition_late and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (27 minutes of wall time with `JOBS=6` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
+| `make crossings` | runs the map of `benches/crossings.toml` outside CI: the startup, stability, clkgen, sample, acquisition, acquisition_late (at both step times) and sfdr benches (the last at both tones) at 50 points (ss, tt, ff, sf and fs at -40, 27 and 125 C and 1.62 and 1.98 V, with high, low and nominal passives at 125 C), `JOBS` at a time (two unless given), and prints a table of its rows, recorded in `doc/crossings.rst` (11.4 minutes of wall time with `JOBS=7` on 8 cores); `BENCHES="feedthrough static" CROSSING_RUNS=build/crossings_extra` runs the second pass of the record |
 | `make budget` | runs the sfdr and track benches at 121.09 and 19.53 MHz at the five corners, `JOBS` at a time (two unless given), core extracted and no mismatch, prints the distortion budget of `doc/budget.rst` and writes it to `build/budget/table.rst`; it fails on a failed run or a missing figure, outside CI (about 8 minutes with two jobs) |
 | `make crossing-map` | regenerates `benches/crossings.toml` from `scripts/map_corners.py` |
 
