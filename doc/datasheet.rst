@@ -294,9 +294,9 @@ the difference.
 Model agreement
 ---------------
 
-In the CI run named in the results table, the model read an SFDR of 59.35 dB at 121.09 MHz and tt
-against 60.59 dB for the transistors, so ``model_agreement`` is 1.24 dB against its limit of 3 dB.
-Both spurs are the third harmonic. With its sampled noise on, the model read 59.12 dB. The fitted
+In the CI run named in the results table, the model read an SFDR of 59.57 dB at 121.09 MHz and tt
+against 60.60 dB for the transistors, so ``model_agreement`` is 1.03 dB against its limit of 3 dB.
+Both spurs are the third harmonic. With its sampled noise on, the model read 59.63 dB. The fitted
 parameters at tt from that run are:
 
 .. list-table::
@@ -307,25 +307,25 @@ parameters at tt from that run are:
      - Value
      - Unit
    * - ``BUFFER_A1``, ``A3``, ``A5``
-     - 1.09479, -0.016368, 0.0652145
+     - 1.09479, -0.0163677, 0.065215
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``BUFFER_B0``, ``B2``, ``B4``
-     - 245.279, 18.5194, -42.9187
+     - 245.276, 18.521, -42.9197
      - ps, ps/V\ :sup:`2`, ps/V\ :sup:`4`
    * - ``BUFFER_C0``, ``C2``
-     - -34312.6, -149075
+     - -34314.1, -149072
      - ps\ :sup:`2`, ps\ :sup:`2`/V\ :sup:`2`
    * - ``FOLLOWER_F1``, ``F3``, ``F5``
-     - 0.975292, -0.000379271, -0.000316396
+     - 0.975292, -0.000379271, -0.000316397
      - V/V, 1/V\ :sup:`2`, 1/V\ :sup:`4`
    * - ``TRACK_POLE_HZ``
      - 1141.99
      - MHz
    * - ``PEDESTAL_P0``, ``P1``, ``P3``
-     - -0.102323, 0.0110201, -0.0418154
+     - -0.119316, 0.0112576, -0.0433847
      - mV, V/V, 1/V\ :sup:`2`
    * - ``FEEDTHROUGH``
-     - 136.603
+     - 136.505
      - ppm of the input change
    * - ``SHIFTER_O1``, ``O3``, ``O5``
      - 0.920409, -0.00230889, -0.00134268
@@ -344,7 +344,7 @@ The gain of the whole path, the product of the three linear terms, is 0.983.
 
 The model bench also runs the model at 19.53 MHz (5/64 of the sample rate), the tone of the row
 sfdr_low, and prints it as ``model_low_sfdr_db``. In the CI run named in the results table it read
-53.62 dB against 53.44 dB for the transistors (sfdr_low at tt). A check at 82.03 MHz (21/64), with
+53.33 dB against 53.35 dB for the transistors (sfdr_low at tt). A check at 82.03 MHz (21/64), with
 ``signoff sim`` of the sfdr deck at that tone in a copy of the project and the model run by
 ``model.records.tone`` on the cells of commit f4aecb5, before the pair-drain equalizer, read 60.57
 dB for the transistors and 60.72 dB for the model. It was not repeated on the present cells. All
@@ -367,8 +367,8 @@ Long records
 ------------
 
 ``make records`` fits the model at tt and runs the records that are too long for CI. The figures
-below come from ``make records`` in the clone of the CI run of commit b575b9e, whose figures the
-run named in the results table repeats, so its parameters are those of the table above. The frequency and amplitude sweeps run with the sampled noise off, so that they show
+below come from ``make records`` in the clone of the CI run named in the results table (commit
+a5af974), so its parameters are those of the table above. The frequency and amplitude sweeps run with the sampled noise off, so that they show
 distortion alone, and the 4096-point spectrum runs with it on. Every point is at full scale unless
 its amplitude is given.
 
@@ -380,52 +380,52 @@ its amplitude is given.
      - SFDR (dB)
      - Against the 56 dB of the sfdr row
    * - 10.74
-     - 53.38
+     - 53.10
      - below
    * - 18.55
-     - 53.58
+     - 53.29
      - below
    * - 26.37
-     - 53.90
+     - 53.60
      - below
    * - 34.18
-     - 54.34
+     - 54.02
      - below
    * - 41.99
-     - 54.92
+     - 54.58
      - below
    * - 49.80
-     - 55.66
+     - 55.29
      - below
    * - 57.62
-     - 56.60
+     - 56.19
      -
    * - 65.43
-     - 57.77
+     - 57.30
      -
    * - 73.24
-     - 59.23
+     - 58.67
      -
    * - 81.05
-     - 61.02
+     - 60.34
      -
    * - 88.87
-     - 63.06
+     - 62.26
      -
    * - 96.68
-     - 64.66
+     - 63.91
      -
    * - 104.49
-     - 64.35
+     - 64.04
      -
    * - 112.30
-     - 62.18
+     - 62.27
      -
    * - 120.12
-     - 59.63
+     - 59.84
      -
    * - 124.02
-     - 58.44
+     - 58.67
      -
 
 .. list-table:: SFDR of the model against amplitude at 121.09 MHz, 64 samples
@@ -436,35 +436,35 @@ its amplitude is given.
      - SFDR (dB)
      - Against the 56 dB of the sfdr row
    * - -20
-     - 102.77
+     - 102.96
      -
    * - -15
-     - 92.68
+     - 92.87
      -
    * - -10
-     - 82.39
+     - 82.59
      -
    * - -6
-     - 73.79
+     - 74.00
      -
    * - -3
-     - 66.88
+     - 67.10
      -
    * - -1
-     - 61.93
+     - 62.15
      -
    * - 0
-     - 59.32
+     - 59.54
      -
 
 The spur is the third harmonic at every point. Below -6 dBFS it falls by 2 dB for each dB of
 amplitude, as a cubic term does, and a little faster near full scale. A 4096-point record at
-121.03 MHz (bin 1983) with the sampled noise on gives an SFDR of 59.88 dB, a THD of -59.77 dB and an
+121.03 MHz (bin 1983) with the sampled noise on gives an SFDR of 60.09 dB, a THD of -59.98 dB and an
 SNR of 52.93 dB. In all, 6 of the 23 sweep points fall below 56 dB, the six lowest tones, from
-10.74 to 49.80 MHz (53.38 to 55.66 dB). The transistors agree at 19.53 MHz (53.44 dB, see Model
+10.74 to 49.80 MHz (53.10 to 55.29 dB). The transistors agree at 19.53 MHz (53.35 dB, see Model
 agreement), so at tt the macro's sfdr is lowest at low input frequencies. In the model, the
 largest third-order term at low frequency is the pedestal's cubic term: P3 x^3 with a full-scale
-held value of 0.4 V gives a third harmonic of 0.0418 x 0.4^3 / 4 = 0.67 mV, -55.5 dBc, while the
+held value of 0.4 V gives a third harmonic of 0.0434 x 0.4^3 / 4 = 0.69 mV, -55.2 dBc, while the
 buffer's static terms A3 and A5 nearly cancel (about -78 dBc). The buffer's rate and curvature
 terms grow with frequency and cancel part of the pedestal's term, most near 100 MHz.
 

@@ -571,7 +571,7 @@ covers it there.
      - A full-scale step 0.2 ns before the track edge read 0.344 % at ss_hot, with both pair
        drains still recovering from the slew.
      - Blocks acquisition late in hold
-     - An equalizer on hold replaces one dummy finger between the drains.
+     - An equalizer replaces one dummy finger between the drains.
      - acquisition_late
    * - P2
      - A step ending 50 ps before the track edge read 0.193 % at ss_hot; the equalizer released

@@ -32,7 +32,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit cce4008,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit a5af974,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
 the power at each corner, the model and its long records. Every row simulates the whole macro with
 `tha_core` drawn and extracted and every other block on its schematic, and the model rows come
@@ -44,40 +44,42 @@ its reason. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passiv
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_1v62 | status |
 |---|---|---|---|---|---|---|---|
 | function_typical: worst held sample error | at most 5 % of full scale | 1.68 | | | | | met |
-| function: the same at every corner | at most 5 % of full scale | 1.68 | 2.29 | 2.22 | 2.70 | 4.25 | met |
-| sfdr at 121.09 MHz | at least 56 dB | 60.59 | 60.28 | 43.30 | 58.75 | 52.73 | pending (ss_hot, ff_hot_1v62) |
-| sfdr_low at 19.53 MHz (project row) | at least 56 dB | 53.44 | 49.65 | 52.03 | 50.14 | 47.89 | pending |
-| sfdr_mismatch, 16 samples at tt | at least 56 dB | 58.34 (worst), 66.01 (best) | | | | | met |
-| sfdr_stretch at tt | at least 62 dB | 60.59 | | | | | missed (stretch, gates nothing) |
-| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -78.01 | -66.48 | -65.86 | -84.79 | -82.41 | met |
-| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.0084 | 0.0180 | 0.0652 | 0.0285 | 0.0037 | met |
-| acquisition_late, the same for a step 0.2 ns before the track edge of a 2 ns hold (project row) | at most 0.1 % of step | 0.0087 | 0.0207 | 0.0713 | 0.0232 | 0.0096 | met |
+| function: the same at every corner | at most 5 % of full scale | 1.68 | 2.29 | 2.22 | 2.70 | 4.26 | met |
+| sfdr at 121.09 MHz | at least 56 dB | 60.60 | 60.39 | 43.31 | 58.76 | 52.72 | pending (ss_hot, ff_hot_1v62) |
+| sfdr_low at 19.53 MHz (project row) | at least 56 dB | 53.35 | 49.71 | 52.03 | 50.12 | 47.89 | pending |
+| sfdr_mismatch, 16 samples at tt | at least 56 dB | 58.05 (worst), 64.34 (best) | | | | | met |
+| sfdr_stretch at tt | at least 62 dB | 60.60 | | | | | missed (stretch, gates nothing) |
+| feedthrough at 120 MHz, clock stopped in hold | at most -50 dB | -78.02 | -66.48 | -65.86 | -84.80 | -82.41 | met |
+| acquisition, 1.6 ns after the track edge | at most 0.1 % of step | 0.0104 | 0.0023 | 0.0272 | 0.0273 | 0.0011 | met |
+| acquisition_late, the same for a step 0.2 ns before the track edge of a 2 ns hold (project row) | at most 0.1 % of step | 0.0116 | 0.0200 | 0.0045 | 0.0216 | 0.0067 | met |
+| acquisition_edge, the same for a step 0.1 ns before the track edge (project row) | at most 0.1 % of step | 0.0119 | 0.0130 | 0.0472 | 0.0202 | 0.0070 | met |
 | noise, differential, 2kT/C plus track .noise (an estimate) | at most 250 uV rms | 660.5 | | | | | pending, out of reach |
-| power at 250 MS/s | at most 20 mW | 16.79 | | | | | met |
+| power at 250 MS/s | at most 20 mW | 16.81 | | | | | met |
 | startup, bias unit current 2 us after a 1 us ramp of the whole macro | at least 5 uA | 25.1 | 15.7 | 25.6 | 45.7 | 44.1 | met |
 | stability of the replica loop, phase margin | at least 60 degrees | 65.3 | 71.7 | 66.9 | 62.4 | 63.7 | met |
-| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.24 (model 59.35, transistors 60.59; at 19.53 MHz 53.62 against 53.44) | | | | | met |
+| model_agreement: model SFDR against the transistors at 121.09 MHz | at most 3 dB | 1.03 (model 59.57, transistors 60.60; at 19.53 MHz 53.33 against 53.35) | | | | | met |
 | replica_drop, at 27 C (project row) | 0.31 to 0.37 V | 0.344 | | | | | met |
 | replica_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.362 | | | | met |
 | replica_drop_hot, at 125 C (project row) | 0.27 to 0.33 V | | | 0.293 | 0.319 | 0.317 | met |
 | load_drop, mean RL drop of the real loads at 27 C (project row) | 0.31 to 0.37 V | 0.342 | | | | | met |
 | load_drop_cold, at -40 C (project row) | 0.33 to 0.39 V | | 0.364 | | | | met |
 | load_drop_hot, at 125 C (project row) | 0.29 to 0.33 V | | | 0.302 | 0.304 | 0.306 | met |
-| tail_compliance (project row) | at least 0 V | 0.120 | 0.135 | 0.088 | 0.051 | 0.052 | met |
+| tail_compliance (project row) | at least 0 V | 0.120 | 0.135 | 0.088 | 0.050 | 0.051 | met |
 | bleed_saturation, drain bleeds above their saturation voltage in track (project row) | at least 0 V | 0.412 | 0.645 | 0.285 | 0.025 | 0.022 | met |
-| cascode_current, lowest against mean (project row) | at least 15 % | 33.7 | 38.1 | 22.6 | 27.0 | 28.0 | met |
+| cascode_current, lowest against mean (project row) | at least 15 % | 33.5 | 37.7 | 22.2 | 26.8 | 27.8 | met |
 | hold_cutoff, follower threshold less its largest hold Vgs (project row) | at least 0.1 V | 0.178 | 0.133 | 0.166 | 0.265 | 0.227 | met |
 | output_headroom (project row) | at least 0 V | 0.403 | 0.261 | 0.409 | 0.573 | 0.555 | met |
 | output_flatness, output follower gain over the swing (project row) | at most 2 % | 0.66 | 0.53 | 0.63 | 0.59 | 0.86 | met |
 | bias_settling, slowest bias line after the ramp (project row) | at most 1500 ns | 679 | 1108 | 904 | 465 | 619 | met |
-| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.3 | 46.4 | 40.6 | 27.2 | 31.3 | met |
-| nesting_rise, follow after track (project row) | at least 15 ps | 37.2 | 45.1 | 52.5 | 34.2 | 38.5 | met |
+| nesting_fall, follow ahead of track (project row) | at least 15 ps | 30.2 | 46.3 | 40.5 | 27.1 | 31.2 | met |
+| nesting_rise, follow after track (project row) | at least 15 ps | 37.2 | 45.2 | 52.5 | 34.2 | 38.6 | met |
+| equalize_nesting, equalize rises after track falls (project row) | at least 15 ps | 142.5 | 188.6 | 225.9 | 122.6 | 154.1 | met |
 | shifter_gain, output follower gain in the model (project row) | at least 0.9 | 0.920 | | | | | met |
 
 The function rows use the sample bench's tone, 3/32 of the rate (23.44 MHz), and compare each held
 sample with the input at the falling edge of `clk`.
 
-The sample bench prints the power at every corner: 16.79, 10.17, 14.30, 30.87 and 23.87 mW at tt,
+The sample bench prints the power at every corner: 16.81, 10.18, 14.32, 30.91 and 23.9 mW at tt,
 ss_cold, ss_hot, ff_hot and ff_hot_1v62. The power row holds it at tt only.
 
 `signoff run signoff/tha.toml` ends in `SIGNOFF OPEN`, because sfdr, sfdr_low and noise stand in
@@ -200,7 +202,7 @@ signoff/tha_core.toml` ended with `SIGNOFF PASS`.
 | area (`tha_core.area_um2`) | 3876.7 um2, 49.6 by 78.2 um |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 22 devices and 13 nets match uniquely |
-| extracted wiring capacitance (`tha_core.wiring_fF`) | 193.7 fF |
+| extracted wiring capacitance (`tha_core.wiring_fF`) | 194.0 fF |
 | coupling from `dummy_p` or `dummy_n` to `held_p` or `held_n`, each of the four pairs | 0 fF (limit 1 fF) |
 | feedthrough at tt, ss_cold, ss_hot, ff_hot, ff_hot_1v62, other blocks on their schematics | -78.01, -66.48, -65.86, -84.79, -82.41 dB (limit -50 dB) |
 | planted layout fault (followers without their deep n-well) | caught by LVS: held_p and held_n shorted to vss through the substrate |
@@ -246,7 +248,7 @@ make main      # the main job: the sample and SFDR benches at tt on the drawn co
 The first is the test command of CI, `make check`, with its set-up. It ends with the last line
 of each sign-off, and it exits 0 when every row that fails stands in `signoff/pending`. The
 second prints the held-sample and SFDR rows at tt, and exits 2 if a row that holds at tt misses.
-Today it exits 2, because sfdr_low, which holds at every corner, misses at tt (53.44 dB).
+Today it exits 2, because sfdr_low, which holds at every corner, misses at tt (53.35 dB).
 `signoff sim` itself also fails a bench on rows that hold at other corners only, such as the
 125 C drop row at tt, so `make main` reads its verdicts through the map's scripts (the `main`
 entry of the pending list).
@@ -287,30 +289,29 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit cce4008
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit a5af974
 (`git clone . /tmp/clean`), run on 2026-12-22 with an empty HOME on a machine with 8 cores. With
 no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
 applicable, and the lock was compared separately with `signoff lock` in the working tree (`LOCK
-PASS`). Only the documents, the generated results table and the run named in the pending list's
-header changed after the run. The whole CI run (drawing the core, 523 tests, both sign-offs and
-their three planted faults) took 8 minutes 41 seconds of wall time and 42.4 CPU minutes, against
-the 30-minute aim. Every figure of both sign-offs is the same as in the run of commit b575b9e, in
-whose clone the plots and the model's long records were made. `make times` printed the analysis
-time of each bench of the macro's sign-off:
+PASS`). Only the documents, the generated results table, the plots and the pending list changed
+after the run. The whole CI run (drawing the core, 523 tests, both sign-offs and their three
+planted faults) took 5 minutes 0 seconds of wall time and 22.1 CPU minutes, against the 30-minute
+aim. The plots and the model's long records were made in the same clone. `make times` printed the
+analysis time of each bench of the macro's sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
-| acquisition | 5 | 0.7 | 0.17 |
-| acquisition_late | 5 | 1.2 | 0.28 |
-| feedthrough | 5 | 1.1 | 0.27 |
-| model | 6 | 1.6 | 0.65 |
-| noise | 1 | 0.0 | 0.01 |
-| sample | 5 | 2.6 | 0.66 |
-| sfdr | 26 | 24.2 | 1.23 |
-| stability | 5 | 0.0 | 0.01 |
-| startup | 5 | 0.4 | 0.11 |
-| static | 5 | 2.2 | 0.73 |
-| all | 68 | 34.0 | |
+| acquisition | 5 | 0.3 | 0.07 |
+| acquisition_late | 10 | 1.0 | 0.13 |
+| feedthrough | 5 | 0.4 | 0.10 |
+| model | 6 | 1.1 | 0.41 |
+| noise | 1 | 0.0 | 0.00 |
+| sample | 5 | 1.1 | 0.23 |
+| sfdr | 26 | 11.2 | 0.49 |
+| stability | 5 | 0.0 | 0.00 |
+| startup | 5 | 0.2 | 0.05 |
+| static | 5 | 1.0 | 0.32 |
+| all | 73 | 16.3 | |
 
 The sfdr bench runs 26 times: five corners at 121.09 MHz, five at 19.53 MHz for the row sfdr_low,
 and 16 mismatch samples at tt. The model bench runs at tt only, where its rows are judged, and its
