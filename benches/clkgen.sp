@@ -10,7 +10,7 @@ rclock source clk 50
 
 xclkgen vdd 0 clk track hold follow pulldown equalize tha_clkgen
 
-* loads, two cascode gates on each phase
+* loads, two cascode gates on each phase and the equalizer's gate on equalize
 xtrack1 mid track mid 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xtrack2 mid track mid 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xhold1 mid hold mid 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -44,7 +44,7 @@ let followsplit = v(follow) - v(pulldown)
 * mark every measure as missing
 * A failed measure leaves its vector unchanged, so the mark shows the failure.
 let missing = 1e30
-foreach name clock_rise clock_fall track_rise track_fall follow_rise follow_fall hold_fall equalize_rise equalize_fall track_cross_rise track_cross_fall follow_cross_rise follow_cross_fall edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 current
+foreach name clock_rise clock_fall track_rise track_fall follow_rise follow_fall hold_fall equalize_fall track_cross_rise track_cross_fall follow_cross_rise follow_cross_fall edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 current
   let $name = missing
 end
 
@@ -58,7 +58,6 @@ meas tran track_fall when v(track)=$&half fall=1 td=10n
 meas tran follow_rise when v(follow)=$&half rise=1 td=8n
 meas tran follow_fall when v(follow)=$&half fall=1 td=10n
 meas tran hold_fall when v(hold)=$&half fall=1 td=8n
-meas tran equalize_rise when v(equalize)=$&half rise=1 td=10n
 meas tran equalize_fall when v(equalize)=$&half fall=1 td=8n
 
 * find the crossing voltage of each pair at both edges
@@ -82,7 +81,7 @@ meas tran current avg vsupply#branch from=4.5n to=12.5n
 
 * check every measure before use
 let complete = 1
-foreach name clock_rise clock_fall track_rise track_fall follow_rise follow_fall hold_fall equalize_rise equalize_fall track_cross_rise track_cross_fall follow_cross_rise follow_cross_fall edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 current
+foreach name clock_rise clock_fall track_rise track_fall follow_rise follow_fall hold_fall equalize_fall track_cross_rise track_cross_fall follow_cross_rise follow_cross_fall edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 current
   if $name = missing
     echo "error: measure $name failed"
     let complete = 0
@@ -118,10 +117,8 @@ if complete = 1
   echo "delay_track_ps = $&delay_track"
   echo "delay_sample_ps = $&delay_sample"
   let equalize_lag = (equalize_fall - hold_fall)*1e12
-  let equalize_after_track = (equalize_rise - track_fall)*1e12
   echo "edge_ps = $&edge"
   echo "equalize_lag_ps = $&equalize_lag"
-  echo "equalize_after_track_ps = $&equalize_after_track"
   echo "supply_ma = $&supply_current"
 end
 

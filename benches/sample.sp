@@ -168,15 +168,12 @@ meas tran follow_fall when v(xdut.follow)=$&half fall=33
 meas tran clock_rise when v(clk)=$&half rise=33
 meas tran track_rise when v(xdut.track)=$&half rise=33
 meas tran follow_rise when v(xdut.follow)=$&half rise=33
-meas tran hold_fall when v(xdut.hold)=$&half fall=33
 meas tran equalize_rise when v(xdut.equalize)=$&half rise=33
-meas tran equalize_fall when v(xdut.equalize)=$&half fall=33
 let skew_fall_ps = (track_fall - follow_fall) * 1e12
 let skew_rise_ps = (follow_rise - track_rise) * 1e12
 let delay_sample_ps = (follow_fall - clock_fall) * 1e12
 let equalize_after_track_ps = (equalize_rise - track_fall) * 1e12
-let equalize_lag_ps = (equalize_fall - hold_fall) * 1e12
-print skew_fall_ps skew_rise_ps delay_sample_ps equalize_after_track_ps equalize_lag_ps
+print skew_fall_ps skew_rise_ps delay_sample_ps equalize_after_track_ps
 
 * waveforms for the held-sample measurement
 let vin = v(in_p) - v(in_n)

@@ -36,10 +36,10 @@ xpulldown_n pulldown pulldown_gate vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 a
 xpulldown_p pulldown pulldown_gate vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.76 as=12.76 pd=88.58 ps=88.58 ; same edges as track
 
 * equalize
-* Hold through two inverters, so clk carries no more load. Equalize falls 0.09 to 0.14 ns after
-* hold at the track edge, so the pair drains stay joined until a step that ended at the edge has
-* left the pair sources, and it rises 0.12 to 0.23 ns after track falls at the sampling edge, so
-* the equalizer never joins the drains while the track cascodes conduct.
+* Hold through two inverters, so clk carries no more load. At the five corners equalize falls 0.09
+* to 0.15 ns after hold at the track edge, so the pair drains stay joined until a step that ended
+* at the edge has left the pair sources, and it rises 0.12 to 0.23 ns after track falls at the
+* sampling edge, so the equalizer never joins the drains while the track cascodes conduct.
 xequalize_gate_n equalize_gate hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak and long, late rise of equalize
 xequalize_gate_p equalize_gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; sets the lag of the fall, longer lags cost acquisition at 1.98 V and 125 C
 xequalize_n equalize equalize_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one equalizer gate and its wire

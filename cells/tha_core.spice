@@ -11,9 +11,9 @@ xdummy_p dummy_p hold drain_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=3 mu
 xdummy_n dummy_n hold drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair-drain equalizer
-* Pull the pair drains together in hold and for the first 0.1 to 0.3 ns of track. A full-scale step
-* late in hold throws them apart while the pair sources slew, and without it they are still
-* recovering at the track edge.
+* Pull the pair drains together in hold and until equalize falls, about 0.1 ns after hold. A
+* full-scale step late in hold throws them apart while the pair sources slew, and without it they
+* are still recovering at the track edge.
 xequal drain_p equalize drain_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one finger on the axis between the two sides' inner drain strips, which it shares, so the drains gain no junction
 
 * switched followers, own deep n-well

@@ -226,7 +226,7 @@ A step may come anywhere in the hold phase. The acquisition row applies its step
 hold. The row acquisition_late centres the same steps 0.2 ns before the track edge of a 2 ns hold
 at 250 MS/s, and the row acquisition_edge 0.1 ns before it, so that each 100 ps step ends 50 ps
 before the mid-ramp of ``clk``. While the input pair's sources slew behind a fast step, the pair
-drains are thrown apart. An equalizer joins them in hold and for 0.09 to 0.14 ns after hold falls,
+drains are thrown apart. An equalizer joins them in hold and for 0.09 to 0.15 ns after hold falls,
 so that a step that ended at the track edge has left the pair sources when it lets go. At ss_hot a
 step centred 0.15 to 1.5 ns before the rising edge of ``clk`` reads 0.0029 to 0.016 %, one centred
 0.1 ns before 0.047 %, 0.08 ns before 0.069 % and 0.07 ns before 0.084 % (``signoff sim`` of the

@@ -577,5 +577,5 @@ covers it there.
      - A step ending 50 ps before the track edge read 0.193 % at ss_hot; the equalizer released
        still-diverging pair drains.
      - Blocks acquisition
-     - The equalizer's gate moves to a phase that follows hold by 0.09 to 0.14 ns.
+     - The equalizer's gate moves to a phase that follows hold by 0.09 to 0.15 ns.
      - acquisition_edge, equalize_nesting

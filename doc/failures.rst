@@ -946,7 +946,8 @@ clkgen bench and the map's runs, on trial copies of 7fb274c's cells with only th
   0.1599 % (14 % worse than before attempt 5)
 - 1.0 um: lag 0.18 ns; 0.1552 % (11 % worse)
 - 1.2 um: lag 0.16 ns at ss_hot; 0.1537 % (9.9 % worse); a step ending at the mid-ramp at ss_hot 0.103 %
-- 1.5 um: lag 0.14 ns at ss_hot and ss_cold, 0.09 to 0.10 ns at 1.98 V; 0.1518 % (8.5 % worse)
+- 1.5 um, the cells' own: lag 0.14 ns at ss_hot and 0.15 ns at ss_cold, 0.08 to 0.11 ns at 1.98 V;
+  0.1518 % (8.5 % worse)
 
 A pull-up through a diode-connected pfet in series, to make the lag fall faster with the supply,
 gave 0.20 ns at ss_hot and 0.10 to 0.11 ns at 1.98 V with 12 um devices, but at ss_cold, where two

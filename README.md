@@ -130,7 +130,7 @@ the inner drain strips on the axis, because every femtofarad on the pair drains 
 about 0.02 dB of sfdr at ss_hot (`doc/failures.rst`, attempts 1 to 4 of the late step). A step
 that ends just before the track edge is still throwing the drains apart when hold falls, so the
 equalizer's gate is a phase of its own, `equalize`, which follows `hold` through two inverters and
-lets go 0.09 to 0.14 ns after it. The row acquisition_edge centres the steps 0.1 ns before the
+lets go 0.09 to 0.15 ns after it. The row acquisition_edge centres the steps 0.1 ns before the
 track edge, so that they end 50 ps before the clock's mid-ramp. A longer lag holds steps nearer
 the edge but costs acquisition at 1.98 V and 125 C with high passives, where the recovery from the
 hold is the limit (attempts 5 and 6). So the acquisition row is missed at ss_hot for a full-scale
