@@ -367,8 +367,8 @@ Long records
 ------------
 
 ``make records`` fits the model at tt and runs the records that are too long for CI. The figures
-below come from ``make records`` in the clone of the CI run named in the results table (commit
-a5af974), so its parameters are those of the table above. The frequency and amplitude sweeps run with the sampled noise off, so that they show
+below come from ``make records`` in the clone of the CI run of commit a5af974, whose figures the
+run named in the results table repeats, so its parameters are those of the table above. The frequency and amplitude sweeps run with the sampled noise off, so that they show
 distortion alone, and the 4096-point spectrum runs with it on. Every point is at full scale unless
 its amplitude is given.
 

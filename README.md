@@ -32,7 +32,7 @@ There is no logic in this macro, so it has no OpenROAD flow and no logic fault.
 
 ## Results
 
-Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit a5af974,
+Every figure below comes from the whole run of `bash .ci/run` on a clean clone of commit e5bcd34,
 listed under "Run record". The datasheet, `doc/datasheet.rst`, gives the same rows with their source,
 the power at each corner, the model and its long records. Every row simulates the whole macro with
 `tha_core` drawn and extracted and every other block on its schematic, and the model rows come
@@ -289,29 +289,30 @@ off both `signoff/tha.toml` and `signoff/tha_core.toml`.
 
 ## Run record
 
-The figures above and the times below are from `bash .ci/run` on a clean clone of commit a5af974
+The figures above and the times below are from `bash .ci/run` on a clean clone of commit e5bcd34
 (`git clone . /tmp/clean`), run on 2026-12-22 with an empty HOME on a machine with 8 cores. With
 no copy of the shared lock beside that clone, both sign-offs listed their lock check as not
 applicable, and the lock was compared separately with `signoff lock` in the working tree (`LOCK
-PASS`). Only the documents, the generated results table, the plots and the pending list changed
-after the run. The whole CI run (drawing the core, 523 tests, both sign-offs and their three
-planted faults) took 5 minutes 0 seconds of wall time and 22.1 CPU minutes, against the 30-minute
-aim. The plots and the model's long records were made in the same clone. `make times` printed the
-analysis time of each bench of the macro's sign-off:
+PASS`). Only the generated results table and this record changed after the run. The whole CI run
+(drawing the core, 523 tests, both sign-offs and their three planted faults) took 5 minutes
+18 seconds of wall time and 22.4 CPU minutes, against the 30-minute aim. Every figure of both
+sign-offs is the same as in the run of commit a5af974, in whose clone the plots and the model's
+long records were made. `make times` printed the analysis time of each bench of the macro's
+sign-off:
 
 | bench | runs | CPU minutes in all | longest run, minutes |
 |---|---|---|---|
 | acquisition | 5 | 0.3 | 0.07 |
-| acquisition_late | 10 | 1.0 | 0.13 |
-| feedthrough | 5 | 0.4 | 0.10 |
-| model | 6 | 1.1 | 0.41 |
+| acquisition_late | 10 | 0.9 | 0.12 |
+| feedthrough | 5 | 0.3 | 0.07 |
+| model | 6 | 1.1 | 0.42 |
 | noise | 1 | 0.0 | 0.00 |
-| sample | 5 | 1.1 | 0.23 |
-| sfdr | 26 | 11.2 | 0.49 |
+| sample | 5 | 1.3 | 0.28 |
+| sfdr | 26 | 11.1 | 0.50 |
 | stability | 5 | 0.0 | 0.00 |
-| startup | 5 | 0.2 | 0.05 |
-| static | 5 | 1.0 | 0.32 |
-| all | 73 | 16.3 | |
+| startup | 5 | 0.1 | 0.03 |
+| static | 5 | 0.8 | 0.29 |
+| all | 73 | 16.0 | |
 
 The sfdr bench runs 26 times: five corners at 121.09 MHz, five at 19.53 MHz for the row sfdr_low,
 and 16 mismatch samples at tt. The model bench runs at tt only, where its rows are judged, and its
